@@ -1,0 +1,154 @@
+//! The routing grid and its legality: Metal1 nodes every 0.06 um, Metal2 nodes and Via1 on
+//! site centres at Metal1 tracks. A node is legal for a net when its metal keeps the kit's
+//! spacing from every other net's metal and half of it from the cell's side edges.
+use stick::error::{err, Result};
+use stick::geom::{Rect, Shape};
+use stick::place::Placed;
+use stick::tech::Tech;
+
+pub struct Grid {
+    /// Metal1 node coordinates: the 0.06 um grid, plus each terminal's centre lines (so that a
+    /// route runs in line with the strip or pad it meets, leaving no sliver), plus site centres
+    /// and tracks (for Via1 and pins).
+    pub xs: Vec<i64>,
+    pub ys: Vec<i64>,
+    pub nx: i64,
+    pub ny: i64,
+    pub width: i64,
+    pub site: i64,
+    pub track: i64,
+    pub m2_cols: Vec<i64>,   // x of each Metal2 column
+    pub m2_tracks: Vec<i64>, // track numbers Metal2 may use
+    pub m1w: i64,
+    pub m1s: i64,
+    pub m1s_wide: i64,
+    pub m2w: i64,
+    pub m2s: i64,
+    pub v1: i64,
+    pub via_m1: (i64, i64),
+    pub via_m2: (i64, i64),
+    pub m1_keep: i64,
+    pub m2_keep: i64,
+    pub use_m2: bool,
+}
+
+impl Grid {
+    pub fn new(p: &Placed, tech: &Tech, layers: crate::Layers) -> Result<Grid> {
+        let step = tech.t("routing.m1_grid")?;
+        let site = tech.t("cell.site")?;
+        let track = tech.t("cell.m1_track")?;
+        if site % step != 0 || track % step != 0 || (site / 2) % step != 0 {
+            return Err(err("tech/template.toml: site centres and tracks must lie on routing.m1_grid"));
+        }
+        let m1w = tech.rule("M1.a")?;
+        let m1_keep = tech.t("routing.m1_edge_keepout")?;
+        let m2w = tech.rule("Mn.a")?;
+        let m2s = tech.rule("Mn.b")?;
+        let v1 = tech.rule("V1.a")?;
+        let v1c = tech.rule("V1.c")?;
+        let v1c1 = tech.rule("V1.c1")?;
+        let mnc1 = tech.rule("Mn.c1")?;
+        let m2_cols: Vec<i64> = (0..p.sites).map(|k| site / 2 + k * site).collect();
+        let ntr = p.height / track;
+        let tracks: Vec<i64> = (0..=ntr).map(|t| t * track).collect();
+        let (lo, hi) = (m1_keep + m1w / 2, p.width - m1_keep - m1w / 2);
+        let mut cx: Vec<i64> = p.terminals.iter().filter(|t| t.layer == "Metal1").map(|t| t.rect.centre().0).collect();
+        let mut cy: Vec<i64> = p.terminals.iter().filter(|t| t.layer == "Metal1").map(|t| t.rect.centre().1).collect();
+        cx.extend(m2_cols.iter().copied());
+        cy.extend(tracks.iter().copied());
+        let xs = axis(lo, hi, step, &cx);
+        let ys = axis(0, p.height, step, &cy);
+        let (nx, ny) = (xs.len() as i64, ys.len() as i64);
+        Ok(Grid {
+            xs,
+            ys,
+            nx,
+            ny,
+            width: p.width,
+            site,
+            track,
+            m2_cols,
+            m2_tracks: (1..ntr).collect(),
+            m1w,
+            m1s: tech.rule("M1.b")?,
+            m1s_wide: tech.rule("M1.e")?,
+            m2w,
+            m2s,
+            v1,
+            // Metal1 pad: end caps along x, V1.c along y; Metal2 pad: end caps along y
+            via_m1: (v1 + 2 * v1c1, v1 + 2 * v1c),
+            via_m2: (m2w, v1 + 2 * mnc1 + 30), // 0.32 long: a one-track run then holds Mn.d
+            m1_keep,
+            m2_keep: m2s / 2,
+            use_m2: layers.m2,
+        })
+    }
+
+    pub fn m1_square(&self, ix: i64, iy: i64) -> Rect {
+        Rect::centred(self.xs[ix as usize], self.ys[iy as usize], self.m1w, self.m1w)
+    }
+
+    pub fn ix_of(&self, x: i64) -> Option<i64> {
+        self.xs.binary_search(&x).ok().map(|i| i as i64)
+    }
+
+    pub fn iy_of(&self, y: i64) -> Option<i64> {
+        self.ys.binary_search(&y).ok().map(|i| i as i64)
+    }
+
+    /// Spacing a new piece of Metal1 needs from `other`.
+    fn m1_space(&self, other: &Rect) -> i64 {
+        if other.w().min(other.h()) > 300 {
+            self.m1s_wide
+        } else {
+            self.m1s
+        }
+    }
+
+    pub fn m1_legal(&self, r: &Rect, others: &[&Shape]) -> bool {
+        if r.x0 < self.m1_keep || r.x1 > self.width - self.m1_keep {
+            return false;
+        }
+        others.iter().all(|s| s.rect.dist(r) >= self.m1_space(&s.rect) as f64)
+    }
+
+    pub fn m2_legal(&self, r: &Rect, others: &[&Shape]) -> bool {
+        if r.x0 < self.m2_keep || r.x1 > self.width - self.m2_keep {
+            return false;
+        }
+        others.iter().all(|s| s.rect.dist(r) >= self.m2s as f64)
+    }
+
+    pub fn via_pads(&self, x: i64, y: i64) -> (Rect, Rect, Rect) {
+        (
+            Rect::centred(x, y, self.v1, self.v1),
+            Rect::centred(x, y, self.via_m1.0, self.via_m1.1),
+            Rect::centred(x, y, self.via_m2.0, self.via_m2.1),
+        )
+    }
+
+    /// Metal2 between tracks ta < tb on column x.
+    pub fn m2_run(&self, x: i64, ta: i64, tb: i64) -> Rect {
+        Rect::new(x - self.m2w / 2, ta * self.track - self.m2w / 2, x + self.m2w / 2, tb * self.track + self.m2w / 2)
+    }
+}
+
+/// Grid lines from lo to hi: the fixed lines (terminal centres, site centres, tracks) and the
+/// regular step, dropping regular lines within one step of a fixed one.
+fn axis(lo: i64, hi: i64, step: i64, fixed: &[i64]) -> Vec<i64> {
+    let mut fixed: Vec<i64> = fixed.iter().copied().filter(|&v| v >= lo && v <= hi).collect();
+    fixed.sort();
+    fixed.dedup();
+    let mut v = fixed.clone();
+    let mut k = (lo + step - 1) / step;
+    while k * step <= hi {
+        let x = k * step;
+        if fixed.iter().all(|f| (f - x).abs() >= step) {
+            v.push(x);
+        }
+        k += 1;
+    }
+    v.sort();
+    v.dedup();
+    v
+}
