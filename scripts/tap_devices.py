@@ -471,10 +471,11 @@ def check_cell(cell_name, opts):
             odd = sorted({(round(a, 6), round(p, 6)) for a, p in got if not (same(a, ref_a) and same(p, ref_p))})
             if len(got) != placed or odd:
                 shown = ", ".join(f"A={a:g} P={p:g}" for a, p in odd[:4])
+                why = ("rings merge with a neighbour's" if len(got) < placed else
+                       "more devices than rings" if len(got) > placed else "A or P differ from the lone cell's")
                 result.add(f"array {kind}", False,
-                           f"{summary}, lone cell A={ref_a:.6g} P={ref_p:.6g}"
-                           + (f", others {shown}" if shown else "")
-                           + ": rings merge with a neighbour's or split")
+                           f"{why}: {summary}, lone cell A={ref_a:.6g} P={ref_p:.6g}"
+                           + (f", in the array also {shown}" if shown else ""))
             else:
                 result.add(f"array {kind}", True, f"{summary}, each A={ref_a:.6g} P={ref_p:.6g}")
     except CheckError as e:

@@ -392,6 +392,9 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let ncont = ((x1 - x0 - 2 * cnt_c - cont) / (cont + cnt_b) + 1).max(1);
     // spread the ring contacts evenly along the rail, on the 5 nm grid
     let span = x1 - x0 - 2 * cnt_c - cont;
+    if ncont == 1 && (x1 - x0 - cont) / 2 < tech.rule("DigiBnd:Cnt.c")? {
+        return Err(err(format!("{}: a {} um ring cannot hold a contact (Cnt.c in DigiBnd)", sym.file, crate::geom::um(x1 - x0))));
+    }
     for (net, y) in [(vss, tech.t("ring.cont_y_ptap")?), (vdd, tech.t("ring.cont_y_ntap")?)] {
         for i in 0..ncont {
             let cx = if ncont == 1 { x0 + (x1 - x0 - cont) / 2 } else { x0 + cnt_c + (span * i / (ncont - 1)) / 5 * 5 };
@@ -428,7 +431,7 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         let (a, p) = ring_area_perimeter(x0, x1, bottom, top, side);
         let t = sch.taps.iter().find(|t| t.model == model).unwrap();
         let (sa, sp) = (sch.tap_param(t, "a"), sch.tap_param(t, "p"));
-        let drawn = format!("A={:.4}p P={:.3}u", a as f64 / 1e6, p as f64 / 1e3);
+        let drawn = format!("A={:.5}p P={:.3}u", a as f64 / 1e6, p as f64 / 1e3);
         match (sa, sp) {
             (Some(sa), Some(sp)) if ((sa * 1e18).round() as i64 - a).abs() <= 1 && ((sp * 1e9).round() as i64 - p).abs() <= 1 => {}
             _ => return Err(at(&sch.file, t.line, format!("{}: the drawn {model} ring has {drawn}", t.name))),
@@ -438,8 +441,9 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let (nt0, nt1) = tech.tpair("ring.ntap_top")?;
     labels.push(Label { layer: "TEXT".into(), x: w / 2, y: (rb0 + rb1) / 2, text: "sub!".into() });
     labels.push(Label { layer: "TEXT".into(), x: w / 2, y: (nt0 + nt1) / 2, text: "well".into() });
-    // outline
+    // outline; DigiBnd marks the cell as digital (section 8.1 relaxes Cnt.c inside it)
     shapes.push(Shape::new("prBoundary", Rect::new(0, 0, w, height), None));
+    shapes.push(Shape::new("DigiBnd", Rect::new(0, 0, w, height), None));
 
     shapes.extend(nrow.shapes);
     shapes.extend(prow.shapes);

@@ -43,6 +43,12 @@ impl Tech {
             }
         }
         let mut rules = BTreeMap::new();
+        if let Some(dt) = kit.get("rules_digibnd").and_then(|v| v.as_table()) {
+            for (name, v) in dt {
+                let x = v.as_float().ok_or_else(|| err(format!("{}: rule {name} is not a number", kit_file.display())))?;
+                rules.insert(format!("DigiBnd:{name}"), x);
+            }
+        }
         let rt = kit
             .get("rules")
             .and_then(|v| v.as_table())
@@ -58,7 +64,8 @@ impl Tech {
         Ok(Tech { layers, rules, template, template_file: template_file.display().to_string() })
     }
 
-    /// A kit rule by its name in the layout rules, in nm (areas: use rule_um).
+    /// A kit rule by its name in the layout rules, in nm (areas: use rule_um); "DigiBnd:NAME"
+    /// is the rule as section 8.1 relaxes it inside DigiBnd.
     pub fn rule(&self, name: &str) -> Result<i64> {
         self.rule_um(name).map(nm)
     }

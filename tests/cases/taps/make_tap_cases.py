@@ -8,9 +8,9 @@ Run with $PYTHON_EXE (klayout module):
 
 Without --from-gds it draws INV_RING_OK, a 4-site inverter (sg13_lv_nmos W=0.74/L=0.13, sg13_lv_pmos
 W=1.12/L=0.13) with the rails, pSD, NWell and both tap rings placed by tech/template.toml. With --from-gds it
-takes CELL from a library instead. From that good cell it derives
-  <good>_BROKEN    a 0.20 um gap cut through the ptap1 ring's upper side (ring not closed),
-  <good>_TOUCHING  both rings grown out to the cell edges they run along (inset 0), so abutted rings merge,
+takes CELL from a library instead. From that good cell (name less a trailing _OK) it derives
+  *_BROKEN    a 0.20 um gap cut through the ptap1 ring's upper side, so the ring is not closed;
+  *_TOUCHING  both rings grown out to the cell edges they run along (inset 0), so abutted rings merge;
 each with a CDL whose tap A and P are those of the drawn ring, as a layout generator would write them.
 Nothing here is committed as GDS: the tests run this into a temporary folder.
 """
@@ -277,8 +277,9 @@ def main():
         cdl = good_cdl(good.name, ring_ap(layout, good))
         block = cdl.strip().splitlines()[1:]
 
-    broken = derive_broken(layout, good, good.name + "_BROKEN")
-    touching = derive_touching(layout, good, good.name + "_TOUCHING")
+    base = good.name[:-3] if good.name.upper().endswith("_OK") else good.name
+    broken = derive_broken(layout, good, base + "_BROKEN")
+    touching = derive_touching(layout, good, base + "_TOUCHING")
     for cell in (broken, touching):
         cdl += renamed_cdl(block, good.name, cell.name, ring_ap(layout, cell))
     layout.write(str(args.out / "taps.gds"))

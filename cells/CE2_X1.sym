@@ -1,0 +1,8 @@
+# CE2_X1 sticks: two series stacks, A next to the rails and B next to Y; Y and B leave on Metal2.
+cell CE2_X1
+schematic CE2_X1.cdl
+nmos MN1 MN2
+pmos MP1 MP2
+pin A input m1 track 7 sites 0-1
+pin B input m2 site 2 tracks 2-12
+pin Y tristate m2 site 3 tracks 2-12
