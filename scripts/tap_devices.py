@@ -4,12 +4,17 @@
 Run with $PYTHON_EXE (it needs the klayout Python module, and klayout on PATH for the kit's run_lvs.py):
 
     $PYTHON_EXE scripts/tap_devices.py --gds LIB.gds --cdl LIB.cdl CELL [CELL ...] [--jobs N]
+    $PYTHON_EXE scripts/tap_devices.py --gds 'build/gds/{cell}.gds' --cdl 'build/cdl/{cell}.cdl' CELL ...
+
+("{cell}" in --gds or --cdl stands for each cell's name, for one file a cell.)
 
 For each cell, in its own run folder build/taps/CELL (one folder a worker):
   inputs      the GDS and the CDL exist, the GDS holds the cell, the CDL has its .SUBCKT.
   ptap1 ring  p+ Activ (Activ in pSD) on the Substrate (40/0) polygon that a TEXT (63/0) "sub!" label
               touches, outside NWell, as the kit's deck derives it: one closed ring (one polygon with one
               hole), every NMOS gate in its hole, at least the template's ring inset from every cell edge.
+              A cell without NMOS gates that is too narrow for a ring (a one-site filler) may carry a
+              plain rectangle instead; any other shape without a hole is a broken ring.
   ntap1 ring  n+ Activ in the NWell polygon that a TEXT (63/0) "well" label touches: the same, with the
               PMOS gates.
   lone LVS    the kit's run_lvs.py on the lone cell against its CDL (which lists the ring's ptap1 and
@@ -175,10 +180,12 @@ def check_ring(kind, tie, gates, box, inset, dbu, grid):
         return False, f"broken: {len(polys)} separate pieces, expected one closed ring", None, None
     ring = polys[0]
     area, perim = ring.area() * dbu * dbu, ring.perimeter() * dbu
-    if ring.holes() != 1:
+    solid = ring.holes() == 0 and ring.area() == ring.bbox().area() and gates.is_empty()
+    if ring.holes() != 1 and not solid:
         what = "not closed (no hole)" if ring.holes() == 0 else f"{ring.holes()} holes, expected one"
         return False, f"broken: {what}, A={area:.6g} P={perim:.6g}", area, perim
-    hole = db.Region(db.Polygon(list(ring.each_point_hole(0))))
+    # A cell too narrow for a ring (one site) and without gates may carry a plain rectangle.
+    hole = db.Region() if solid else db.Region(db.Polygon(list(ring.each_point_hole(0))))
     outside = gates.merged() - hole
     if not outside.is_empty():
         b = outside.bbox()
@@ -191,9 +198,9 @@ def check_ring(kind, tie, gates, box, inset, dbu, grid):
     if least * dbu < inset - grid / 2:
         return False, (f"ring {least * dbu:.3f} um from the {edge} cell edge, template inset {inset:g} um: "
                        f"abutted rings come closer than {2 * inset:g} um"), area, perim
-    n_gates = gates.merged().count()
-    return True, (f"closed around {n_gates} {gate_kind} gate(s), inset {least * dbu:.3f} um, "
-                  f"A={area:.6g} um2 P={perim:.6g} um"), area, perim
+    shape = (f"solid rectangle, no {gate_kind} gates to enclose" if solid else
+             f"closed around {gates.merged().count()} {gate_kind} gate(s)")
+    return True, f"{shape}, inset {least * dbu:.3f} um, A={area:.6g} um2 P={perim:.6g} um", area, perim
 
 
 def tap_ties(layout, cell):
@@ -380,6 +387,8 @@ def same(a, b):
 
 def check_cell(cell_name, opts):
     run_dir = opts.build_dir / folder_name(cell_name)
+    gds = Path(str(opts.gds).replace("{cell}", cell_name))
+    cdl = Path(str(opts.cdl).replace("{cell}", cell_name))
     result = CellResult(cell_name, run_dir)
     later = ("ptap1 ring", "ntap1 ring", "lone LVS", "array ptap1", "array ntap1")
 
@@ -393,25 +402,25 @@ def check_cell(cell_name, opts):
         problems.append("klayout not found on PATH (the kit's run_lvs.py runs it)")
     if opts.template_error:
         problems.append(opts.template_error)
-    if not opts.gds.is_file():
-        problems.append(f"GDS not found: {opts.gds}")
-    if not opts.cdl.is_file():
-        problems.append(f"schematic not found: {opts.cdl}")
-    elif cell_name.lower() not in cdl_subckts(opts.cdl):
-        problems.append(f"schematic {opts.cdl} has no .SUBCKT {cell_name}")
+    if not gds.is_file():
+        problems.append(f"GDS not found: {gds}")
+    if not cdl.is_file():
+        problems.append(f"schematic not found: {cdl}")
+    elif cell_name.lower() not in cdl_subckts(cdl):
+        problems.append(f"schematic {cdl} has no .SUBCKT {cell_name}")
     layout = cell = box = None
-    if opts.gds.is_file():
+    if gds.is_file():
         with KLAYOUT_LOCK:
             try:
                 layout = db.Layout()
-                layout.read(str(opts.gds))
+                layout.read(str(gds))
                 cell = layout.cell(cell_name)
                 if cell is None:
-                    problems.append(f"cell {cell_name} not in {opts.gds}")
+                    problems.append(f"cell {cell_name} not in {gds}")
                 else:
                     box, box_from = cell_box(layout, cell)
             except (RuntimeError, CheckError) as e:
-                problems.append(f"{opts.gds}: {e}")
+                problems.append(f"{gds}: {e}")
     if problems:
         result.add("inputs", False, "; ".join(problems))
         for check in later:
@@ -434,7 +443,7 @@ def check_cell(cell_name, opts):
     # Both kit runs side by side.
     lone_job = start_kit(opts.deck, run_dir / "lone",
                          ["--layout", str(run_dir / "lone.gds"), "--topcell", cell_name,
-                          "--netlist", str(opts.cdl.resolve())])
+                          "--netlist", str(cdl.resolve())])
     array_job = start_kit(opts.deck, run_dir / "array",
                           ["--layout", str(run_dir / "array.gds"), "--topcell", array_top,
                            "--net_only", "--no_simplify"])
@@ -505,8 +514,9 @@ def save(result):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("cells", nargs="+", metavar="CELL", help="cells to check")
-    ap.add_argument("--gds", required=True, type=Path, help="GDS holding the cells")
-    ap.add_argument("--cdl", required=True, type=Path, help="CDL schematic with a .SUBCKT for each cell")
+    ap.add_argument("--gds", required=True, type=Path, help="GDS holding the cells ({cell}: the cell's name)")
+    ap.add_argument("--cdl", required=True, type=Path,
+                    help="CDL schematic with a .SUBCKT for each cell ({cell}: the cell's name)")
     ap.add_argument("--jobs", type=int, default=1, help="cells checked at once (each runs two kit jobs)")
     ap.add_argument("--build-dir", type=Path, default=REPO / "build" / "taps", help="run folders go here")
     ap.add_argument("--template", type=Path, default=REPO / "tech" / "template.toml", help="row template")

@@ -196,3 +196,35 @@ def test_extracted_taps_are_read_with_units(tmp_path):
     assert devices == 3
     assert found["ntap1"] == [pytest.approx((1.542, 17.44))]
     assert found["ptap1"] == [pytest.approx((1.5381, 15.56))]
+
+
+def test_ring_shapes(tmp_path):
+    """Closed ring passes; a C shape fails with or without gates; a plain rectangle passes only without
+    gates (a one-site filler); a gate outside the ring fails."""
+    taps = load_script()
+    import klayout.db as db
+
+    def region(*boxes):
+        r = db.Region()
+        for b in boxes:
+            r.insert(db.Box(*b))
+        return r.merged()
+
+    cell = db.Box(0, 0, 1920, 6300)
+    ring = region((105, 105, 1815, 2690)) - region((285, 405, 1635, 2540))
+    c_shape = ring - region((860, 2500, 1060, 2700))
+    bar = region((105, 105, 375, 2690))
+    gate_in, gate_out = region((835, 1360, 965, 2100)), region((835, 2900, 965, 3000))
+
+    def ok(tie, gates):
+        return taps.check_ring("ptap1", tie, gates, cell, 0.105, 0.001, 0.005)[0]
+
+    assert ok(ring, gate_in)
+    assert ok(ring, db.Region())
+    assert not ok(c_shape, gate_in)
+    assert not ok(c_shape, db.Region())
+    assert ok(bar, db.Region())
+    assert not ok(bar, gate_in)
+    assert not ok(ring, gate_in + gate_out)
+    assert not ok(db.Region(), gate_in)
+    assert not ok(ring.moved(-105, 0), gate_in.moved(-105, 0))  # inset 0 on the left

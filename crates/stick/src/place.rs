@@ -363,7 +363,7 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let fit = ((need + site - 1) / site).max(1);
     let sites = match sym.sites {
         Some(s) if s < fit => {
-            return Err(at(&sym.file, 1, format!("sites {s}: the devices need {fit}")));
+            return Err(at(&sym.file, sym.sites_line, format!("sites {s}: the devices need {fit}")));
         }
         Some(s) => s,
         None => fit,

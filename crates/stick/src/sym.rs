@@ -2,6 +2,7 @@
 //! where diffusion breaks, the pins on named tracks and sites, and the inner nets to label.
 //! Sticks carry no connectivity: every net comes from the schematic they name.
 //!
+//! ```text
 //!     cell INV_X1
 //!     schematic INV_X1.cdl                  # relative to the .sym
 //!     sites 4                               # optional; default: the least that fits
@@ -11,6 +12,7 @@
 //!     pin A input m1 track 7 sites 1-2      # Metal1 bar on track 7 from site 1 to site 2
 //!     pin Y output m2 site 3 tracks 4-10    # Metal2 bar on site 3 from track 4 to track 10
 //!     label N1                              # Metal1 text on an inner net
+//! ```
 use crate::error::{at, Result};
 use std::path::{Path, PathBuf};
 
@@ -51,6 +53,7 @@ pub struct Sym {
     pub schematic: PathBuf,
     pub schematic_line: usize,
     pub sites: Option<i64>,
+    pub sites_line: usize,
     pub supply: (String, String),
     pub nmos: Vec<RowItem>,
     pub pmos: Vec<RowItem>,
@@ -108,6 +111,7 @@ impl Sym {
             schematic: PathBuf::new(),
             schematic_line: 0,
             sites: None,
+            sites_line: 1,
             supply: ("VDD".into(), "VSS".into()),
             nmos: vec![],
             pmos: vec![],
@@ -148,6 +152,7 @@ impl Sym {
                         return Err(at(&file, n, "sites must be 1 or more"));
                     }
                     sym.sites = Some(v);
+                    sym.sites_line = n;
                 }
                 "supply" => {
                     arity(3, "supply VDDNET VSSNET")?;

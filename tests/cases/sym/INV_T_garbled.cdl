@@ -1,0 +1,7 @@
+* INV_T with a MOS line that lacks its model: a garbled schematic.
+.SUBCKT INV_T A Y VDD VSS
+MN Y A VSS sub! W=0.74u L=0.13u
+MP Y A VDD well sg13_lv_pmos W=1.12u L=0.13u
+R1 VSS sub! ptap1 A=1.5381p P=15.560u
+R2 VDD well ntap1 A=1.5420p P=17.440u
+.ENDS

@@ -1,0 +1,7 @@
+# expect: INV_T_garbled.cdl:3: a MOS line is
+cell INV_T
+schematic INV_T_garbled.cdl
+nmos MN
+pmos MP
+pin A input m1 track 7 sites 0-1
+pin Y output m2 site 2 tracks 3-11

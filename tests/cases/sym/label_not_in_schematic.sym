@@ -1,0 +1,8 @@
+# expect: label_not_in_schematic.sym:8: label N7: no such net
+cell INV_T
+schematic INV_T.cdl
+nmos MN
+pmos MP
+pin A input m1 track 7 sites 0-1
+pin Y output m2 site 2 tracks 3-11
+label N7
