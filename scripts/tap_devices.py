@@ -17,9 +17,11 @@ For each cell, in its own run folder build/taps/CELL (one folder a worker):
               plain rectangle instead; any other shape without a hole is a broken ring.
   ntap1 ring  n+ Activ in the NWell polygon that a TEXT (63/0) "well" label touches: the same, with the
               PMOS gates.
-  lone LVS    the kit's run_lvs.py on the lone cell against its CDL (which lists the ring's ptap1 and
-              ntap1, e.g. "R1 VSS sub! ptap1 A=1.5381p P=15.56u") must match, and the extraction must
-              hold exactly one ptap1 and one ntap1.
+  lone LVS    the kit's run_lvs.py (--run_mode flat, its defaults otherwise) on the lone cell against its
+              CDL, which lists the ring's taps as "R1 VSS sub! ptap1 A=1.5381p P=15.56u" and
+              "R2 VDD well ntap1 A=1.542p P=17.44u" (A in um2 as p, P in um as u; compared exactly), must
+              match, and the extraction must hold exactly one ptap1 and one ntap1. run_lvs.py exits 0 on
+              a mismatch too: the verdict is read from its log.
   array       the cell abutted 4 columns (R0, R0, MY, R0) x 3 rows (R0, MX, R0), so that right-left,
               right-right and left-left edges meet and rows share both the VDD and the VSS rail; the
               kit's deck extracts it flat with --net_only --no_simplify (simplify would merge parallel
@@ -285,6 +287,14 @@ def finish_kit(job, timeout):
     return time.monotonic() - t0
 
 
+def stop_kit(job):
+    proc, out, _ = job
+    if proc.poll() is None:
+        os.killpg(proc.pid, signal.SIGKILL)
+        proc.wait()
+    out.close()
+
+
 def tail(path, lines=3):
     try:
         text = Path(path).read_text(errors="replace").strip().splitlines()
@@ -361,8 +371,8 @@ def lvs_mismatches(lvsdb, limit=6):
         def device(d):
             if d is None:
                 return "-"
-            params = " ".join(f"{p.name}={d.parameter(p.id()):.6g}" for p in d.device_class().parameter_definitions()
-                              if p.name in ("A", "P", "W", "L"))
+            params = " ".join(f"{p.name}={d.parameter(p.id()):.6g}"
+                              for p in d.device_class().parameter_definitions() if p.name in ("A", "P", "W", "L"))
             return f"{d.device_class().name} {d.expanded_name()} {params}".strip()
 
         for cp in xref.each_circuit_pair():
@@ -448,48 +458,56 @@ def check_cell(cell_name, opts):
                           ["--layout", str(run_dir / "array.gds"), "--topcell", array_top,
                            "--net_only", "--no_simplify"])
 
-    lone_taps = None
     try:
-        seconds = finish_kit(lone_job, opts.timeout)
-        match = lvs_verdict(run_dir / "lone" / "lone.log")
-        lone_taps, _ = read_taps(run_dir / "lone" / "lone_extracted.cir")
-        counts = {k: len(v) for k, v in lone_taps.items()}
-        found = ", ".join(f"{counts[k]} {k}" + "".join(f" A={a:.6g} P={p:.6g}" for a, p in lone_taps[k])
-                          for k in TAPS)
-        if not match:
-            why = "; ".join(lvs_mismatches(run_dir / "lone" / "lone.lvsdb"))
-            result.add("lone LVS", False, f"netlists don't match ({seconds:.1f} s): {why}; "
-                                          f"extracted {found}; see {run_dir / 'lone'}")
-        elif counts != {"ptap1": 1, "ntap1": 1}:
-            result.add("lone LVS", False, f"netlists match but extracted {found}: expected one ptap1 and one ntap1")
-        else:
-            result.add("lone LVS", True, f"netlists match ({seconds:.1f} s), extracted {found}")
-    except CheckError as e:
-        result.add("lone LVS", False, str(e))
-
-    try:
-        seconds = finish_kit(array_job, opts.timeout)
-        array_taps, _ = read_taps(run_dir / "array" / "array_extracted.cir")
-        for kind in TAPS:
-            got = array_taps[kind]
-            summary = f"{len(got)} {kind} for {placed} placed cells ({seconds:.1f} s)"
-            if lone_taps is None or len(lone_taps[kind]) != 1:
-                result.add(f"array {kind}", False, f"{summary}; no single lone-cell {kind} to compare A and P with")
-                continue
-            ref_a, ref_p = lone_taps[kind][0]
-            odd = sorted({(round(a, 6), round(p, 6)) for a, p in got if not (same(a, ref_a) and same(p, ref_p))})
-            if len(got) != placed or odd:
-                shown = ", ".join(f"A={a:g} P={p:g}" for a, p in odd[:4])
-                why = ("rings merge with a neighbour's" if len(got) < placed else
-                       "more devices than rings" if len(got) > placed else "A or P differ from the lone cell's")
-                result.add(f"array {kind}", False,
-                           f"{why}: {summary}, lone cell A={ref_a:.6g} P={ref_p:.6g}"
-                           + (f", in the array also {shown}" if shown else ""))
+        lone_taps = None
+        try:
+            seconds = finish_kit(lone_job, opts.timeout)
+            match = lvs_verdict(run_dir / "lone" / "lone.log")
+            lone_taps, _ = read_taps(run_dir / "lone" / "lone_extracted.cir")
+            counts = {k: len(v) for k, v in lone_taps.items()}
+            found = ", ".join(f"{counts[k]} {k}" + "".join(f" A={a:.6g} P={p:.6g}" for a, p in lone_taps[k])
+                              for k in TAPS)
+            if not match:
+                why = "; ".join(lvs_mismatches(run_dir / "lone" / "lone.lvsdb"))
+                result.add("lone LVS", False, f"netlists don't match ({seconds:.1f} s): {why}; "
+                                              f"extracted {found}; see {run_dir / 'lone'}")
+            elif counts != {"ptap1": 1, "ntap1": 1}:
+                result.add("lone LVS", False,
+                           f"netlists match but extracted {found}: expected one ptap1 and one ntap1")
             else:
-                result.add(f"array {kind}", True, f"{summary}, each A={ref_a:.6g} P={ref_p:.6g}")
-    except CheckError as e:
-        for kind in TAPS:
-            result.add(f"array {kind}", False, str(e))
+                result.add("lone LVS", True, f"netlists match ({seconds:.1f} s), extracted {found}")
+        except CheckError as e:
+            result.add("lone LVS", False, str(e))
+
+        try:
+            seconds = finish_kit(array_job, opts.timeout)
+            array_taps, _ = read_taps(run_dir / "array" / "array_extracted.cir")
+            for kind in TAPS:
+                got = array_taps[kind]
+                summary = f"{len(got)} {kind} for {placed} placed cells ({seconds:.1f} s)"
+                if lone_taps is None or len(lone_taps[kind]) != 1:
+                    result.add(f"array {kind}", False,
+                               f"{summary}; no single lone-cell {kind} to compare A and P with")
+                    continue
+                ref_a, ref_p = lone_taps[kind][0]
+                odd = sorted({(round(a, 6), round(p, 6)) for a, p in got
+                              if not (same(a, ref_a) and same(p, ref_p))})
+                if len(got) != placed or odd:
+                    shown = ", ".join(f"A={a:g} P={p:g}" for a, p in odd[:4])
+                    why = ("rings merge with a neighbour's" if len(got) < placed else
+                           "more devices than rings" if len(got) > placed else
+                           "A or P differ from the lone cell's")
+                    result.add(f"array {kind}", False,
+                               f"{why}: {summary}, lone cell A={ref_a:.6g} P={ref_p:.6g}"
+                               + (f", in the array also {shown}" if shown else ""))
+                else:
+                    result.add(f"array {kind}", True, f"{summary}, each A={ref_a:.6g} P={ref_p:.6g}")
+        except CheckError as e:
+            for kind in TAPS:
+                result.add(f"array {kind}", False, str(e))
+    finally:
+        for job in (lone_job, array_job):  # none left running whatever went wrong
+            stop_kit(job)
     return result
 
 

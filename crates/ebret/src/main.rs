@@ -32,7 +32,7 @@ fn load(sym_path: &Path, tech: &Tech, layers: Layers) -> Result<Cell> {
     let sch = Schematic::parse(&sym.schematic).map_err(|e| at(&sym.file, sym.schematic_line, e))?;
     let placed = place(&sym, &sch, tech)?;
     let routed = route::route(&placed, tech, layers)?;
-    let sources = format!("{} and {}", sym.file, sch.file.replace("/./", "/"));
+    let sources = format!("{}, {} and the template in tech/", sym.file, sch.file.replace("/./", "/"));
     Ok(Cell { placed, routed, sources })
 }
 

@@ -133,3 +133,42 @@ fn every_cell_and_the_widest_case_build_the_same_bytes_twice() {
         assert_eq!(std::fs::read(&f).unwrap(), std::fs::read(&g).unwrap(), "{} differs between builds", f.display());
     }
 }
+
+#[test]
+fn labels_put_metal1_text_on_inner_nets() {
+    let out = scratch("labels");
+    let (ok, msg) = ebret(&["build", "tests/cases/sym/labelled.sym"], &out);
+    assert!(ok, "{msg}");
+    let lib = gds21::GdsLibrary::load(out.join("gds/CE2_X1.gds")).unwrap();
+    let mut texts = vec![];
+    for e in &lib.structs[0].elems {
+        if let gds21::GdsElement::GdsTextElem(t) = e {
+            texts.push((t.string.clone(), t.layer, t.texttype));
+        }
+    }
+    for net in ["NN", "NP"] {
+        assert!(texts.contains(&(net.to_string(), 8, 25)), "no Metal1 text {net} in {texts:?}");
+    }
+    // pins keep Metal1.text / Metal2.text, tap labels TEXT
+    assert!(texts.contains(&("sub!".to_string(), 63, 0)));
+    assert!(texts.contains(&("well".to_string(), 63, 0)));
+    assert!(texts.contains(&("Y".to_string(), 10, 25)));
+}
+
+#[test]
+fn the_longer_row_sets_the_width_in_either_order() {
+    let dir = root().join("tests/cases/sym");
+    let mut n = 0;
+    for name in ["nmos_longer", "pmos_longer"] {
+        let p = dir.join(format!("{name}.sym"));
+        let text = std::fs::read_to_string(&p).unwrap();
+        let want = text.lines().next().and_then(|l| l.strip_prefix("# width: ")).unwrap().split_whitespace().next().unwrap().to_string();
+        let out = scratch(name);
+        let (ok, msg) = ebret(&["build", p.to_str().unwrap()], &out);
+        assert!(ok, "{msg}");
+        let lef = std::fs::read_to_string(out.join("lef/NOR2_T.lef")).unwrap();
+        assert!(lef.contains(&format!("SIZE {want} BY 6.3 ;")), "{name}: want width {want} in\n{lef}");
+        n += 1;
+    }
+    assert_eq!(n, 2);
+}

@@ -1,0 +1,82 @@
+# ebret
+
+A radiation-hardened standard-cell library for IHP SG13G2 at 1.2 V, for payload controllers that
+are power-gated most of the orbit. The cells are built from source: sticks (`cells/NAME.sym`) and
+a schematic (`cells/NAME.cdl`) go through `ebret build`, which places the devices on the row
+template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
+
+## Set-up
+
+    make          # every cell and view into build/ (GDS, LEF, CDL, the site LEF)
+    make check    # cargo tests, script tests, the builds, the ring check, then signoff, whole
+
+`make check` is the test command; `.ci/run` installs what it uses and calls it.
+
+## Tools the project needs
+
+- **signoff** (on PATH): the project's sign-off. `make check` ends with
+  `signoff run signoff/ebret.toml`, whole, and fails when it fails. Its last line is the verdict:
+  only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item is a row of
+  `signoff/pending`, which CI prints; no release while it holds a row.
+- Rust (cargo; crates from crates.io, pinned by Cargo.lock; `gds21` writes GDS).
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and a Python with KLayout's `klayout` module in
+  `$PYTHON_EXE` (the kit's KLayout LVS deck runs under it for the ring check).
+
+## Repository
+
+| path | what |
+|---|---|
+| `crates/stick` | .sym and CDL parsers, the template and kit rules, placement |
+| `crates/route` | grid router on Metal1 and Metal2 with Via1, its own notch fill and metal check |
+| `crates/ebret` | the `ebret` command and its GDS, LEF and CDL writers |
+| `tech/sg13g2.toml` | kit layer numbers and every rule the generator obeys, by kit rule name |
+| `tech/template.toml` | the row template: height, site, rails, rings, wells, device bands |
+| `cells/` | per cell: `.sym` sticks, `.cdl` schematic (its own source), `.v` functional model |
+| `lef/` | committed LEF abstracts, generated; signoff's `rebuilt` compares them with build/lef |
+| `scripts/tap_devices.py` | own check of the tap rings with the kit's KLayout LVS deck |
+| `signoff/` | `ebret.toml` (configuration), `ebret.limits.toml` (locked specification), `pending` |
+| `tests/` | `cases/` (inputs the project writes), `fixtures/`, `faults/`; Python tests of the scripts |
+| `docs/` | `review.md` (design-review findings and what covers each), `cells.md` (sizes) |
+
+## Commands
+
+    ebret build cells/INV_X1.sym -o build/             # build/gds, build/lef, build/cdl
+    ebret route cells/CE2_X1.sym --layers m1,m2 --report
+    ebret site -o build/                                # build/lef/ebret_site.lef
+
+`route --report` prints each net's layers, Metal1 and Metal2 length, vias and the tracks used, and
+the nets it could not route; it exits non-zero when any net is unrouted. Bad input (a garbled line,
+a device or net the schematic lacks, a schematic device the sticks omit, an unknown layer, a pin off
+the track grid, a missing schematic) stops with FILE:LINE and writes nothing.
+
+## Sticks (.sym)
+
+    cell CE2_X1
+    schematic CE2_X1.cdl                   # relative to the .sym; nets come only from it
+    sites 5                                # optional: the least that fits by default
+    nmos MN1 MN2                           # left to right; '|' breaks the diffusion
+    pmos MP1 MP2
+    pin A input m1 track 7 sites 0-1       # Metal1 bar on track 7, site 0 to site 1 centre
+    pin Y tristate m2 site 3 tracks 2-12   # Metal2 bar on the site 3 centre, track 2 to 12
+    label NN                               # Metal1 text on an inner net (benches, seu, spacing)
+
+Devices turn to share diffusion with their left neighbour; a diffusion whose net meets only its
+two gates stays uncontacted. Each gate has its own GatPoly contact pad in the pad row next to its
+device row: gates never cross the tap rings, so the router joins NMOS and PMOS gates on Metal1.
+GatPoly is drawn by placement (gate stems and pads) and is not a routing layer.
+
+## Template
+
+Height 6.30 um (15 Metal1 tracks of 0.42), site `ebret_site` 0.48 um, VDD and VSS rails on
+Metal1, 0.67 um wide, centred on the cell edges. A closed ptap1 ring (in pSD, marked by Substrate
+and the TEXT "sub!") surrounds the NMOS and a closed ntap1 ring (in NWell, TEXT "well") surrounds
+the PMOS, each inset 0.105 um from every edge so that neighbours' rings sit 0.21 um apart and never
+merge. NWell and pSD run to (NWell past) the edges, so cells abut at any site in either flip.
+DigiBnd covers every cell. Every number is worked out from the kit's rules in `tech/template.toml`.
+
+Known limit of the kit's KLayout LVS deck: its ntap1 WELL terminal is the NWell polygon, which
+merges across abutted cells, so in an array it extracts the ntap1 devices at the array's top level
+and no per-cell CDL matches an array in that deck. `scripts/tap_devices.py` therefore matches each
+lone cell against its schematic and, in abutted arrays in both flips, counts one ptap1 and one
+ntap1 per ring with the lone cell's A and P. signoff's LVS (taps as wires) is the LVS of rows and
+blocks.
