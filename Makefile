@@ -40,7 +40,7 @@ build/taps/report.txt: $(GDS) $(CELLS:%=cells/%.cdl) scripts/tap_devices.py
 
 test: $(EBRET)
 	$(STAGE) cargo-test cargo test --release --locked
-	$(STAGE) script-tests $(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py' -v
+	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
 
 check: test all build/taps/report.txt
 	$(STAGE) signoff signoff run signoff/ebret.toml
