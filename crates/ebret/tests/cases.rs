@@ -172,3 +172,30 @@ fn the_longer_row_sets_the_width_in_either_order() {
     }
     assert_eq!(n, 2);
 }
+
+#[test]
+fn same_net_gates_join_on_gatpoly() {
+    // tests/cases/sym/fingers.sym: two fingers a row at a contacted gate pitch of 0.51 um with
+    // 0.30 um pads, so each row's strap is 0.51 + 0.30 = 0.81 um long: 1.62 um in all (by hand)
+    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
+        .args(["route", "tests/cases/sym/fingers.sym", "--report"])
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let s = String::from_utf8_lossy(&o.stdout);
+    assert!(o.status.success(), "{s}");
+    let a = s.lines().find(|l| l.starts_with("A ")).unwrap_or_else(|| panic!("no row for A in\n{s}"));
+    let f: Vec<&str> = a.split_whitespace().collect();
+    assert_eq!(f[1], "GatPoly,Metal1", "{a}");
+    assert_eq!(f[2], "1.62", "{a}");
+    // without poly the same gates join on Metal1 alone
+    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
+        .args(["route", "tests/cases/sym/fingers.sym", "--layers", "m1,m2", "--report"])
+        .current_dir(root())
+        .output()
+        .unwrap();
+    let s = String::from_utf8_lossy(&o.stdout);
+    assert!(o.status.success(), "{s}");
+    let a = s.lines().find(|l| l.starts_with("A ")).unwrap();
+    assert!(a.split_whitespace().nth(1) == Some("Metal1"), "{a}");
+}

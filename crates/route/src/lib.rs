@@ -17,6 +17,7 @@ use stick::tech::Tech;
 pub struct NetReport {
     pub net: String,
     pub layers: BTreeSet<String>,
+    pub length_poly: i64,
     pub length_m1: i64,
     pub length_m2: i64,
     pub vias: usize,
@@ -33,19 +34,23 @@ pub struct Routed {
 /// Which layers the router may use.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Layers {
+    pub poly: bool,
     pub m1: bool,
     pub m2: bool,
 }
 
 impl Layers {
-    /// Parses "m1,m2"; an unknown layer is an error.
+    pub const ALL: Layers = Layers { poly: true, m1: true, m2: true };
+
+    /// Parses "poly,m1,m2"; an unknown layer is an error.
     pub fn parse(s: &str) -> Result<Layers> {
-        let mut l = Layers { m1: false, m2: false };
+        let mut l = Layers { poly: false, m1: false, m2: false };
         for t in s.split(',') {
             match t.trim() {
+                "poly" => l.poly = true,
                 "m1" => l.m1 = true,
                 "m2" => l.m2 = true,
-                x => return Err(err(format!("unknown layer '{x}': the router uses m1 and m2"))),
+                x => return Err(err(format!("unknown layer '{x}': the router uses poly, m1 and m2"))),
             }
         }
         if !l.m1 {
@@ -58,23 +63,69 @@ impl Layers {
 /// Attempts of the whole routing, each starting with the last failed net first.
 const ATTEMPTS: usize = 40;
 
-pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
-    let grid = Grid::new(p, tech, layers)?;
-    // terminals by net, joined where they already touch
-    let mut by_net: BTreeMap<String, Vec<Vec<Terminal>>> = BTreeMap::new();
-    for t in &p.terminals {
-        let groups = by_net.entry(t.net.clone()).or_default();
-        let mut joined: Vec<Terminal> = vec![t.clone()];
-        let mut keep = vec![];
-        for g in groups.drain(..) {
-            if g.iter().any(|u| u.layer == t.layer && u.rect.gaps(&t.rect) == (0, 0)) {
-                joined.extend(g);
-            } else {
-                keep.push(g);
+/// GatPoly straps in the pad rows: neighbouring gates of one row (no other gate between) that
+/// share a net are joined by a bar as tall as their pads, which keeps every pad rule. Their Metal1
+/// pads are bridged too: nothing else can pass between two pads, and a pad left alone would be
+/// under M1.d.
+fn poly_straps(p: &Placed) -> Vec<(usize, usize, Rect)> {
+    let mut v = vec![];
+    for row in [0u8, 1] {
+        let mut gates: Vec<(usize, Rect)> =
+            p.terminals.iter().enumerate().filter_map(|(i, t)| t.gate.filter(|g| g.1 == row).map(|g| (i, g.0))).collect();
+        gates.sort_by_key(|(_, r)| r.x0);
+        for w in gates.windows(2) {
+            let ((a, ra), (b, rb)) = (w[0], w[1]);
+            if p.terminals[a].net == p.terminals[b].net && ra.y0 == rb.y0 && ra.y1 == rb.y1 {
+                v.push((a, b, Rect::new(ra.x0, ra.y0, rb.x1, ra.y1)));
             }
         }
-        keep.push(joined);
-        *groups = keep;
+    }
+    v
+}
+
+pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
+    let grid = Grid::new(p, tech, layers)?;
+    let straps = if layers.poly { poly_straps(p) } else { vec![] };
+    // terminals by net, joined where they already touch or a strap joins them
+    let n = p.terminals.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    fn find(p: &mut [usize], i: usize) -> usize {
+        let mut r = i;
+        while p[r] != r {
+            r = p[r];
+        }
+        p[i] = r;
+        r
+    }
+    for i in 0..n {
+        for j in i + 1..n {
+            let (a, b) = (&p.terminals[i], &p.terminals[j]);
+            if a.net == b.net && a.layer == b.layer && a.rect.gaps(&b.rect) == (0, 0) {
+                let (x, y) = (find(&mut parent, i), find(&mut parent, j));
+                parent[x] = y;
+            }
+        }
+    }
+    for (a, b, _) in &straps {
+        let (x, y) = (find(&mut parent, *a), find(&mut parent, *b));
+        parent[x] = y;
+    }
+    let mut by_root: BTreeMap<usize, Vec<Terminal>> = BTreeMap::new();
+    for i in 0..n {
+        let r = find(&mut parent, i);
+        by_root.entry(r).or_default().push(p.terminals[i].clone());
+    }
+    let mut by_net: BTreeMap<String, Vec<Vec<Terminal>>> = BTreeMap::new();
+    for (_, g) in by_root {
+        by_net.entry(g[0].net.clone()).or_default().push(g);
+    }
+    let mut poly: Vec<Shape> = vec![];
+    let mut poly_len: BTreeMap<String, i64> = BTreeMap::new();
+    for (a, b, r) in &straps {
+        let net = &p.terminals[*a].net;
+        poly.push(Shape::new("GatPoly", *r, Some(net)));
+        poly.push(Shape::new("Metal1", p.terminals[*a].rect.bbox(&p.terminals[*b].rect), Some(net)));
+        *poly_len.entry(net.clone()).or_default() += r.w();
     }
     let (vdd, vss) = (&p.supply.0, &p.supply.1);
     let mut order: Vec<String> = by_net.iter().filter(|(_, g)| g.len() > 1).map(|(n, _)| n.clone()).collect();
@@ -92,6 +143,7 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     let mut last_fail: Vec<String> = vec![];
     for _ in 0..ATTEMPTS {
         let mut fixed: Vec<Shape> = p.shapes.iter().filter(|s| s.layer == "Metal1" || s.layer == "Metal2").cloned().collect();
+        fixed.extend(poly.iter().filter(|s| s.layer == "Metal1").cloned());
         let mut out = vec![];
         let mut reports = vec![];
         let mut failed = vec![];
@@ -106,6 +158,20 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
             }
         }
         if failed.is_empty() {
+            out.extend(poly.iter().cloned());
+            for (net, len) in &poly_len {
+                match reports.iter_mut().find(|r: &&mut NetReport| &r.net == net) {
+                    Some(r) => {
+                        r.length_poly += len;
+                        r.layers.insert("GatPoly".into());
+                    }
+                    None => {
+                        let mut r = NetReport { net: net.clone(), length_poly: *len, ..Default::default() };
+                        r.layers.insert("GatPoly".into());
+                        reports.push(r);
+                    }
+                }
+            }
             let mut all: Vec<Shape> = p.shapes.clone();
             all.extend(out.iter().cloned());
             let fills = check::fill_notches(&all, tech)?;

@@ -17,6 +17,9 @@ pub struct Terminal {
     pub layer: String,
     pub rect: Rect,
     pub what: String,
+    /// For a gate: its GatPoly pad and its row (0 NMOS, 1 PMOS), so that the router can join
+    /// same-net gates of a row on GatPoly in the pad row.
+    pub gate: Option<(Rect, u8)>,
 }
 
 #[derive(Clone, Debug)]
@@ -206,7 +209,7 @@ impl<'a> Ctx<'a> {
                 let ymax = *ys.iter().max().unwrap() + cont;
                 let strip = Rect::new(cx - cont / 2, ymin - m1_end, cx + cont / 2, ymax + m1_end);
                 shapes.push(Shape::new("Metal1", strip, Some(net)));
-                terms.push(Terminal { net: net.to_string(), layer: "Metal1".into(), rect: strip, what });
+                terms.push(Terminal { net: net.to_string(), layer: "Metal1".into(), rect: strip, what, gate: None });
                 Ok(())
             };
             // left end diffusion
@@ -221,7 +224,8 @@ impl<'a> Ctx<'a> {
                 let stem = if s < 0 { Rect::new(x, far - gat_c, x + l, pad_lo) } else { Rect::new(x, pad_hi, x + l, far + gat_c) };
                 shapes.push(Shape::new("GatPoly", stem, Some(&d.mos.g)));
                 let pw = pad.max(l);
-                shapes.push(Shape::new("GatPoly", Rect::new(gx - pw / 2, pad_lo, gx - pw / 2 + pw, pad_hi), Some(&d.mos.g)));
+                let poly_pad = Rect::new(gx - pw / 2, pad_lo, gx - pw / 2 + pw, pad_hi);
+                shapes.push(Shape::new("GatPoly", poly_pad, Some(&d.mos.g)));
                 let (c_lo, c_hi) = if s < 0 { (edge + pad_gap, edge + pad_gap + cont) } else { (edge - pad_gap - cont, edge - pad_gap) };
                 if c_lo - gat_d < pad_lo - gat_d || (c_lo - pad_lo) < cnt_d || (pad_hi - c_hi) < cnt_d || pad_gap < cnt_e {
                     return Err(err("tech/template.toml: gate pad row breaks Cnt.d or Cnt.e"));
@@ -229,7 +233,13 @@ impl<'a> Ctx<'a> {
                 shapes.push(Shape::new("Cont", Rect::new(gx - cont / 2, c_lo, gx + cont / 2, c_hi), Some(&d.mos.g)));
                 let m1 = Rect::new(gx - m1_pad_w / 2, c_lo, gx + m1_pad_w / 2, c_hi);
                 shapes.push(Shape::new("Metal1", m1, Some(&d.mos.g)));
-                terms.push(Terminal { net: d.mos.g.clone(), layer: "Metal1".into(), rect: m1, what: format!("{} gate", d.mos.name) });
+                terms.push(Terminal {
+                    net: d.mos.g.clone(),
+                    layer: "Metal1".into(),
+                    rect: m1,
+                    what: format!("{} gate", d.mos.name),
+                    gate: Some((poly_pad, if kind == Kind::N { 0 } else { 1 })),
+                });
                 x += l;
                 if i + 1 < isl.devs.len() {
                     let next_l = isl.devs[i + 1].mos.l;
@@ -379,8 +389,8 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let vdd_rail = Rect::new(0, height - rail / 2, w, height + rail / 2);
     shapes.push(Shape::new("Metal1", vss_rail, Some(vss)));
     shapes.push(Shape::new("Metal1", vdd_rail, Some(vdd)));
-    terminals.push(Terminal { net: vss.clone(), layer: "Metal1".into(), rect: vss_rail, what: "VSS rail".into() });
-    terminals.push(Terminal { net: vdd.clone(), layer: "Metal1".into(), rect: vdd_rail, what: "VDD rail".into() });
+    terminals.push(Terminal { net: vss.clone(), layer: "Metal1".into(), rect: vss_rail, what: "VSS rail".into(), gate: None });
+    terminals.push(Terminal { net: vdd.clone(), layer: "Metal1".into(), rect: vdd_rail, what: "VDD rail".into(), gate: None });
     // rings
     let inset = tech.t("ring.inset")?;
     let (x0, x1) = (inset, w - inset);
@@ -475,7 +485,7 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
             }
         };
         shapes.push(Shape::new(layer, rect, Some(&p.net)));
-        terminals.push(Terminal { net: p.net.clone(), layer: layer.into(), rect, what: format!("pin {}", p.net) });
+        terminals.push(Terminal { net: p.net.clone(), layer: layer.into(), rect, what: format!("pin {}", p.net), gate: None });
         pins.push(PinOut { net: p.net.clone(), dir: p.dir, layer: layer.into(), rect });
     }
     // inner-net labels on a Metal1 strip or pad of the net

@@ -41,11 +41,12 @@ template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
 ## Commands
 
     ebret build cells/INV_X1.sym -o build/             # build/gds, build/lef, build/cdl
-    ebret route cells/CE2_X1.sym --layers m1,m2 --report
+    ebret route cells/CE2_X1.sym --layers poly,m1,m2 --report
     ebret site -o build/                                # build/lef/ebret_site.lef
 
-`route --report` prints each net's layers, Metal1 and Metal2 length, vias and the tracks used, and
-the nets it could not route; it exits non-zero when any net is unrouted. Bad input (a garbled line,
+`route --report` prints each net's layers, GatPoly, Metal1 and Metal2 length, vias and the tracks
+used, and the nets it could not route; it exits non-zero when any net is unrouted. `--layers`
+chooses among poly, m1 and m2 (default all three; `build` uses all three). Bad input (a garbled line,
 a device or net the schematic lacks, a schematic device the sticks omit, an unknown layer, a pin off
 the track grid, a missing schematic) stops with FILE:LINE and writes nothing.
 
@@ -63,7 +64,9 @@ the track grid, a missing schematic) stops with FILE:LINE and writes nothing.
 Devices turn to share diffusion with their left neighbour; a diffusion whose net meets only its
 two gates stays uncontacted. Each gate has its own GatPoly contact pad in the pad row next to its
 device row: gates never cross the tap rings, so the router joins NMOS and PMOS gates on Metal1.
-GatPoly is drawn by placement (gate stems and pads) and is not a routing layer.
+On GatPoly the router joins neighbouring same-net gates of one row with a bar in the pad row
+(fingers of one device); Metal1 runs on a 0.06 um grid that also holds every strip's and pad's
+centre line, Metal2 only on site centres between tracks, Via1 where they meet.
 
 ## Template
 
