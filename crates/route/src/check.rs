@@ -9,7 +9,7 @@ fn layer_rules(tech: &Tech, layer: &str) -> Result<(i64, i64, f64)> {
     // (space, space beside a wide line, least area in um2)
     match layer {
         "Metal1" => Ok((tech.rule("M1.b")?, tech.rule("M1.e")?, tech.rule_um("M1.d")?)),
-        "Metal2" => Ok((tech.rule("Mn.b")?, tech.rule("Mn.b")?.max(240), tech.rule_um("Mn.d")?)),
+        "Metal2" => Ok((tech.rule("Mn.b")?, tech.rule("Mn.e")?, tech.rule_um("Mn.d")?)),
         _ => Err(err(format!("no metal rules for {layer}"))),
     }
 }
@@ -101,8 +101,7 @@ pub fn union_area(rs: &[Rect]) -> i64 {
 }
 
 /// Checks spacing between nets and the area of each same-net piece on Metal1 and Metal2.
-pub fn check_metal(all: &[Shape], width: i64, tech: &Tech) -> Result<()> {
-    let _ = width;
+pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
     let mut bad = vec![];
     for layer in ["Metal1", "Metal2"] {
         let (space, wide_space, min_area) = layer_rules(tech, layer)?;
@@ -172,6 +171,64 @@ pub fn check_metal(all: &[Shape], width: i64, tech: &Tech) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn tech() -> Tech {
+        Tech::load(&std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech")).unwrap()
+    }
+
+    fn m1(net: &str, r: Rect) -> Shape {
+        Shape::new("Metal1", r, Some(net))
+    }
+
+    #[test]
+    fn spacing_between_nets_at_and_just_under_m1_b() {
+        let t = tech();
+        let a = m1("A", Rect::new(0, 0, 160, 1000));
+        let at_rule = m1("B", Rect::new(340, 0, 500, 1000));
+        let inside = m1("B", Rect::new(335, 0, 495, 1000));
+        assert!(check_metal(&[a.clone(), at_rule.clone()], &t).is_ok());
+        assert!(check_metal(&[at_rule, a.clone()], &t).is_ok());
+        let e = check_metal(&[a.clone(), inside.clone()], &t).unwrap_err();
+        assert!(e.0.contains("M1.b"), "{e}");
+        // either order finds it
+        assert!(check_metal(&[inside, a], &t).is_err());
+    }
+
+    #[test]
+    fn wide_line_needs_m1_e_over_a_long_run() {
+        let t = tech();
+        let rail = m1("VSS", Rect::new(0, -335, 2000, 335));
+        // 0.20 from a 0.67 rail over 2 um: under M1.e (0.22)
+        let near = m1("A", Rect::new(0, 535, 2000, 695));
+        assert!(check_metal(&[rail.clone(), near], &t).unwrap_err().0.contains("M1.e"));
+        // the same gap over a 0.8 um run holds M1.b alone
+        let short = m1("A", Rect::new(0, 535, 800, 695));
+        assert!(check_metal(&[rail, short], &t).is_ok());
+    }
+
+    #[test]
+    fn area_at_and_just_under_m1_d() {
+        let t = tech();
+        // 0.20 x 0.45 = 0.09 um2 exactly; 5 nm shorter is under
+        assert!(check_metal(&[m1("A", Rect::new(0, 0, 200, 450))], &t).is_ok());
+        let e = check_metal(&[m1("A", Rect::new(0, 0, 200, 445))], &t).unwrap_err();
+        assert!(e.0.contains("M1.d"), "{e}");
+        // two touching pieces of one net count as one
+        let parts = [m1("A", Rect::new(0, 0, 200, 225)), m1("A", Rect::new(0, 225, 200, 450))];
+        assert!(check_metal(&parts, &t).is_ok());
+    }
+
+    #[test]
+    fn metal2_spacing_and_area() {
+        let t = tech();
+        let a = Shape::new("Metal2", Rect::new(0, 0, 200, 1000), Some("A"));
+        let b = Shape::new("Metal2", Rect::new(410, 0, 610, 1000), Some("B"));
+        let c = Shape::new("Metal2", Rect::new(405, 0, 605, 1000), Some("B"));
+        assert!(check_metal(&[a.clone(), b], &t).is_ok());
+        assert!(check_metal(&[c, a], &t).unwrap_err().0.contains("Mn.b"));
+        let small = Shape::new("Metal2", Rect::new(0, 0, 200, 715), Some("A"));
+        assert!(check_metal(&[small], &t).unwrap_err().0.contains("Mn.d"));
+    }
     #[test]
     fn union_of_overlapping_rects() {
         let a = Rect::new(0, 0, 100, 100);

@@ -178,7 +178,7 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
             out.extend(fills);
             let mut all: Vec<Shape> = p.shapes.clone();
             all.extend(out.iter().cloned());
-            check_metal(&all, p.width, tech)?;
+            check_metal(&all, tech)?;
             reports.sort_by(|a: &NetReport, b| a.net.cmp(&b.net));
             return Ok(Routed { shapes: out, nets: reports, unrouted: vec![] });
         }
