@@ -21,6 +21,18 @@ fn ebret(args: &[&str], out: &Path) -> (bool, String) {
     (o.status.success(), String::from_utf8_lossy(&o.stderr).to_string() + &String::from_utf8_lossy(&o.stdout))
 }
 
+/// `ebret route ARGS --report` from the project's root: (success, standard output).
+fn route_report(args: &[&str]) -> (bool, String) {
+    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
+        .arg("route")
+        .args(args)
+        .arg("--report")
+        .current_dir(root())
+        .output()
+        .expect("ebret runs");
+    (o.status.success(), String::from_utf8_lossy(&o.stdout).to_string())
+}
+
 fn scratch(name: &str) -> PathBuf {
     let d = std::env::temp_dir().join(format!("ebret-cases-{}-{name}", std::process::id()));
     let _ = std::fs::remove_dir_all(&d);
@@ -86,25 +98,15 @@ fn unknown_route_layer_fails() {
 
 #[test]
 fn route_report_names_every_net_and_no_unrouted() {
-    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
-        .args(["route", "cells/CE2_X1.sym", "--layers", "m1,m2", "--report"])
-        .current_dir(root())
-        .output()
-        .unwrap();
-    let s = String::from_utf8_lossy(&o.stdout);
-    assert!(o.status.success(), "{s}");
+    let (ok, s) = route_report(&["cells/CE2_X1.sym", "--layers", "m1,m2"]);
+    assert!(ok, "{s}");
     for net in ["A ", "B ", "Y ", "VDD ", "VSS "] {
         assert!(s.lines().any(|l| l.starts_with(net)), "no row for {net} in\n{s}");
     }
     assert!(s.contains("unrouted: none"));
     // Metal1 alone cannot reach CE2_X1's Metal2 pins: the report must say so and fail
-    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
-        .args(["route", "cells/CE2_X1.sym", "--layers", "m1", "--report"])
-        .current_dir(root())
-        .output()
-        .unwrap();
-    let s = String::from_utf8_lossy(&o.stdout);
-    assert!(!o.status.success(), "{s}");
+    let (ok, s) = route_report(&["cells/CE2_X1.sym", "--layers", "m1"]);
+    assert!(!ok, "{s}");
     assert!(s.contains("unrouted: ") && !s.contains("unrouted: none"), "{s}");
 }
 
@@ -176,26 +178,16 @@ fn the_longer_row_sets_the_width_in_either_order() {
 #[test]
 fn same_net_gates_join_on_gatpoly() {
     // tests/cases/sym/fingers.sym: two fingers a row at a contacted gate pitch of 0.51 um with
-    // 0.30 um pads, so each row's strap is 0.51 + 0.30 = 0.81 um long: 1.62 um in all (by hand)
-    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
-        .args(["route", "tests/cases/sym/fingers.sym", "--report"])
-        .current_dir(root())
-        .output()
-        .unwrap();
-    let s = String::from_utf8_lossy(&o.stdout);
-    assert!(o.status.success(), "{s}");
+    // 0.30 um pads, so each row's strap is 0.51 + 0.30 = 0.81 um long: 1.62 um in all (worked out from the pitch and the pad)
+    let (ok, s) = route_report(&["tests/cases/sym/fingers.sym"]);
+    assert!(ok, "{s}");
     let a = s.lines().find(|l| l.starts_with("A ")).unwrap_or_else(|| panic!("no row for A in\n{s}"));
     let f: Vec<&str> = a.split_whitespace().collect();
     assert_eq!(f[1], "GatPoly,Metal1", "{a}");
     assert_eq!(f[2], "1.62", "{a}");
     // without poly the same gates join on Metal1 alone
-    let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
-        .args(["route", "tests/cases/sym/fingers.sym", "--layers", "m1,m2", "--report"])
-        .current_dir(root())
-        .output()
-        .unwrap();
-    let s = String::from_utf8_lossy(&o.stdout);
-    assert!(o.status.success(), "{s}");
+    let (ok, s) = route_report(&["tests/cases/sym/fingers.sym", "--layers", "m1,m2"]);
+    assert!(ok, "{s}");
     let a = s.lines().find(|l| l.starts_with("A ")).unwrap();
     assert!(a.split_whitespace().nth(1) == Some("Metal1"), "{a}");
 }

@@ -131,28 +131,15 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
         }
         // same-net pieces: join touching rectangles
         let n = cur.len();
-        let mut parent: Vec<usize> = (0..n).collect();
-        fn find(p: &mut Vec<usize>, i: usize) -> usize {
-            let mut r = i;
-            while p[r] != r {
-                r = p[r];
-            }
-            p[i] = r;
-            r
-        }
+        let mut joined = crate::join::Join::new(n);
         for i in 0..n {
             for j in i + 1..n {
                 if cur[i].net == cur[j].net && cur[i].rect.gaps(&cur[j].rect) == (0, 0) {
-                    let (a, b) = (find(&mut parent, i), find(&mut parent, j));
-                    parent[a] = b;
+                    joined.join(i, j);
                 }
             }
         }
-        let mut groups: std::collections::BTreeMap<usize, Vec<Rect>> = Default::default();
-        for i in 0..n {
-            let r = find(&mut parent, i);
-            groups.entry(r).or_default().push(cur[i].rect);
-        }
+        let groups: Vec<(usize, Vec<Rect>)> = joined.groups().into_iter().map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect())).collect();
         for (root, rs) in groups {
             let a = union_area(&rs) as f64 / 1e6;
             if a < min_area - 1e-9 {

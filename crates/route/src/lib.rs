@@ -3,6 +3,7 @@
 //! same-net notches and checks its own result against the rules it obeys.
 mod check;
 mod grid;
+mod join;
 mod search;
 
 pub use check::check_metal;
@@ -88,36 +89,22 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     let straps = if layers.poly { poly_straps(p) } else { vec![] };
     // terminals by net, joined where they already touch or a strap joins them
     let n = p.terminals.len();
-    let mut parent: Vec<usize> = (0..n).collect();
-    fn find(p: &mut [usize], i: usize) -> usize {
-        let mut r = i;
-        while p[r] != r {
-            r = p[r];
-        }
-        p[i] = r;
-        r
-    }
+    let mut joined = join::Join::new(n);
     for i in 0..n {
         for j in i + 1..n {
             let (a, b) = (&p.terminals[i], &p.terminals[j]);
             if a.net == b.net && a.layer == b.layer && a.rect.gaps(&b.rect) == (0, 0) {
-                let (x, y) = (find(&mut parent, i), find(&mut parent, j));
-                parent[x] = y;
+                joined.join(i, j);
             }
         }
     }
     for (a, b, _) in &straps {
-        let (x, y) = (find(&mut parent, *a), find(&mut parent, *b));
-        parent[x] = y;
-    }
-    let mut by_root: BTreeMap<usize, Vec<Terminal>> = BTreeMap::new();
-    for i in 0..n {
-        let r = find(&mut parent, i);
-        by_root.entry(r).or_default().push(p.terminals[i].clone());
+        joined.join(*a, *b);
     }
     let mut by_net: BTreeMap<String, Vec<Vec<Terminal>>> = BTreeMap::new();
-    for (_, g) in by_root {
-        by_net.entry(g[0].net.clone()).or_default().push(g);
+    for g in joined.groups() {
+        let net = p.terminals[g[0]].net.clone();
+        by_net.entry(net).or_default().push(g.iter().map(|&i| p.terminals[i].clone()).collect());
     }
     let mut poly: Vec<Shape> = vec![];
     let mut poly_len: BTreeMap<String, i64> = BTreeMap::new();
