@@ -5,20 +5,35 @@ use stick::error::{err, Result};
 use stick::geom::{um, Rect, Shape};
 use stick::tech::Tech;
 
-fn layer_rules(tech: &Tech, layer: &str) -> Result<(i64, i64, f64)> {
-    // (space, space beside a wide line, least area in um2)
-    match layer {
-        "Metal1" => Ok((tech.rule("M1.b")?, tech.rule("M1.e")?, tech.rule_um("M1.d")?)),
-        "Metal2" => Ok((tech.rule("Mn.b")?, tech.rule("Mn.e")?, tech.rule_um("Mn.d")?)),
-        _ => Err(err(format!("no metal rules for {layer}"))),
-    }
+struct MetalRules {
+    space: i64,
+    wide_space: i64,
+    wide: i64,
+    run: i64,
+    area_um2: f64,
+}
+
+fn layer_rules(tech: &Tech, layer: &str) -> Result<MetalRules> {
+    let k = match layer {
+        "Metal1" => "M1",
+        "Metal2" => "Mn",
+        _ => return Err(err(format!("no metal rules for {layer}"))),
+    };
+    Ok(MetalRules {
+        space: tech.rule(&format!("{k}.b"))?,
+        wide_space: tech.rule(&format!("{k}.e"))?,
+        wide: tech.rule(&format!("{k}.e.wide"))?,
+        run: tech.rule(&format!("{k}.e.run"))?,
+        area_um2: tech.rule_um(&format!("{k}.d"))?,
+    })
 }
 
 /// Rectangles that join same-net shapes closer than the spacing rule.
 pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
     let mut fills: Vec<Shape> = vec![];
     for layer in ["Metal1", "Metal2"] {
-        let (space, _, _) = layer_rules(tech, layer)?;
+        let space = layer_rules(tech, layer)?.space;
+        let width = tech.rule(if layer == "Metal1" { "M1.a" } else { "Mn.a" })?;
         for _round in 0..4 {
             let cur: Vec<&Shape> = all.iter().chain(fills.iter()).filter(|s| s.layer == layer && s.net.is_some()).collect();
             let mut added = vec![];
@@ -28,7 +43,7 @@ pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
                     if a.net != b.net {
                         continue;
                     }
-                    if let Some(f) = gap_fill(&a.rect, &b.rect, space) {
+                    if let Some(f) = gap_fill(&a.rect, &b.rect, space, width) {
                         let f = Shape { layer: layer.to_string(), rect: f, net: a.net.clone() };
                         if !cur.iter().any(|s| s.net == a.net && contains(&s.rect, &f.rect)) && !added.contains(&f) {
                             added.push(f);
@@ -50,7 +65,7 @@ fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
 }
 
-fn gap_fill(a: &Rect, b: &Rect, space: i64) -> Option<Rect> {
+fn gap_fill(a: &Rect, b: &Rect, space: i64, width: i64) -> Option<Rect> {
     if a.overlaps(b) {
         return None;
     }
@@ -73,8 +88,8 @@ fn gap_fill(a: &Rect, b: &Rect, space: i64) -> Option<Rect> {
         let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
         return Some(Rect::new(l.x1, a.y0.max(b.y0), r.x0, a.y1.min(b.y1)));
     }
-    // corner to corner: a box over both corners
-    let e = 80;
+    // corner to corner: a box over both corners, reaching half a wire into each
+    let e = width / 2;
     let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
     let (lo, hi) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
     Some(Rect::new(l.x1 - e, lo.y1 - e, r.x0 + e, hi.y0 + e))
@@ -104,7 +119,7 @@ pub fn union_area(rs: &[Rect]) -> i64 {
 pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
     let mut bad = vec![];
     for layer in ["Metal1", "Metal2"] {
-        let (space, wide_space, min_area) = layer_rules(tech, layer)?;
+        let r = layer_rules(tech, layer)?;
         let cur: Vec<&Shape> = all.iter().filter(|s| s.layer == layer).collect();
         let rule = if layer == "Metal1" { ("M1.b", "M1.e", "M1.d") } else { ("Mn.b", "Mn.e", "Mn.d") };
         for i in 0..cur.len() {
@@ -113,10 +128,10 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
                 if a.net == b.net {
                     continue;
                 }
-                let wide = a.rect.w().min(a.rect.h()) > 300 || b.rect.w().min(b.rect.h()) > 300;
+                let wide = a.rect.w().min(a.rect.h()) > r.wide || b.rect.w().min(b.rect.h()) > r.wide;
                 let (gx, _) = a.rect.gaps(&b.rect);
                 let run = if gx > 0 { a.rect.y1.min(b.rect.y1) - a.rect.y0.max(b.rect.y0) } else { a.rect.x1.min(b.rect.x1) - a.rect.x0.max(b.rect.x0) };
-                let (need, name) = if wide && run > 1000 { (wide_space, rule.1) } else { (space, rule.0) };
+                let (need, name) = if wide && run > r.run { (r.wide_space, rule.1) } else { (r.space, rule.0) };
                 if a.rect.dist(&b.rect) < need as f64 {
                     bad.push(format!(
                         "{name}: {} and {} {:.3} um apart near ({:.3}, {:.3})",
@@ -142,7 +157,7 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
         let groups: Vec<(usize, Vec<Rect>)> = joined.groups().into_iter().map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect())).collect();
         for (root, rs) in groups {
             let a = union_area(&rs) as f64 / 1e6;
-            if a < min_area - 1e-9 {
+            if a < r.area_um2 - 1e-9 {
                 let (x, y) = rs[0].centre();
                 bad.push(format!("{}: {} piece of {a:.4} um2 near ({:.3}, {:.3})", rule.2, cur[root].net.as_deref().unwrap_or("?"), um(x), um(y)));
             }
@@ -227,12 +242,12 @@ mod tests {
     fn notch_between_parallel_wires_is_filled() {
         let a = Rect::new(0, 0, 160, 1000);
         let b = Rect::new(260, 0, 420, 1000);
-        assert_eq!(gap_fill(&a, &b, 180), Some(Rect::new(160, 0, 260, 1000)));
+        assert_eq!(gap_fill(&a, &b, 180, 160), Some(Rect::new(160, 0, 260, 1000)));
         // just at the rule: no fill
         let c = Rect::new(340, 0, 500, 1000);
-        assert_eq!(gap_fill(&a, &c, 180), None);
+        assert_eq!(gap_fill(&a, &c, 180, 160), None);
         // one nanometre inside the rule: filled
         let d = Rect::new(339, 0, 500, 1000);
-        assert!(gap_fill(&a, &d, 180).is_some());
+        assert!(gap_fill(&a, &d, 180, 160).is_some());
     }
 }

@@ -22,6 +22,7 @@ pub struct Grid {
     pub m1w: i64,
     pub m1s: i64,
     pub m1s_wide: i64,
+    pub m1_wide: i64,
     pub m2w: i64,
     pub m2s: i64,
     pub v1: i64,
@@ -72,12 +73,14 @@ impl Grid {
             m1w,
             m1s: tech.rule("M1.b")?,
             m1s_wide: tech.rule("M1.e")?,
+            m1_wide: tech.rule("M1.e.wide")?,
             m2w,
             m2s,
             v1,
             // Metal1 pad: end caps along x, V1.c along y; Metal2 pad: end caps along y
             via_m1: (v1 + 2 * v1c1, v1 + 2 * v1c),
-            via_m2: (m2w, v1 + 2 * mnc1 + 30), // 0.32 long: a one-track run then holds Mn.d
+            // long enough for its end caps, and for a one-track run between two vias to hold Mn.d
+            via_m2: (m2w, (v1 + 2 * mnc1).max(((tech.rule_um("Mn.d")? * 1e6) as i64 / m2w - track + 4) / 5 * 5)),
             m1_keep,
             m2_keep: m2s / 2,
             use_m2: layers.m2,
@@ -96,9 +99,10 @@ impl Grid {
         self.ys.binary_search(&y).ok().map(|i| i as i64)
     }
 
-    /// Spacing a new piece of Metal1 needs from `other`.
+    /// Spacing a new piece of Metal1 needs from `other` (M1.e beside any wide line, whatever
+    /// the run: the router does not track run lengths).
     fn m1_space(&self, other: &Rect) -> i64 {
-        if other.w().min(other.h()) > 300 {
+        if other.w().min(other.h()) > self.m1_wide {
             self.m1s_wide
         } else {
             self.m1s
