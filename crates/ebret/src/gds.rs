@@ -1,15 +1,29 @@
 //! GDS writer: one top cell of rectangles and texts on kit layers, with fixed dates so that a
 //! rebuild writes the same bytes.
 use chrono::NaiveDate;
-use gds21::{GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use gds21::{
+    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits,
+};
+use std::path::Path;
 use stick::error::{err, Result};
 use stick::geom::{Label, Shape};
 use stick::tech::Tech;
-use std::path::Path;
 
-pub fn write(path: &Path, cell: &str, shapes: &[Shape], labels: &[Label], tech: &Tech) -> Result<()> {
-    let t = NaiveDate::from_ymd_opt(2000, 1, 1).unwrap().and_hms_opt(0, 0, 0).unwrap();
-    let dates = GdsDateTimes { modified: t, accessed: t };
+pub fn write(
+    path: &Path,
+    cell: &str,
+    shapes: &[Shape],
+    labels: &[Label],
+    tech: &Tech,
+) -> Result<()> {
+    let t = NaiveDate::from_ymd_opt(2000, 1, 1)
+        .unwrap()
+        .and_hms_opt(0, 0, 0)
+        .unwrap();
+    let dates = GdsDateTimes {
+        modified: t,
+        accessed: t,
+    };
     let mut s = GdsStruct::new(cell);
     s.dates = dates.clone();
     for sh in shapes {
@@ -25,7 +39,12 @@ pub fn write(path: &Path, cell: &str, shapes: &[Shape], labels: &[Label], tech: 
             (r.x0 as i32, r.y1 as i32),
             (r.x0 as i32, r.y0 as i32),
         ]);
-        s.elems.push(GdsElement::GdsBoundary(GdsBoundary { layer: l, datatype: d, xy, ..Default::default() }));
+        s.elems.push(GdsElement::GdsBoundary(GdsBoundary {
+            layer: l,
+            datatype: d,
+            xy,
+            ..Default::default()
+        }));
     }
     for lb in labels {
         let (l, d) = tech.layer(&lb.layer)?;
@@ -41,5 +60,6 @@ pub fn write(path: &Path, cell: &str, shapes: &[Shape], labels: &[Label], tech: 
     lib.dates = dates;
     lib.units = GdsUnits::new(1e-3, 1e-9);
     lib.structs.push(s);
-    lib.save(path).map_err(|e| err(format!("{}: {e:?}", path.display())))
+    lib.save(path)
+        .map_err(|e| err(format!("{}: {e:?}", path.display())))
 }

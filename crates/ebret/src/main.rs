@@ -32,22 +32,44 @@ fn load(sym_path: &Path, tech: &Tech, layers: Layers) -> Result<Cell> {
     let sch = Schematic::parse(&sym.schematic).map_err(|e| at(&sym.file, sym.schematic_line, e))?;
     let placed = place(&sym, &sch, tech)?;
     let routed = route::route(&placed, tech, layers)?;
-    let sources = format!("{}, {} and the template in tech/", sym.file, sch.file.replace("/./", "/"));
-    Ok(Cell { placed, routed, sources })
+    let sources = format!(
+        "{}, {} and the template in tech/",
+        sym.file,
+        sch.file.replace("/./", "/")
+    );
+    Ok(Cell {
+        placed,
+        routed,
+        sources,
+    })
 }
 
 fn pin_shapes(p: &Placed) -> (Vec<Shape>, Vec<Label>) {
     let mut s = vec![];
     let mut l = vec![];
     for pin in &p.pins {
-        s.push(Shape::new(&format!("{}.pin", pin.layer), pin.rect, Some(&pin.net)));
+        s.push(Shape::new(
+            &format!("{}.pin", pin.layer),
+            pin.rect,
+            Some(&pin.net),
+        ));
         let (x, y) = pin.rect.centre();
-        l.push(Label { layer: format!("{}.text", pin.layer), x, y, text: pin.net.clone() });
+        l.push(Label {
+            layer: format!("{}.text", pin.layer),
+            x,
+            y,
+            text: pin.net.clone(),
+        });
     }
     for t in p.terminals.iter().filter(|t| t.what.ends_with("rail")) {
         s.push(Shape::new("Metal1.pin", t.rect, Some(&t.net)));
         let (x, y) = t.rect.centre();
-        l.push(Label { layer: "Metal1.text".into(), x, y, text: t.net.clone() });
+        l.push(Label {
+            layer: "Metal1.text".into(),
+            x,
+            y,
+            text: t.net.clone(),
+        });
     }
     (s, l)
 }
@@ -60,15 +82,30 @@ fn build(syms: &[PathBuf], out: &Path, tech: &Tech) -> Result<()> {
     for sp in syms {
         let c = load(sp, tech, Layers::ALL)?;
         if !c.routed.unrouted.is_empty() {
-            return Err(err(format!("{}: nets not routed: {}", sp.display(), c.routed.unrouted.join(" "))));
+            return Err(err(format!(
+                "{}: nets not routed: {}",
+                sp.display(),
+                c.routed.unrouted.join(" ")
+            )));
         }
         let name = c.placed.cell.clone();
-        files.push((out.join("lef").join(format!("{name}.lef")), lef::cell(&c.placed, &c.routed.shapes, &site_name, &c.sources).into_bytes()));
-        files.push((out.join("cdl").join(format!("{name}.cdl")), cdl::view(&c.placed.schematic, &c.placed.schematic.file.replace("/./", "/")).into_bytes()));
+        files.push((
+            out.join("lef").join(format!("{name}.lef")),
+            lef::cell(&c.placed, &c.routed.shapes, &site_name, &c.sources).into_bytes(),
+        ));
+        files.push((
+            out.join("cdl").join(format!("{name}.cdl")),
+            cdl::view(
+                &c.placed.schematic,
+                &c.placed.schematic.file.replace("/./", "/"),
+            )
+            .into_bytes(),
+        ));
         gds.push((out.join("gds").join(format!("{name}.gds")), c));
     }
     for d in ["gds", "lef", "cdl"] {
-        std::fs::create_dir_all(out.join(d)).map_err(|e| err(format!("{}: {e}", out.join(d).display())))?;
+        std::fs::create_dir_all(out.join(d))
+            .map_err(|e| err(format!("{}: {e}", out.join(d).display())))?;
     }
     let mut written: Vec<(PathBuf, PathBuf)> = vec![];
     for (path, c) in &gds {
@@ -96,9 +133,18 @@ fn build(syms: &[PathBuf], out: &Path, tech: &Tech) -> Result<()> {
 
 fn report(sp: &Path, tech: &Tech, layers: Layers, verbose: bool) -> Result<bool> {
     let c = load(sp, tech, layers)?;
-    println!("ebret route {}: {} sites, {:.2} x {:.2} um", sp.display(), c.placed.sites, um(c.placed.width), um(c.placed.height));
+    println!(
+        "ebret route {}: {} sites, {:.2} x {:.2} um",
+        sp.display(),
+        c.placed.sites,
+        um(c.placed.width),
+        um(c.placed.height)
+    );
     if verbose {
-        println!("{:<8} {:<22} {:>7} {:>7} {:>7} {:>5}  tracks", "net", "layers", "poly_um", "m1_um", "m2_um", "vias");
+        println!(
+            "{:<8} {:<22} {:>7} {:>7} {:>7} {:>5}  tracks",
+            "net", "layers", "poly_um", "m1_um", "m2_um", "vias"
+        );
         for r in &c.routed.nets {
             let layers: Vec<&str> = r.layers.iter().map(|s| s.as_str()).collect();
             let tracks: Vec<&str> = r.tracks.iter().map(|s| s.as_str()).collect();
@@ -134,7 +180,9 @@ fn run(args: &[String]) -> Result<bool> {
         let a = &args[i];
         let mut value = || -> Result<String> {
             i += 1;
-            args.get(i).cloned().ok_or_else(|| err(format!("{a} needs a value\n{USAGE}")))
+            args.get(i)
+                .cloned()
+                .ok_or_else(|| err(format!("{a} needs a value\n{USAGE}")))
         };
         match a.as_str() {
             "-o" => out = Some(PathBuf::from(value()?)),
@@ -174,7 +222,12 @@ fn run(args: &[String]) -> Result<bool> {
         "site" => {
             let out = out.ok_or_else(|| err(format!("site needs -o DIR\n{USAGE}")))?;
             let name = tech.tstr("cell.site_name")?;
-            let text = lef::site(&name, tech.t("cell.site")?, tech.t("cell.height")?, &format!("{}", tech_dir.join("template.toml").display()));
+            let text = lef::site(
+                &name,
+                tech.t("cell.site")?,
+                tech.t("cell.height")?,
+                &format!("{}", tech_dir.join("template.toml").display()),
+            );
             let dir = out.join("lef");
             std::fs::create_dir_all(&dir).map_err(|e| err(format!("{}: {e}", dir.display())))?;
             let path = dir.join(format!("{name}.lef"));

@@ -5,7 +5,10 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 fn root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..").canonicalize().unwrap()
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+        .join("../..")
+        .canonicalize()
+        .unwrap()
 }
 
 fn ebret(args: &[&str], out: &Path) -> (bool, String) {
@@ -18,7 +21,10 @@ fn ebret(args: &[&str], out: &Path) -> (bool, String) {
         .current_dir(root())
         .output()
         .expect("ebret runs");
-    (o.status.success(), String::from_utf8_lossy(&o.stderr).to_string() + &String::from_utf8_lossy(&o.stdout))
+    (
+        o.status.success(),
+        String::from_utf8_lossy(&o.stderr).to_string() + &String::from_utf8_lossy(&o.stdout),
+    )
 }
 
 /// `ebret route ARGS --report` from the project's root: (success, standard output).
@@ -30,7 +36,10 @@ fn route_report(args: &[&str]) -> (bool, String) {
         .current_dir(root())
         .output()
         .expect("ebret runs");
-    (o.status.success(), String::from_utf8_lossy(&o.stdout).to_string())
+    (
+        o.status.success(),
+        String::from_utf8_lossy(&o.stdout).to_string(),
+    )
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -58,25 +67,49 @@ fn files_under(d: &Path) -> Vec<PathBuf> {
 fn bad_cases_fail_with_file_and_line_and_write_nothing() {
     let dir = root().join("tests/cases/sym");
     let mut n = 0;
-    let mut names: Vec<PathBuf> = std::fs::read_dir(&dir).unwrap().flatten().map(|e| e.path()).collect();
+    let mut names: Vec<PathBuf> = std::fs::read_dir(&dir)
+        .unwrap()
+        .flatten()
+        .map(|e| e.path())
+        .collect();
     names.sort();
     for p in names {
         if p.extension().and_then(|e| e.to_str()) != Some("sym") {
             continue;
         }
         let text = std::fs::read_to_string(&p).unwrap();
-        let Some(expect) = text.lines().next().and_then(|l| l.strip_prefix("# expect: ")) else {
+        let Some(expect) = text
+            .lines()
+            .next()
+            .and_then(|l| l.strip_prefix("# expect: "))
+        else {
             continue;
         };
         let out = scratch(p.file_stem().unwrap().to_str().unwrap());
         // a good cell first, so that "no partial output" is tested on a multi-cell call
         let good = dir.join("good.sym");
-        let (ok, msg) = ebret(&["build", good.to_str().unwrap(), p.to_str().unwrap()], &out);
+        let (ok, msg) = ebret(
+            &["build", good.to_str().unwrap(), p.to_str().unwrap()],
+            &out,
+        );
         assert!(!ok, "{} built, but must fail", p.display());
         let (place, words) = expect.split_once(": ").expect("# expect: FILE:LINE: words");
-        assert!(msg.contains(&format!("{place}: ")), "{}: the error\n  {msg}\ndoes not name {place}", p.display());
-        assert!(msg.contains(words), "{}: the error\n  {msg}\ndoes not say\n  {words}", p.display());
-        assert!(files_under(&out).is_empty(), "{}: a failing build left {:?}", p.display(), files_under(&out));
+        assert!(
+            msg.contains(&format!("{place}: ")),
+            "{}: the error\n  {msg}\ndoes not name {place}",
+            p.display()
+        );
+        assert!(
+            msg.contains(words),
+            "{}: the error\n  {msg}\ndoes not say\n  {words}",
+            p.display()
+        );
+        assert!(
+            files_under(&out).is_empty(),
+            "{}: a failing build left {:?}",
+            p.display(),
+            files_under(&out)
+        );
         n += 1;
     }
     assert!(n >= 15, "only {n} bad cases found");
@@ -87,7 +120,14 @@ fn unknown_route_layer_fails() {
     let out = scratch("layer");
     let good = root().join("tests/cases/sym/good.sym");
     let o = Command::new(env!("CARGO_BIN_EXE_ebret"))
-        .args(["route", good.to_str().unwrap(), "--layers", "m1,m9", "--report", "--tech"])
+        .args([
+            "route",
+            good.to_str().unwrap(),
+            "--layers",
+            "m1,m9",
+            "--report",
+            "--tech",
+        ])
         .arg(root().join("tech"))
         .output()
         .unwrap();
@@ -101,13 +141,19 @@ fn route_report_names_every_net_and_no_unrouted() {
     let (ok, s) = route_report(&["cells/CE2_X1.sym", "--layers", "m1,m2"]);
     assert!(ok, "{s}");
     for net in ["A ", "B ", "Y ", "VDD ", "VSS "] {
-        assert!(s.lines().any(|l| l.starts_with(net)), "no row for {net} in\n{s}");
+        assert!(
+            s.lines().any(|l| l.starts_with(net)),
+            "no row for {net} in\n{s}"
+        );
     }
     assert!(s.contains("unrouted: none"));
     // Metal1 alone cannot reach CE2_X1's Metal2 pins: the report must say so and fail
     let (ok, s) = route_report(&["cells/CE2_X1.sym", "--layers", "m1"]);
     assert!(!ok, "{s}");
-    assert!(s.contains("unrouted: ") && !s.contains("unrouted: none"), "{s}");
+    assert!(
+        s.contains("unrouted: ") && !s.contains("unrouted: none"),
+        "{s}"
+    );
 }
 
 #[test]
@@ -123,7 +169,9 @@ fn every_cell_and_the_widest_case_build_the_same_bytes_twice() {
         .collect();
     syms.sort();
     syms.push("tests/cases/sym/widest.sym".into());
-    let args: Vec<&str> = std::iter::once("build").chain(syms.iter().map(|s| s.as_str())).collect();
+    let args: Vec<&str> = std::iter::once("build")
+        .chain(syms.iter().map(|s| s.as_str()))
+        .collect();
     let (ok, msg) = ebret(&args, &a);
     assert!(ok, "{msg}");
     let (ok, msg) = ebret(&args, &b);
@@ -132,7 +180,12 @@ fn every_cell_and_the_widest_case_build_the_same_bytes_twice() {
     assert_eq!(fa.len(), 3 * syms.len());
     for f in fa {
         let g = b.join(f.strip_prefix(&a).unwrap());
-        assert_eq!(std::fs::read(&f).unwrap(), std::fs::read(&g).unwrap(), "{} differs between builds", f.display());
+        assert_eq!(
+            std::fs::read(&f).unwrap(),
+            std::fs::read(&g).unwrap(),
+            "{} differs between builds",
+            f.display()
+        );
     }
 }
 
@@ -149,7 +202,10 @@ fn labels_put_metal1_text_on_inner_nets() {
         }
     }
     for net in ["NN", "NP"] {
-        assert!(texts.contains(&(net.to_string(), 8, 25)), "no Metal1 text {net} in {texts:?}");
+        assert!(
+            texts.contains(&(net.to_string(), 8, 25)),
+            "no Metal1 text {net} in {texts:?}"
+        );
     }
     // pins keep Metal1.text / Metal2.text, tap labels TEXT
     assert!(texts.contains(&("sub!".to_string(), 63, 0)));
@@ -164,12 +220,23 @@ fn the_longer_row_sets_the_width_in_either_order() {
     for name in ["nmos_longer", "pmos_longer"] {
         let p = dir.join(format!("{name}.sym"));
         let text = std::fs::read_to_string(&p).unwrap();
-        let want = text.lines().next().and_then(|l| l.strip_prefix("# width: ")).unwrap().split_whitespace().next().unwrap().to_string();
+        let want = text
+            .lines()
+            .next()
+            .and_then(|l| l.strip_prefix("# width: "))
+            .unwrap()
+            .split_whitespace()
+            .next()
+            .unwrap()
+            .to_string();
         let out = scratch(name);
         let (ok, msg) = ebret(&["build", p.to_str().unwrap()], &out);
         assert!(ok, "{msg}");
         let lef = std::fs::read_to_string(out.join("lef/NOR2_T.lef")).unwrap();
-        assert!(lef.contains(&format!("SIZE {want} BY 6.3 ;")), "{name}: want width {want} in\n{lef}");
+        assert!(
+            lef.contains(&format!("SIZE {want} BY 6.3 ;")),
+            "{name}: want width {want} in\n{lef}"
+        );
         n += 1;
     }
     assert_eq!(n, 2);
@@ -181,7 +248,10 @@ fn same_net_gates_join_on_gatpoly() {
     // 0.30 um pads, so each row's strap is 0.51 + 0.30 = 0.81 um long: 1.62 um in all (worked out from the pitch and the pad)
     let (ok, s) = route_report(&["tests/cases/sym/fingers.sym"]);
     assert!(ok, "{s}");
-    let a = s.lines().find(|l| l.starts_with("A ")).unwrap_or_else(|| panic!("no row for A in\n{s}"));
+    let a = s
+        .lines()
+        .find(|l| l.starts_with("A "))
+        .unwrap_or_else(|| panic!("no row for A in\n{s}"));
     let f: Vec<&str> = a.split_whitespace().collect();
     assert_eq!(f[1], "GatPoly,Metal1", "{a}");
     assert_eq!(f[2], "1.62", "{a}");

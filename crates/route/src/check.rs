@@ -35,7 +35,11 @@ pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
         let space = layer_rules(tech, layer)?.space;
         let width = tech.rule(if layer == "Metal1" { "M1.a" } else { "Mn.a" })?;
         for _round in 0..4 {
-            let cur: Vec<&Shape> = all.iter().chain(fills.iter()).filter(|s| s.layer == layer && s.net.is_some()).collect();
+            let cur: Vec<&Shape> = all
+                .iter()
+                .chain(fills.iter())
+                .filter(|s| s.layer == layer && s.net.is_some())
+                .collect();
             let mut added = vec![];
             for i in 0..cur.len() {
                 for j in i + 1..cur.len() {
@@ -44,8 +48,16 @@ pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
                         continue;
                     }
                     if let Some(f) = gap_fill(&a.rect, &b.rect, space, width) {
-                        let f = Shape { layer: layer.to_string(), rect: f, net: a.net.clone() };
-                        if !cur.iter().any(|s| s.net == a.net && contains(&s.rect, &f.rect)) && !added.contains(&f) {
+                        let f = Shape {
+                            layer: layer.to_string(),
+                            rect: f,
+                            net: a.net.clone(),
+                        };
+                        if !cur
+                            .iter()
+                            .any(|s| s.net == a.net && contains(&s.rect, &f.rect))
+                            && !added.contains(&f)
+                        {
                             added.push(f);
                         }
                     }
@@ -121,17 +133,30 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
     for layer in ["Metal1", "Metal2"] {
         let r = layer_rules(tech, layer)?;
         let cur: Vec<&Shape> = all.iter().filter(|s| s.layer == layer).collect();
-        let rule = if layer == "Metal1" { ("M1.b", "M1.e", "M1.d") } else { ("Mn.b", "Mn.e", "Mn.d") };
+        let rule = if layer == "Metal1" {
+            ("M1.b", "M1.e", "M1.d")
+        } else {
+            ("Mn.b", "Mn.e", "Mn.d")
+        };
         for i in 0..cur.len() {
             for j in i + 1..cur.len() {
                 let (a, b) = (cur[i], cur[j]);
                 if a.net == b.net {
                     continue;
                 }
-                let wide = a.rect.w().min(a.rect.h()) > r.wide || b.rect.w().min(b.rect.h()) > r.wide;
+                let wide =
+                    a.rect.w().min(a.rect.h()) > r.wide || b.rect.w().min(b.rect.h()) > r.wide;
                 let (gx, _) = a.rect.gaps(&b.rect);
-                let run = if gx > 0 { a.rect.y1.min(b.rect.y1) - a.rect.y0.max(b.rect.y0) } else { a.rect.x1.min(b.rect.x1) - a.rect.x0.max(b.rect.x0) };
-                let (need, name) = if wide && run > r.run { (r.wide_space, rule.1) } else { (r.space, rule.0) };
+                let run = if gx > 0 {
+                    a.rect.y1.min(b.rect.y1) - a.rect.y0.max(b.rect.y0)
+                } else {
+                    a.rect.x1.min(b.rect.x1) - a.rect.x0.max(b.rect.x0)
+                };
+                let (need, name) = if wide && run > r.run {
+                    (r.wide_space, rule.1)
+                } else {
+                    (r.space, rule.0)
+                };
                 if a.rect.dist(&b.rect) < need as f64 {
                     bad.push(format!(
                         "{name}: {} and {} {:.3} um apart near ({:.3}, {:.3})",
@@ -154,19 +179,32 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
                 }
             }
         }
-        let groups: Vec<(usize, Vec<Rect>)> = joined.groups().into_iter().map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect())).collect();
+        let groups: Vec<(usize, Vec<Rect>)> = joined
+            .groups()
+            .into_iter()
+            .map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect()))
+            .collect();
         for (root, rs) in groups {
             let a = union_area(&rs) as f64 / 1e6;
             if a < r.area_um2 - 1e-9 {
                 let (x, y) = rs[0].centre();
-                bad.push(format!("{}: {} piece of {a:.4} um2 near ({:.3}, {:.3})", rule.2, cur[root].net.as_deref().unwrap_or("?"), um(x), um(y)));
+                bad.push(format!(
+                    "{}: {} piece of {a:.4} um2 near ({:.3}, {:.3})",
+                    rule.2,
+                    cur[root].net.as_deref().unwrap_or("?"),
+                    um(x),
+                    um(y)
+                ));
             }
         }
     }
     if bad.is_empty() {
         Ok(())
     } else {
-        Err(err(format!("the routed cell breaks the generator's rules:\n  {}", bad.join("\n  "))))
+        Err(err(format!(
+            "the routed cell breaks the generator's rules:\n  {}",
+            bad.join("\n  ")
+        )))
     }
 }
 
@@ -202,7 +240,10 @@ mod tests {
         let rail = m1("VSS", Rect::new(0, -335, 2000, 335));
         // 0.20 from a 0.67 rail over 2 um: under M1.e (0.22)
         let near = m1("A", Rect::new(0, 535, 2000, 695));
-        assert!(check_metal(&[rail.clone(), near], &t).unwrap_err().0.contains("M1.e"));
+        assert!(check_metal(&[rail.clone(), near], &t)
+            .unwrap_err()
+            .0
+            .contains("M1.e"));
         // the same gap over a 0.8 um run holds M1.b alone
         let short = m1("A", Rect::new(0, 535, 800, 695));
         assert!(check_metal(&[rail, short], &t).is_ok());
@@ -216,7 +257,10 @@ mod tests {
         let e = check_metal(&[m1("A", Rect::new(0, 0, 200, 445))], &t).unwrap_err();
         assert!(e.0.contains("M1.d"), "{e}");
         // two touching pieces of one net count as one
-        let parts = [m1("A", Rect::new(0, 0, 200, 225)), m1("A", Rect::new(0, 225, 200, 450))];
+        let parts = [
+            m1("A", Rect::new(0, 0, 200, 225)),
+            m1("A", Rect::new(0, 225, 200, 450)),
+        ];
         assert!(check_metal(&parts, &t).is_ok());
     }
 
@@ -242,7 +286,10 @@ mod tests {
     fn notch_between_parallel_wires_is_filled() {
         let a = Rect::new(0, 0, 160, 1000);
         let b = Rect::new(260, 0, 420, 1000);
-        assert_eq!(gap_fill(&a, &b, 180, 160), Some(Rect::new(160, 0, 260, 1000)));
+        assert_eq!(
+            gap_fill(&a, &b, 180, 160),
+            Some(Rect::new(160, 0, 260, 1000))
+        );
         // just at the rule: no fill
         let c = Rect::new(340, 0, 500, 1000);
         assert_eq!(gap_fill(&a, &c, 180, 160), None);

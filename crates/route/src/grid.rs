@@ -39,7 +39,9 @@ impl Grid {
         let site = tech.t("cell.site")?;
         let track = tech.t("cell.m1_track")?;
         if site % step != 0 || track % step != 0 || (site / 2) % step != 0 {
-            return Err(err("tech/template.toml: site centres and tracks must lie on routing.m1_grid"));
+            return Err(err(
+                "tech/template.toml: site centres and tracks must lie on routing.m1_grid",
+            ));
         }
         let m1w = tech.rule("M1.a")?;
         let m1_keep = tech.t("routing.m1_edge_keepout")?;
@@ -53,8 +55,18 @@ impl Grid {
         let ntr = p.height / track;
         let tracks: Vec<i64> = (0..=ntr).map(|t| t * track).collect();
         let (lo, hi) = (m1_keep + m1w / 2, p.width - m1_keep - m1w / 2);
-        let mut cx: Vec<i64> = p.terminals.iter().filter(|t| t.layer == "Metal1").map(|t| t.rect.centre().0).collect();
-        let mut cy: Vec<i64> = p.terminals.iter().filter(|t| t.layer == "Metal1").map(|t| t.rect.centre().1).collect();
+        let mut cx: Vec<i64> = p
+            .terminals
+            .iter()
+            .filter(|t| t.layer == "Metal1")
+            .map(|t| t.rect.centre().0)
+            .collect();
+        let mut cy: Vec<i64> = p
+            .terminals
+            .iter()
+            .filter(|t| t.layer == "Metal1")
+            .map(|t| t.rect.centre().1)
+            .collect();
         cx.extend(m2_cols.iter().copied());
         cy.extend(tracks.iter().copied());
         let xs = axis(lo, hi, step, &cx);
@@ -80,7 +92,11 @@ impl Grid {
             // Metal1 pad: end caps along x, V1.c along y; Metal2 pad: end caps along y
             via_m1: (v1 + 2 * v1c1, v1 + 2 * v1c),
             // long enough for its end caps, and for a one-track run between two vias to hold Mn.d
-            via_m2: (m2w, (v1 + 2 * mnc1).max(((tech.rule_um("Mn.d")? * 1e6) as i64 / m2w - track + 4) / 5 * 5)),
+            via_m2: (
+                m2w,
+                (v1 + 2 * mnc1)
+                    .max(((tech.rule_um("Mn.d")? * 1e6) as i64 / m2w - track + 4) / 5 * 5),
+            ),
             m1_keep,
             m2_keep: m2s / 2,
             use_m2: layers.m2,
@@ -88,7 +104,12 @@ impl Grid {
     }
 
     pub fn m1_square(&self, ix: i64, iy: i64) -> Rect {
-        Rect::centred(self.xs[ix as usize], self.ys[iy as usize], self.m1w, self.m1w)
+        Rect::centred(
+            self.xs[ix as usize],
+            self.ys[iy as usize],
+            self.m1w,
+            self.m1w,
+        )
     }
 
     pub fn ix_of(&self, x: i64) -> Option<i64> {
@@ -113,7 +134,9 @@ impl Grid {
         if r.x0 < self.m1_keep || r.x1 > self.width - self.m1_keep {
             return false;
         }
-        others.iter().all(|s| s.rect.dist(r) >= self.m1_space(&s.rect) as f64)
+        others
+            .iter()
+            .all(|s| s.rect.dist(r) >= self.m1_space(&s.rect) as f64)
     }
 
     pub fn m2_legal(&self, r: &Rect, others: &[&Shape]) -> bool {
@@ -133,14 +156,23 @@ impl Grid {
 
     /// Metal2 between tracks ta < tb on column x.
     pub fn m2_run(&self, x: i64, ta: i64, tb: i64) -> Rect {
-        Rect::new(x - self.m2w / 2, ta * self.track - self.m2w / 2, x + self.m2w / 2, tb * self.track + self.m2w / 2)
+        Rect::new(
+            x - self.m2w / 2,
+            ta * self.track - self.m2w / 2,
+            x + self.m2w / 2,
+            tb * self.track + self.m2w / 2,
+        )
     }
 }
 
 /// Grid lines from lo to hi: the fixed lines (terminal centres, site centres, tracks) and the
 /// regular step, dropping regular lines within one step of a fixed one.
 fn axis(lo: i64, hi: i64, step: i64, fixed: &[i64]) -> Vec<i64> {
-    let mut fixed: Vec<i64> = fixed.iter().copied().filter(|&v| v >= lo && v <= hi).collect();
+    let mut fixed: Vec<i64> = fixed
+        .iter()
+        .copied()
+        .filter(|&v| v >= lo && v <= hi)
+        .collect();
     fixed.sort();
     fixed.dedup();
     let mut v = fixed.clone();

@@ -6,7 +6,9 @@ pub struct Join {
 
 impl Join {
     pub fn new(n: usize) -> Join {
-        Join { parent: (0..n).collect() }
+        Join {
+            parent: (0..n).collect(),
+        }
     }
 
     pub fn root(&mut self, i: usize) -> usize {

@@ -41,17 +41,29 @@ pub struct Layers {
 }
 
 impl Layers {
-    pub const ALL: Layers = Layers { poly: true, m1: true, m2: true };
+    pub const ALL: Layers = Layers {
+        poly: true,
+        m1: true,
+        m2: true,
+    };
 
     /// Parses "poly,m1,m2"; an unknown layer is an error.
     pub fn parse(s: &str) -> Result<Layers> {
-        let mut l = Layers { poly: false, m1: false, m2: false };
+        let mut l = Layers {
+            poly: false,
+            m1: false,
+            m2: false,
+        };
         for t in s.split(',') {
             match t.trim() {
                 "poly" => l.poly = true,
                 "m1" => l.m1 = true,
                 "m2" => l.m2 = true,
-                x => return Err(err(format!("unknown layer '{x}': the router uses poly, m1 and m2"))),
+                x => {
+                    return Err(err(format!(
+                        "unknown layer '{x}': the router uses poly, m1 and m2"
+                    )))
+                }
             }
         }
         if !l.m1 {
@@ -71,8 +83,12 @@ const ATTEMPTS: usize = 40;
 fn poly_straps(p: &Placed) -> Vec<(usize, usize, Rect)> {
     let mut v = vec![];
     for row in [0u8, 1] {
-        let mut gates: Vec<(usize, Rect)> =
-            p.terminals.iter().enumerate().filter_map(|(i, t)| t.gate.filter(|g| g.1 == row).map(|g| (i, g.0))).collect();
+        let mut gates: Vec<(usize, Rect)> = p
+            .terminals
+            .iter()
+            .enumerate()
+            .filter_map(|(i, t)| t.gate.filter(|g| g.1 == row).map(|g| (i, g.0)))
+            .collect();
         gates.sort_by_key(|(_, r)| r.x0);
         for w in gates.windows(2) {
             let ((a, ra), (b, rb)) = (w[0], w[1]);
@@ -104,18 +120,29 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     let mut by_net: BTreeMap<String, Vec<Vec<Terminal>>> = BTreeMap::new();
     for g in joined.groups() {
         let net = p.terminals[g[0]].net.clone();
-        by_net.entry(net).or_default().push(g.iter().map(|&i| p.terminals[i].clone()).collect());
+        by_net
+            .entry(net)
+            .or_default()
+            .push(g.iter().map(|&i| p.terminals[i].clone()).collect());
     }
     let mut poly: Vec<Shape> = vec![];
     let mut poly_len: BTreeMap<String, i64> = BTreeMap::new();
     for (a, b, r) in &straps {
         let net = &p.terminals[*a].net;
         poly.push(Shape::new("GatPoly", *r, Some(net)));
-        poly.push(Shape::new("Metal1", p.terminals[*a].rect.bbox(&p.terminals[*b].rect), Some(net)));
+        poly.push(Shape::new(
+            "Metal1",
+            p.terminals[*a].rect.bbox(&p.terminals[*b].rect),
+            Some(net),
+        ));
         *poly_len.entry(net.clone()).or_default() += r.w();
     }
     let (vdd, vss) = (&p.supply.0, &p.supply.1);
-    let mut order: Vec<String> = by_net.iter().filter(|(_, g)| g.len() > 1).map(|(n, _)| n.clone()).collect();
+    let mut order: Vec<String> = by_net
+        .iter()
+        .filter(|(_, g)| g.len() > 1)
+        .map(|(n, _)| n.clone())
+        .collect();
     let span = |n: &String| -> i64 {
         let mut bb: Option<Rect> = None;
         for g in &by_net[n] {
@@ -129,7 +156,12 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     order.sort_by_key(|n| (n == vdd || n == vss, span(n), n.clone()));
     let mut last_fail: Vec<String> = vec![];
     for _ in 0..ATTEMPTS {
-        let mut fixed: Vec<Shape> = p.shapes.iter().filter(|s| s.layer == "Metal1" || s.layer == "Metal2").cloned().collect();
+        let mut fixed: Vec<Shape> = p
+            .shapes
+            .iter()
+            .filter(|s| s.layer == "Metal1" || s.layer == "Metal2")
+            .cloned()
+            .collect();
         fixed.extend(poly.iter().filter(|s| s.layer == "Metal1").cloned());
         let mut out = vec![];
         let mut reports = vec![];
@@ -137,7 +169,12 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
         for net in &order {
             match search::route_net(&grid, net, &by_net[net], &fixed) {
                 Some((shapes, rep)) => {
-                    fixed.extend(shapes.iter().filter(|s| s.layer == "Metal1" || s.layer == "Metal2").cloned());
+                    fixed.extend(
+                        shapes
+                            .iter()
+                            .filter(|s| s.layer == "Metal1" || s.layer == "Metal2")
+                            .cloned(),
+                    );
                     out.extend(shapes);
                     reports.push(rep);
                 }
@@ -153,7 +190,11 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
                         r.layers.insert("GatPoly".into());
                     }
                     None => {
-                        let mut r = NetReport { net: net.clone(), length_poly: *len, ..Default::default() };
+                        let mut r = NetReport {
+                            net: net.clone(),
+                            length_poly: *len,
+                            ..Default::default()
+                        };
                         r.layers.insert("GatPoly".into());
                         reports.push(r);
                     }
@@ -167,7 +208,11 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
             all.extend(out.iter().cloned());
             check_metal(&all, tech)?;
             reports.sort_by(|a: &NetReport, b| a.net.cmp(&b.net));
-            return Ok(Routed { shapes: out, nets: reports, unrouted: vec![] });
+            return Ok(Routed {
+                shapes: out,
+                nets: reports,
+                unrouted: vec![],
+            });
         }
         last_fail = failed.clone();
         // try again with the failed nets first
@@ -178,5 +223,9 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
         }
         order = next;
     }
-    Ok(Routed { shapes: vec![], nets: vec![], unrouted: last_fail })
+    Ok(Routed {
+        shapes: vec![],
+        nets: vec![],
+        unrouted: last_fail,
+    })
 }

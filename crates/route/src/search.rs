@@ -9,7 +9,7 @@ use stick::place::Terminal;
 
 #[derive(Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Debug)]
 enum Node {
-    M1(i64, i64), // ix, iy
+    M1(i64, i64),   // ix, iy
     M2(usize, i64), // column index, track
 }
 
@@ -26,14 +26,24 @@ struct Legal {
 }
 
 fn legal_maps(g: &Grid, net: &str, fixed: &[Shape], own: &[&Terminal]) -> Legal {
-    let o1: Vec<&Shape> = fixed.iter().filter(|s| s.layer == "Metal1" && s.net.as_deref() != Some(net)).collect();
-    let o2: Vec<&Shape> = fixed.iter().filter(|s| s.layer == "Metal2" && s.net.as_deref() != Some(net)).collect();
+    let o1: Vec<&Shape> = fixed
+        .iter()
+        .filter(|s| s.layer == "Metal1" && s.net.as_deref() != Some(net))
+        .collect();
+    let o2: Vec<&Shape> = fixed
+        .iter()
+        .filter(|s| s.layer == "Metal2" && s.net.as_deref() != Some(net))
+        .collect();
     let mut m1 = vec![false; (g.nx * g.ny) as usize];
     let reach = g.m1w / 2 + g.m1s_wide;
     for iy in 0..g.ny {
         for ix in 0..g.nx {
             let sq = g.m1_square(ix, iy);
-            let near: Vec<&Shape> = o1.iter().copied().filter(|s| s.rect.dist(&sq) < reach as f64 + 1.0).collect();
+            let near: Vec<&Shape> = o1
+                .iter()
+                .copied()
+                .filter(|s| s.rect.dist(&sq) < reach as f64 + 1.0)
+                .collect();
             m1[(iy * g.nx + ix) as usize] = g.m1_legal(&sq, &near) && in_line(g, ix, iy, own);
         }
     }
@@ -79,7 +89,9 @@ fn nodes_of(g: &Grid, t: &Terminal, l: &Legal) -> Vec<Node> {
         let r = t.rect;
         for iy in 0..g.ny {
             for ix in 0..g.nx {
-                if r.contains_point(g.xs[ix as usize], g.ys[iy as usize]) && l.m1[(iy * g.nx + ix) as usize] {
+                if r.contains_point(g.xs[ix as usize], g.ys[iy as usize])
+                    && l.m1[(iy * g.nx + ix) as usize]
+                {
                     v.push(Node::M1(ix, iy));
                 }
             }
@@ -114,7 +126,8 @@ fn next(g: &Grid, l: &Legal, n: Node) -> Vec<(Node, i64, u8)> {
                     continue;
                 }
                 if l.m1[(jy * g.nx + jx) as usize] {
-                    let len = (g.xs[jx as usize] - g.xs[ix as usize]).abs() + (g.ys[jy as usize] - g.ys[iy as usize]).abs();
+                    let len = (g.xs[jx as usize] - g.xs[ix as usize]).abs()
+                        + (g.ys[jy as usize] - g.ys[iy as usize]).abs();
                     v.push((Node::M1(jx, jy), (len / UNIT).max(1), d));
                 }
             }
@@ -151,7 +164,12 @@ fn next(g: &Grid, l: &Legal, n: Node) -> Vec<(Node, i64, u8)> {
     v
 }
 
-fn astar(g: &Grid, l: &Legal, sources: &BTreeSet<Node>, targets: &BTreeSet<Node>) -> Option<Vec<Node>> {
+fn astar(
+    g: &Grid,
+    l: &Legal,
+    sources: &BTreeSet<Node>,
+    targets: &BTreeSet<Node>,
+) -> Option<Vec<Node>> {
     let mut bb: Option<Rect> = None;
     for &t in targets {
         let (x, y) = xy(g, t);
@@ -190,10 +208,14 @@ fn astar(g: &Grid, l: &Legal, sources: &BTreeSet<Node>, targets: &BTreeSet<Node>
             return Some(path);
         }
         for (m, c, md) in next(g, l, n) {
-            let bend = if d != 0 && md != 0 && md != d { BEND } else { 0 };
+            let bend = if d != 0 && md != 0 && md != d {
+                BEND
+            } else {
+                0
+            };
             let nc = gcost + c + bend;
             let key = (m, md);
-            if best.get(&key).map_or(true, |&b| nc < b) {
+            if best.get(&key).is_none_or(|&b| nc < b) {
                 best.insert(key, nc);
                 parent.insert(key, (n, d));
                 heap.push(Reverse((nc + h(m), count, m, md)));
@@ -205,10 +227,18 @@ fn astar(g: &Grid, l: &Legal, sources: &BTreeSet<Node>, targets: &BTreeSet<Node>
 }
 
 /// Routes one net; None when some terminal cannot be reached.
-pub fn route_net(g: &Grid, net: &str, groups: &[Vec<Terminal>], fixed: &[Shape]) -> Option<(Vec<Shape>, NetReport)> {
+pub fn route_net(
+    g: &Grid,
+    net: &str,
+    groups: &[Vec<Terminal>],
+    fixed: &[Shape],
+) -> Option<(Vec<Shape>, NetReport)> {
     let own: Vec<&Terminal> = groups.iter().flatten().collect();
     let l = legal_maps(g, net, fixed, &own);
-    let gnodes: Vec<BTreeSet<Node>> = groups.iter().map(|gr| gr.iter().flat_map(|t| nodes_of(g, t, &l)).collect()).collect();
+    let gnodes: Vec<BTreeSet<Node>> = groups
+        .iter()
+        .map(|gr| gr.iter().flat_map(|t| nodes_of(g, t, &l)).collect())
+        .collect();
     if gnodes.iter().any(|s| s.is_empty()) {
         return None;
     }
@@ -238,7 +268,10 @@ pub fn route_net(g: &Grid, net: &str, groups: &[Vec<Terminal>], fixed: &[Shape])
 
 fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport) {
     let mut shapes = vec![];
-    let mut rep = NetReport { net: net.to_string(), ..Default::default() };
+    let mut rep = NetReport {
+        net: net.to_string(),
+        ..Default::default()
+    };
     for path in paths {
         if path.len() == 1 {
             if let Node::M1(ix, iy) = path[0] {
@@ -267,7 +300,12 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                         break;
                     }
                     let (ex, ey) = xy(g, path[j]);
-                    let r = Rect::new(ax.min(ex) - g.m1w / 2, ay.min(ey) - g.m1w / 2, ax.max(ex) + g.m1w / 2, ay.max(ey) + g.m1w / 2);
+                    let r = Rect::new(
+                        ax.min(ex) - g.m1w / 2,
+                        ay.min(ey) - g.m1w / 2,
+                        ax.max(ex) + g.m1w / 2,
+                        ay.max(ey) + g.m1w / 2,
+                    );
                     shapes.push(Shape::new("Metal1", r, Some(net)));
                     rep.layers.insert("Metal1".into());
                     rep.length_m1 += (ex - ax).abs() + (ey - ay).abs();
@@ -284,10 +322,15 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                 }
                 (Node::M2(k, ta), Node::M2(_, tb)) => {
                     let x = g.m2_cols[k];
-                    shapes.push(Shape::new("Metal2", g.m2_run(x, ta.min(tb), ta.max(tb)), Some(net)));
+                    shapes.push(Shape::new(
+                        "Metal2",
+                        g.m2_run(x, ta.min(tb), ta.max(tb)),
+                        Some(net),
+                    ));
                     rep.layers.insert("Metal2".into());
                     rep.length_m2 += g.track;
-                    rep.tracks.insert(format!("m2:s{}", (x - g.site / 2) / g.site));
+                    rep.tracks
+                        .insert(format!("m2:s{}", (x - g.site / 2) / g.site));
                     i += 1;
                 }
                 _ => {

@@ -49,7 +49,9 @@ pub struct Schematic {
 /// A SPICE number with an optional scale suffix, in metres (or the plain unit).
 pub fn spice_number(s: &str) -> Option<f64> {
     let t = s.trim().to_ascii_lowercase();
-    let split = t.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(t.len());
+    let split = t
+        .find(|c: char| c.is_ascii_alphabetic() && c != 'e')
+        .unwrap_or(t.len());
     // an 'e' followed by a digit or sign is an exponent; otherwise it is not a scale letter
     let (num, suf) = t.split_at(split);
     let v: f64 = num.parse().ok()?;
@@ -101,7 +103,10 @@ impl Schematic {
 
     /// A tap's parameter (a or p), as a plain number (m2 or m).
     pub fn tap_param(&self, t: &Tap, key: &str) -> Option<f64> {
-        t.params.iter().find(|(k, _)| k == key).and_then(|(_, v)| spice_number(v))
+        t.params
+            .iter()
+            .find(|(k, _)| k == key)
+            .and_then(|(_, v)| spice_number(v))
     }
 
     pub fn parse(path: &Path) -> Result<Schematic> {
@@ -170,7 +175,8 @@ impl Schematic {
                 return Err(at(&file, *n, format!("'{t}' outside the .SUBCKT")));
             }
             sch.text.push(l.clone());
-            let (plain, params): (Vec<&str>, Vec<&str>) = toks.iter().partition(|s| !s.contains('='));
+            let (plain, params): (Vec<&str>, Vec<&str>) =
+                toks.iter().partition(|s| !s.contains('='));
             let mut kv = BTreeMap::new();
             for p in &params {
                 let (k, v) = p.split_once('=').unwrap();
@@ -179,12 +185,19 @@ impl Schematic {
             let first = toks[0].chars().next().unwrap().to_ascii_uppercase();
             if first == 'M' {
                 if plain.len() != 6 {
-                    return Err(at(&file, *n, "a MOS line is: MNAME D G S B MODEL W=.. L=.."));
+                    return Err(at(
+                        &file,
+                        *n,
+                        "a MOS line is: MNAME D G S B MODEL W=.. L=..",
+                    ));
                 }
                 let dim = |k: &str| -> Result<i64> {
-                    let v = kv.get(k).ok_or_else(|| at(&file, *n, format!("{} has no {k}=", plain[0])))?;
-                    let x = spice_number(v)
-                        .ok_or_else(|| at(&file, *n, format!("{} {k}={v} is not a number", plain[0])))?;
+                    let v = kv
+                        .get(k)
+                        .ok_or_else(|| at(&file, *n, format!("{} has no {k}=", plain[0])))?;
+                    let x = spice_number(v).ok_or_else(|| {
+                        at(&file, *n, format!("{} {k}={v} is not a number", plain[0]))
+                    })?;
                     Ok((x * 1e9).round() as i64)
                 };
                 let m = Mos {
@@ -199,27 +212,53 @@ impl Schematic {
                     line: *n,
                 };
                 if !m.is_nmos() && !m.is_pmos() {
-                    return Err(at(&file, *n, format!("{}: model {} is not sg13_lv_nmos or sg13_lv_pmos", m.name, m.model)));
+                    return Err(at(
+                        &file,
+                        *n,
+                        format!(
+                            "{}: model {} is not sg13_lv_nmos or sg13_lv_pmos",
+                            m.name, m.model
+                        ),
+                    ));
                 }
                 if let Some(nf) = kv.get("ng").or(kv.get("nf")).or(kv.get("m")) {
                     if spice_number(nf) != Some(1.0) {
-                        return Err(at(&file, *n, format!("{}: one finger and m=1 only (write each finger as a device)", m.name)));
+                        return Err(at(
+                            &file,
+                            *n,
+                            format!(
+                                "{}: one finger and m=1 only (write each finger as a device)",
+                                m.name
+                            ),
+                        ));
                     }
                 }
                 if sch.mos(&m.name).is_some() {
                     return Err(at(&file, *n, format!("device {} twice", m.name)));
                 }
                 sch.mos.push(m);
-            } else if plain.len() >= 3 && (plain.last() == Some(&"ptap1") || plain.last() == Some(&"ntap1")) {
+            } else if plain.len() >= 3
+                && (plain.last() == Some(&"ptap1") || plain.last() == Some(&"ntap1"))
+            {
                 sch.taps.push(Tap {
                     name: plain[0].to_string(),
                     model: plain.last().unwrap().to_string(),
-                    nets: plain[1..plain.len() - 1].iter().map(|s| s.to_string()).collect(),
+                    nets: plain[1..plain.len() - 1]
+                        .iter()
+                        .map(|s| s.to_string())
+                        .collect(),
                     params: kv.iter().map(|(k, v)| (k.clone(), v.clone())).collect(),
                     line: *n,
                 });
             } else {
-                return Err(at(&file, *n, format!("'{}' is neither a MOS device nor a ptap1/ntap1 tap", toks[0])));
+                return Err(at(
+                    &file,
+                    *n,
+                    format!(
+                        "'{}' is neither a MOS device nor a ptap1/ntap1 tap",
+                        toks[0]
+                    ),
+                ));
             }
         }
         if sch.name.is_empty() {
@@ -238,8 +277,14 @@ mod tests {
     #[test]
     fn numbers() {
         assert_eq!(spice_number("740n").map(|x| (x * 1e9).round()), Some(740.0));
-        assert_eq!(spice_number("0.74u").map(|x| (x * 1e9).round()), Some(740.0));
-        assert_eq!(spice_number("1.12e-6").map(|x| (x * 1e9).round()), Some(1120.0));
+        assert_eq!(
+            spice_number("0.74u").map(|x| (x * 1e9).round()),
+            Some(740.0)
+        );
+        assert_eq!(
+            spice_number("1.12e-6").map(|x| (x * 1e9).round()),
+            Some(1120.0)
+        );
         assert_eq!(spice_number("2meg"), Some(2e6));
         assert_eq!(spice_number("abc"), None);
         assert_eq!(spice_number("1q"), None);

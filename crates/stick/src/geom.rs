@@ -22,7 +22,12 @@ pub struct Rect {
 
 impl Rect {
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+        Rect {
+            x0: x0.min(x1),
+            y0: y0.min(y1),
+            x1: x0.max(x1),
+            y1: y0.max(y1),
+        }
     }
     /// A square or rectangle of size w x h centred on (x, y).
     pub fn centred(x: i64, y: i64, w: i64, h: i64) -> Rect {
@@ -41,7 +46,12 @@ impl Rect {
         self.w() <= 0 || self.h() <= 0
     }
     pub fn bbox(&self, o: &Rect) -> Rect {
-        Rect::new(self.x0.min(o.x0), self.y0.min(o.y0), self.x1.max(o.x1), self.y1.max(o.y1))
+        Rect::new(
+            self.x0.min(o.x0),
+            self.y0.min(o.y0),
+            self.x1.max(o.x1),
+            self.y1.max(o.y1),
+        )
     }
     /// Overlap with positive area.
     pub fn overlaps(&self, o: &Rect) -> bool {
@@ -82,7 +92,11 @@ pub struct Shape {
 
 impl Shape {
     pub fn new(layer: &str, rect: Rect, net: Option<&str>) -> Shape {
-        Shape { layer: layer.to_string(), rect, net: net.map(|s| s.to_string()) }
+        Shape {
+            layer: layer.to_string(),
+            rect,
+            net: net.map(|s| s.to_string()),
+        }
     }
 }
 

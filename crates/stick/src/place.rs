@@ -97,7 +97,11 @@ impl<'a> Ctx<'a> {
                 RowItem::Break => Ok(None),
                 RowItem::Device { name, line } => {
                     let m = self.sch.mos(name).ok_or_else(|| {
-                        at(&self.sym.file, *line, format!("device {name} is not in the schematic {}", self.sch.file))
+                        at(
+                            &self.sym.file,
+                            *line,
+                            format!("device {name} is not in the schematic {}", self.sch.file),
+                        )
                     })?;
                     let ok = match kind {
                         Kind::N => m.is_nmos(),
@@ -105,7 +109,11 @@ impl<'a> Ctx<'a> {
                     };
                     if !ok {
                         let row = if kind == Kind::N { "nmos" } else { "pmos" };
-                        return Err(at(&self.sym.file, *line, format!("{name} is {}, not for the {row} row", m.model)));
+                        return Err(at(
+                            &self.sym.file,
+                            *line,
+                            format!("{name} is {}, not for the {row} row", m.model),
+                        ));
                     }
                     Ok(Some((m, *line)))
                 }
@@ -114,7 +122,9 @@ impl<'a> Ctx<'a> {
         for (i, it) in list.iter().enumerate() {
             let Some((m, line)) = it else {
                 if !cur.is_empty() {
-                    out.push(Island { devs: std::mem::take(&mut cur) });
+                    out.push(Island {
+                        devs: std::mem::take(&mut cur),
+                    });
                 }
                 continue;
             };
@@ -128,13 +138,23 @@ impl<'a> Ctx<'a> {
                 }
                 let left = prev.right.clone();
                 if m.s == left {
-                    cur.push(Turned { mos: m, left, right: m.d.clone() });
+                    cur.push(Turned {
+                        mos: m,
+                        left,
+                        right: m.d.clone(),
+                    });
                     continue;
                 } else if m.d == left {
-                    cur.push(Turned { mos: m, left, right: m.s.clone() });
+                    cur.push(Turned {
+                        mos: m,
+                        left,
+                        right: m.s.clone(),
+                    });
                     continue;
                 }
-                out.push(Island { devs: std::mem::take(&mut cur) });
+                out.push(Island {
+                    devs: std::mem::take(&mut cur),
+                });
             }
             // first device of an island: turn it towards the next device where they share a net
             let next = list.get(i + 1).and_then(|x| *x);
@@ -142,7 +162,11 @@ impl<'a> Ctx<'a> {
                 Some((nm, _)) if m.s == nm.s || m.s == nm.d => (m.d.clone(), m.s.clone()),
                 _ => (m.s.clone(), m.d.clone()),
             };
-            cur.push(Turned { mos: m, left: l, right: r });
+            cur.push(Turned {
+                mos: m,
+                left: l,
+                right: r,
+            });
         }
         if !cur.is_empty() {
             out.push(Island { devs: cur });
@@ -170,8 +194,16 @@ impl<'a> Ctx<'a> {
         let margin = t.t("rows.diff_cont_margin")?;
         let pad_gap = t.t("rows.gate_pad_gap")?;
         let (edge, far_limit, x0) = match kind {
-            Kind::N => (t.t("rows.nmos_top")?, t.t("rows.nmos_lowest")?, t.t("rows.nmos_x0")?),
-            Kind::P => (t.t("rows.pmos_bottom")?, t.t("rows.pmos_highest")?, t.t("rows.pmos_x0")?),
+            Kind::N => (
+                t.t("rows.nmos_top")?,
+                t.t("rows.nmos_lowest")?,
+                t.t("rows.nmos_x0")?,
+            ),
+            Kind::P => (
+                t.t("rows.pmos_bottom")?,
+                t.t("rows.pmos_highest")?,
+                t.t("rows.pmos_x0")?,
+            ),
         };
         // direction away from the pad row, towards the rail
         let s: i64 = if kind == Kind::N { -1 } else { 1 };
@@ -187,50 +219,108 @@ impl<'a> Ctx<'a> {
             let far = edge + s * w;
             if (s < 0 && far < far_limit) || (s > 0 && far > far_limit) {
                 let m = isl.devs[0].mos;
-                return Err(at(&self.sch.file, m.line, format!("{}: W={}n is wider than the row allows", m.name, m.w)));
+                return Err(at(
+                    &self.sch.file,
+                    m.line,
+                    format!("{}: W={}n is wider than the row allows", m.name, m.w),
+                ));
             }
             let (a_lo, a_hi) = if s < 0 { (far, edge) } else { (edge, far) };
             let act_x0 = x;
             // a contact column on diffusion at x centre cx
-            let diff = |cx: i64, net: &str, what: String, shapes: &mut Vec<Shape>, terms: &mut Vec<Terminal>| -> Result<()> {
+            let diff = |cx: i64,
+                        net: &str,
+                        what: String,
+                        shapes: &mut Vec<Shape>,
+                        terms: &mut Vec<Terminal>|
+             -> Result<()> {
                 // contacts start at the rail side and stop `margin` short of the pad row
-                let (lo, hi) = if s < 0 { (a_lo + cnt_c, a_hi - margin) } else { (a_lo + margin, a_hi - cnt_c) };
+                let (lo, hi) = if s < 0 {
+                    (a_lo + cnt_c, a_hi - margin)
+                } else {
+                    (a_lo + margin, a_hi - cnt_c)
+                };
                 let n = (hi - lo - cont) / (cont + cnt_b) + 1;
                 if hi - lo < cont {
-                    return Err(err(format!("{}: {what} is too narrow for a contact", self.sch.file)));
+                    return Err(err(format!(
+                        "{}: {what} is too narrow for a contact",
+                        self.sch.file
+                    )));
                 }
                 let mut ys = vec![];
                 for i in 0..n {
-                    let y = if s < 0 { lo + i * (cont + cnt_b) } else { hi - cont - i * (cont + cnt_b) };
+                    let y = if s < 0 {
+                        lo + i * (cont + cnt_b)
+                    } else {
+                        hi - cont - i * (cont + cnt_b)
+                    };
                     ys.push(y);
-                    shapes.push(Shape::new("Cont", Rect::new(cx - cont / 2, y, cx + cont / 2, y + cont), Some(net)));
+                    shapes.push(Shape::new(
+                        "Cont",
+                        Rect::new(cx - cont / 2, y, cx + cont / 2, y + cont),
+                        Some(net),
+                    ));
                 }
                 let ymin = *ys.iter().min().unwrap();
                 let ymax = *ys.iter().max().unwrap() + cont;
                 let strip = Rect::new(cx - cont / 2, ymin - m1_end, cx + cont / 2, ymax + m1_end);
                 shapes.push(Shape::new("Metal1", strip, Some(net)));
-                terms.push(Terminal { net: net.to_string(), layer: "Metal1".into(), rect: strip, what, gate: None });
+                terms.push(Terminal {
+                    net: net.to_string(),
+                    layer: "Metal1".into(),
+                    rect: strip,
+                    what,
+                    gate: None,
+                });
                 Ok(())
             };
             // left end diffusion
             let first = &isl.devs[0];
-            diff(x + cnt_c + cont / 2, &first.left, format!("{} diffusion", first.mos.name), &mut shapes, &mut terms)?;
+            diff(
+                x + cnt_c + cont / 2,
+                &first.left,
+                format!("{} diffusion", first.mos.name),
+                &mut shapes,
+                &mut terms,
+            )?;
             x += end_slot;
             for (i, d) in isl.devs.iter().enumerate() {
                 let l = d.mos.l;
                 let gx = x + l / 2;
                 // gate: from the far end cap to its pad beyond the pad row
-                let (pad_lo, pad_hi) = if s < 0 { (edge + gat_d, edge + gat_d + pad) } else { (edge - gat_d - pad, edge - gat_d) };
-                let stem = if s < 0 { Rect::new(x, far - gat_c, x + l, pad_lo) } else { Rect::new(x, pad_hi, x + l, far + gat_c) };
+                let (pad_lo, pad_hi) = if s < 0 {
+                    (edge + gat_d, edge + gat_d + pad)
+                } else {
+                    (edge - gat_d - pad, edge - gat_d)
+                };
+                let stem = if s < 0 {
+                    Rect::new(x, far - gat_c, x + l, pad_lo)
+                } else {
+                    Rect::new(x, pad_hi, x + l, far + gat_c)
+                };
                 shapes.push(Shape::new("GatPoly", stem, Some(&d.mos.g)));
                 let pw = pad.max(l);
                 let poly_pad = Rect::new(gx - pw / 2, pad_lo, gx - pw / 2 + pw, pad_hi);
                 shapes.push(Shape::new("GatPoly", poly_pad, Some(&d.mos.g)));
-                let (c_lo, c_hi) = if s < 0 { (edge + pad_gap, edge + pad_gap + cont) } else { (edge - pad_gap - cont, edge - pad_gap) };
-                if c_lo - gat_d < pad_lo - gat_d || (c_lo - pad_lo) < cnt_d || (pad_hi - c_hi) < cnt_d || pad_gap < cnt_e {
-                    return Err(err("tech/template.toml: gate pad row breaks Cnt.d or Cnt.e"));
+                let (c_lo, c_hi) = if s < 0 {
+                    (edge + pad_gap, edge + pad_gap + cont)
+                } else {
+                    (edge - pad_gap - cont, edge - pad_gap)
+                };
+                if c_lo - gat_d < pad_lo - gat_d
+                    || (c_lo - pad_lo) < cnt_d
+                    || (pad_hi - c_hi) < cnt_d
+                    || pad_gap < cnt_e
+                {
+                    return Err(err(
+                        "tech/template.toml: gate pad row breaks Cnt.d or Cnt.e",
+                    ));
                 }
-                shapes.push(Shape::new("Cont", Rect::new(gx - cont / 2, c_lo, gx + cont / 2, c_hi), Some(&d.mos.g)));
+                shapes.push(Shape::new(
+                    "Cont",
+                    Rect::new(gx - cont / 2, c_lo, gx + cont / 2, c_hi),
+                    Some(&d.mos.g),
+                ));
                 let m1 = Rect::new(gx - m1_pad_w / 2, c_lo, gx + m1_pad_w / 2, c_hi);
                 shapes.push(Shape::new("Metal1", m1, Some(&d.mos.g)));
                 terms.push(Terminal {
@@ -244,7 +334,13 @@ impl<'a> Ctx<'a> {
                 if i + 1 < isl.devs.len() {
                     let next_l = isl.devs[i + 1].mos.l;
                     if self.contacted(&d.right) {
-                        diff(x + mid_slot / 2, &d.right, format!("{}/{} diffusion", d.mos.name, isl.devs[i + 1].mos.name), &mut shapes, &mut terms)?;
+                        diff(
+                            x + mid_slot / 2,
+                            &d.right,
+                            format!("{}/{} diffusion", d.mos.name, isl.devs[i + 1].mos.name),
+                            &mut shapes,
+                            &mut terms,
+                        )?;
                         x += mid_slot;
                     } else {
                         // uncontacted: gate pads at least one pad and Gat.b apart
@@ -255,17 +351,35 @@ impl<'a> Ctx<'a> {
                 }
             }
             let last = isl.devs.last().unwrap();
-            diff(x + cnt_f + cont / 2, &last.right, format!("{} diffusion", last.mos.name), &mut shapes, &mut terms)?;
+            diff(
+                x + cnt_f + cont / 2,
+                &last.right,
+                format!("{} diffusion", last.mos.name),
+                &mut shapes,
+                &mut terms,
+            )?;
             x += end_slot;
             shapes.push(Shape::new("Activ", Rect::new(act_x0, a_lo, x, a_hi), None));
             end = x;
         }
-        Ok(Row { shapes, terminals: terms, end })
+        Ok(Row {
+            shapes,
+            terminals: terms,
+            end,
+        })
     }
 }
 
 /// Rectangles of a closed ring [x0,x1] x [y0,y1] with side widths; solid where the sides meet.
-fn ring(layer: &str, x0: i64, x1: i64, bottom: (i64, i64), top: (i64, i64), side: i64, net: Option<&str>) -> Vec<Shape> {
+fn ring(
+    layer: &str,
+    x0: i64,
+    x1: i64,
+    bottom: (i64, i64),
+    top: (i64, i64),
+    side: i64,
+    net: Option<&str>,
+) -> Vec<Shape> {
     if x1 - x0 <= 2 * side {
         return vec![Shape::new(layer, Rect::new(x0, bottom.0, x1, top.1), net)];
     }
@@ -278,7 +392,13 @@ fn ring(layer: &str, x0: i64, x1: i64, bottom: (i64, i64), top: (i64, i64), side
 }
 
 /// Area (nm2) and perimeter (nm, outer plus hole) of a ring as `ring` draws it.
-pub fn ring_area_perimeter(x0: i64, x1: i64, bottom: (i64, i64), top: (i64, i64), side: i64) -> (i64, i64) {
+pub fn ring_area_perimeter(
+    x0: i64,
+    x1: i64,
+    bottom: (i64, i64),
+    top: (i64, i64),
+    side: i64,
+) -> (i64, i64) {
     let (w, h) = (x1 - x0, top.1 - bottom.0);
     if w <= 2 * side {
         return (w * h, 2 * (w + h));
@@ -292,35 +412,69 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let mut seen: BTreeMap<&str, usize> = BTreeMap::new();
     for (d, line) in sym.devices() {
         if let Some(first) = seen.insert(d, line) {
-            return Err(at(&sym.file, line, format!("device {d} is in the sticks twice (first on line {first})")));
+            return Err(at(
+                &sym.file,
+                line,
+                format!("device {d} is in the sticks twice (first on line {first})"),
+            ));
         }
         if sch.mos(d).is_none() {
-            return Err(at(&sym.file, line, format!("device {d} is not in the schematic {}", sch.file)));
+            return Err(at(
+                &sym.file,
+                line,
+                format!("device {d} is not in the schematic {}", sch.file),
+            ));
         }
     }
     for m in &sch.mos {
         if !seen.contains_key(m.name.as_str()) {
-            return Err(at(&sch.file, m.line, format!("schematic device {} is in no row of the sticks {}", m.name, sym.file)));
+            return Err(at(
+                &sch.file,
+                m.line,
+                format!(
+                    "schematic device {} is in no row of the sticks {}",
+                    m.name, sym.file
+                ),
+            ));
         }
     }
     if sch.name != sym.cell {
-        return Err(at(&sym.file, sym.schematic_line, format!("the schematic's .SUBCKT is {}, the sticks' cell {}", sch.name, sym.cell)));
+        return Err(at(
+            &sym.file,
+            sym.schematic_line,
+            format!(
+                "the schematic's .SUBCKT is {}, the sticks' cell {}",
+                sch.name, sym.cell
+            ),
+        ));
     }
     let (vdd, vss) = (&sym.supply.0, &sym.supply.1);
     for s in [vdd, vss] {
         if !sch.ports.contains(s) {
-            return Err(at(&sym.file, sym.schematic_line, format!("supply {s} is not a port of {}", sch.name)));
+            return Err(at(
+                &sym.file,
+                sym.schematic_line,
+                format!("supply {s} is not a port of {}", sch.name),
+            ));
         }
     }
     // the ring taps: ptap1 ties VSS to the NMOS bulk, ntap1 ties VDD to the NWell (PMOS bulk)
     let tap = |model: &str, tie: &String| -> Result<String> {
-        let t = sch
-            .taps
-            .iter()
-            .find(|t| t.model == model)
-            .ok_or_else(|| err(format!("{}: the ring's {model} is not in the schematic", sch.file)))?;
+        let t = sch.taps.iter().find(|t| t.model == model).ok_or_else(|| {
+            err(format!(
+                "{}: the ring's {model} is not in the schematic",
+                sch.file
+            ))
+        })?;
         if t.nets.len() != 2 || &t.nets[0] != tie {
-            return Err(at(&sch.file, t.line, format!("{}: a {model} is written '{} {tie} BULK {model} A=.. P=..'", t.name, t.name)));
+            return Err(at(
+                &sch.file,
+                t.line,
+                format!(
+                    "{}: a {model} is written '{} {tie} BULK {model} A=.. P=..'",
+                    t.name, t.name
+                ),
+            ));
         }
         Ok(t.nets[1].clone())
     };
@@ -329,32 +483,62 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     for m in &sch.mos {
         let want = if m.is_nmos() { &nbulk } else { &pbulk };
         if &m.b != want {
-            return Err(at(&sch.file, m.line, format!("{}: bulk {} is not its ring's net {want}", m.name, m.b)));
+            return Err(at(
+                &sch.file,
+                m.line,
+                format!("{}: bulk {} is not its ring's net {want}", m.name, m.b),
+            ));
         }
     }
     for p in &sym.pins {
         if !sch.ports.contains(&p.net) {
-            return Err(at(&sym.file, p.line, format!("pin {} is not a port of the schematic {}", p.net, sch.file)));
+            return Err(at(
+                &sym.file,
+                p.line,
+                format!("pin {} is not a port of the schematic {}", p.net, sch.file),
+            ));
         }
         if &p.net == vdd || &p.net == vss {
-            return Err(at(&sym.file, p.line, format!("{} is a rail; rails are pins already", p.net)));
+            return Err(at(
+                &sym.file,
+                p.line,
+                format!("{} is a rail; rails are pins already", p.net),
+            ));
         }
     }
     for port in &sch.ports {
         if port != vdd && port != vss && !sym.pins.iter().any(|p| &p.net == port) {
-            return Err(at(&sym.file, 1, format!("port {port} of the schematic has no pin in the sticks")));
+            return Err(at(
+                &sym.file,
+                1,
+                format!("port {port} of the schematic has no pin in the sticks"),
+            ));
         }
     }
     let nets = sch.nets();
     for (l, line) in &sym.labels {
         if !nets.contains(l) {
-            return Err(at(&sym.file, *line, format!("label {l}: no such net in the schematic {}", sch.file)));
+            return Err(at(
+                &sym.file,
+                *line,
+                format!("label {l}: no such net in the schematic {}", sch.file),
+            ));
         }
         if sch.ports.contains(l) {
-            return Err(at(&sym.file, *line, format!("label {l}: ports carry pins, not labels")));
+            return Err(at(
+                &sym.file,
+                *line,
+                format!("label {l}: ports carry pins, not labels"),
+            ));
         }
     }
-    let ctx = Ctx { tech, sch, sym, counts: sch.terminal_counts(), labelled: sym.labels.iter().map(|l| l.0.clone()).collect() };
+    let ctx = Ctx {
+        tech,
+        sch,
+        sym,
+        counts: sch.terminal_counts(),
+        labelled: sym.labels.iter().map(|l| l.0.clone()).collect(),
+    };
     let nisl = ctx.islands(&sym.nmos, Kind::N)?;
     let pisl = ctx.islands(&sym.pmos, Kind::P)?;
     let nrow = ctx.row(&nisl, Kind::N)?;
@@ -373,7 +557,11 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let fit = ((need + site - 1) / site).max(1);
     let sites = match sym.sites {
         Some(s) if s < fit => {
-            return Err(at(&sym.file, sym.sites_line, format!("sites {s}: the devices need {fit}")));
+            return Err(at(
+                &sym.file,
+                sym.sites_line,
+                format!("sites {s}: the devices need {fit}"),
+            ));
         }
         Some(s) => s,
         None => fit,
@@ -389,13 +577,41 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let vdd_rail = Rect::new(0, height - rail / 2, w, height + rail / 2);
     shapes.push(Shape::new("Metal1", vss_rail, Some(vss)));
     shapes.push(Shape::new("Metal1", vdd_rail, Some(vdd)));
-    terminals.push(Terminal { net: vss.clone(), layer: "Metal1".into(), rect: vss_rail, what: "VSS rail".into(), gate: None });
-    terminals.push(Terminal { net: vdd.clone(), layer: "Metal1".into(), rect: vdd_rail, what: "VDD rail".into(), gate: None });
+    terminals.push(Terminal {
+        net: vss.clone(),
+        layer: "Metal1".into(),
+        rect: vss_rail,
+        what: "VSS rail".into(),
+        gate: None,
+    });
+    terminals.push(Terminal {
+        net: vdd.clone(),
+        layer: "Metal1".into(),
+        rect: vdd_rail,
+        what: "VDD rail".into(),
+        gate: None,
+    });
     // rings
     let inset = tech.t("ring.inset")?;
     let (x0, x1) = (inset, w - inset);
-    shapes.extend(ring("Activ", x0, x1, tech.tpair("ring.ptap_bottom")?, tech.tpair("ring.ptap_top")?, tech.t("ring.ptap_side")?, Some(vss)));
-    shapes.extend(ring("Activ", x0, x1, tech.tpair("ring.ntap_bottom")?, tech.tpair("ring.ntap_top")?, tech.t("ring.ntap_side")?, Some(vdd)));
+    shapes.extend(ring(
+        "Activ",
+        x0,
+        x1,
+        tech.tpair("ring.ptap_bottom")?,
+        tech.tpair("ring.ptap_top")?,
+        tech.t("ring.ptap_side")?,
+        Some(vss),
+    ));
+    shapes.extend(ring(
+        "Activ",
+        x0,
+        x1,
+        tech.tpair("ring.ntap_bottom")?,
+        tech.tpair("ring.ntap_top")?,
+        tech.t("ring.ntap_side")?,
+        Some(vdd),
+    ));
     let cont = tech.rule("Cnt.a")?;
     let cnt_b = tech.rule("Cnt.b")?;
     let cnt_c = tech.rule("Cnt.c")?;
@@ -403,18 +619,37 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     // spread the ring contacts evenly along the rail, on the 5 nm grid
     let span = x1 - x0 - 2 * cnt_c - cont;
     if ncont == 1 && (x1 - x0 - cont) / 2 < tech.rule("DigiBnd:Cnt.c")? {
-        return Err(err(format!("{}: a {} um ring cannot hold a contact (Cnt.c in DigiBnd)", sym.file, crate::geom::um(x1 - x0))));
+        return Err(err(format!(
+            "{}: a {} um ring cannot hold a contact (Cnt.c in DigiBnd)",
+            sym.file,
+            crate::geom::um(x1 - x0)
+        )));
     }
-    for (net, y) in [(vss, tech.t("ring.cont_y_ptap")?), (vdd, tech.t("ring.cont_y_ntap")?)] {
+    for (net, y) in [
+        (vss, tech.t("ring.cont_y_ptap")?),
+        (vdd, tech.t("ring.cont_y_ntap")?),
+    ] {
         for i in 0..ncont {
-            let cx = if ncont == 1 { x0 + (x1 - x0 - cont) / 2 } else { x0 + cnt_c + (span * i / (ncont - 1)) / 5 * 5 };
-            shapes.push(Shape::new("Cont", Rect::new(cx, y, cx + cont, y + cont), Some(net)));
+            let cx = if ncont == 1 {
+                x0 + (x1 - x0 - cont) / 2
+            } else {
+                x0 + cnt_c + (span * i / (ncont - 1)) / 5 * 5
+            };
+            shapes.push(Shape::new(
+                "Cont",
+                Rect::new(cx, y, cx + cont, y + cont),
+                Some(net),
+            ));
         }
     }
     // NWell over the PMOS group and its ring, past the side edges
     let (nw0, nw1) = tech.tpair("wells.nwell")?;
     let ov = tech.t("wells.nwell_overhang")?;
-    shapes.push(Shape::new("NWell", Rect::new(-ov, nw0, w + ov, nw1), Some(vdd)));
+    shapes.push(Shape::new(
+        "NWell",
+        Rect::new(-ov, nw0, w + ov, nw1),
+        Some(vdd),
+    ));
     // pSD frame over the ptap1 ring, to the cell edges
     let side = tech.t("wells.psd_ptap_side")?;
     let (b0, b1) = tech.tpair("wells.psd_ptap_bottom")?;
@@ -431,26 +666,62 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     let (_, pt) = tech.tpair("ring.ptap_top")?;
     // (drawn as the ptap1 ring itself: Substrate over a gate would hide the NMOS from the deck)
     let (pside, nside) = (tech.t("ring.ptap_side")?, tech.t("ring.ntap_side")?);
-    shapes.extend(ring("Substrate", x0, x1, tech.tpair("ring.ptap_bottom")?, tech.tpair("ring.ptap_top")?, pside, None));
+    shapes.extend(ring(
+        "Substrate",
+        x0,
+        x1,
+        tech.tpair("ring.ptap_bottom")?,
+        tech.tpair("ring.ptap_top")?,
+        pside,
+        None,
+    ));
     let _ = (pb, pt);
     // the schematic states each ring's area and perimeter; the drawn ring must agree exactly
     for (model, bottom, top, side) in [
-        ("ptap1", tech.tpair("ring.ptap_bottom")?, tech.tpair("ring.ptap_top")?, pside),
-        ("ntap1", tech.tpair("ring.ntap_bottom")?, tech.tpair("ring.ntap_top")?, nside),
+        (
+            "ptap1",
+            tech.tpair("ring.ptap_bottom")?,
+            tech.tpair("ring.ptap_top")?,
+            pside,
+        ),
+        (
+            "ntap1",
+            tech.tpair("ring.ntap_bottom")?,
+            tech.tpair("ring.ntap_top")?,
+            nside,
+        ),
     ] {
         let (a, p) = ring_area_perimeter(x0, x1, bottom, top, side);
         let t = sch.taps.iter().find(|t| t.model == model).unwrap();
         let (sa, sp) = (sch.tap_param(t, "a"), sch.tap_param(t, "p"));
         let drawn = format!("A={:.5}p P={:.3}u", a as f64 / 1e6, p as f64 / 1e3);
         match (sa, sp) {
-            (Some(sa), Some(sp)) if ((sa * 1e18).round() as i64 - a).abs() <= 1 && ((sp * 1e9).round() as i64 - p).abs() <= 1 => {}
-            _ => return Err(at(&sch.file, t.line, format!("{}: the drawn {model} ring has {drawn}", t.name))),
+            (Some(sa), Some(sp))
+                if ((sa * 1e18).round() as i64 - a).abs() <= 1
+                    && ((sp * 1e9).round() as i64 - p).abs() <= 1 => {}
+            _ => {
+                return Err(at(
+                    &sch.file,
+                    t.line,
+                    format!("{}: the drawn {model} ring has {drawn}", t.name),
+                ))
+            }
         }
     }
     let (rb0, rb1) = tech.tpair("ring.ptap_bottom")?;
     let (nt0, nt1) = tech.tpair("ring.ntap_top")?;
-    labels.push(Label { layer: "TEXT".into(), x: w / 2, y: (rb0 + rb1) / 2, text: "sub!".into() });
-    labels.push(Label { layer: "TEXT".into(), x: w / 2, y: (nt0 + nt1) / 2, text: "well".into() });
+    labels.push(Label {
+        layer: "TEXT".into(),
+        x: w / 2,
+        y: (rb0 + rb1) / 2,
+        text: "sub!".into(),
+    });
+    labels.push(Label {
+        layer: "TEXT".into(),
+        x: w / 2,
+        y: (nt0 + nt1) / 2,
+        text: "well".into(),
+    });
     // outline; DigiBnd marks the cell as digital (section 8.1 relaxes Cnt.c inside it)
     shapes.push(Shape::new("prBoundary", Rect::new(0, 0, w, height), None));
     shapes.push(Shape::new("DigiBnd", Rect::new(0, 0, w, height), None));
@@ -467,35 +738,89 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     for p in &sym.pins {
         let sc = |k: i64| site / 2 + k * site;
         let (layer, rect) = match p.shape {
-            PinShape::M1 { track: tr, site_a, site_b } => {
+            PinShape::M1 {
+                track: tr,
+                site_a,
+                site_b,
+            } => {
                 if site_b >= sites {
-                    return Err(at(&sym.file, p.line, format!("site {site_b} is outside the cell's {sites} sites")));
+                    return Err(at(
+                        &sym.file,
+                        p.line,
+                        format!("site {site_b} is outside the cell's {sites} sites"),
+                    ));
                 }
-                ("Metal1", Rect::new(sc(site_a) - m1w / 2, tr * track - m1w / 2, sc(site_b) + m1w / 2, tr * track + m1w / 2))
+                (
+                    "Metal1",
+                    Rect::new(
+                        sc(site_a) - m1w / 2,
+                        tr * track - m1w / 2,
+                        sc(site_b) + m1w / 2,
+                        tr * track + m1w / 2,
+                    ),
+                )
             }
-            PinShape::M2 { site: st, track_a, track_b } => {
+            PinShape::M2 {
+                site: st,
+                track_a,
+                track_b,
+            } => {
                 if st >= sites {
-                    return Err(at(&sym.file, p.line, format!("site {st} is outside the cell's {sites} sites")));
+                    return Err(at(
+                        &sym.file,
+                        p.line,
+                        format!("site {st} is outside the cell's {sites} sites"),
+                    ));
                 }
                 let v1 = tech.rule("V1.a")?;
                 let end = tech.rule("Mn.c1")?;
                 // long enough to hold a Via1 with its end cap at either end
                 let ext = v1 / 2 + end;
-                ("Metal2", Rect::new(sc(st) - m2w / 2, track_a * track - ext, sc(st) + m2w / 2, track_b * track + ext))
+                (
+                    "Metal2",
+                    Rect::new(
+                        sc(st) - m2w / 2,
+                        track_a * track - ext,
+                        sc(st) + m2w / 2,
+                        track_b * track + ext,
+                    ),
+                )
             }
         };
         shapes.push(Shape::new(layer, rect, Some(&p.net)));
-        terminals.push(Terminal { net: p.net.clone(), layer: layer.into(), rect, what: format!("pin {}", p.net), gate: None });
-        pins.push(PinOut { net: p.net.clone(), dir: p.dir, layer: layer.into(), rect });
+        terminals.push(Terminal {
+            net: p.net.clone(),
+            layer: layer.into(),
+            rect,
+            what: format!("pin {}", p.net),
+            gate: None,
+        });
+        pins.push(PinOut {
+            net: p.net.clone(),
+            dir: p.dir,
+            layer: layer.into(),
+            rect,
+        });
     }
     // inner-net labels on a Metal1 strip or pad of the net
     for (l, line) in &sym.labels {
         let t = terminals
             .iter()
             .find(|t| &t.net == l && t.layer == "Metal1")
-            .ok_or_else(|| at(&sym.file, *line, format!("label {l}: the net has no Metal1 (an uncontacted stack node)")))?;
+            .ok_or_else(|| {
+                at(
+                    &sym.file,
+                    *line,
+                    format!("label {l}: the net has no Metal1 (an uncontacted stack node)"),
+                )
+            })?;
         let (cx, cy) = t.rect.centre();
-        labels.push(Label { layer: "Metal1.text".into(), x: cx, y: cy, text: l.clone() });
+        labels.push(Label {
+            layer: "Metal1.text".into(),
+            x: cx,
+            y: cy,
+            text: l.clone(),
+        });
     }
     Ok(Placed {
         cell: sym.cell.clone(),

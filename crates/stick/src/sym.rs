@@ -33,9 +33,17 @@ pub enum Dir {
 #[derive(Clone, Debug, PartialEq)]
 pub enum PinShape {
     /// Metal1 bar along a track, from site a to site b (site centres).
-    M1 { track: i64, site_a: i64, site_b: i64 },
+    M1 {
+        track: i64,
+        site_a: i64,
+        site_b: i64,
+    },
     /// Metal2 bar on a site centre, from track a to track b.
-    M2 { site: i64, track_a: i64, track_b: i64 },
+    M2 {
+        site: i64,
+        track_a: i64,
+        track_b: i64,
+    },
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -70,7 +78,11 @@ fn whole(file: &str, line: usize, what: &str, tok: &str) -> Result<i64> {
         return Ok(v);
     }
     if tok.parse::<f64>().is_ok() {
-        return Err(at(file, line, format!("{what} {tok} is off the track grid: {what}s are whole numbers")));
+        return Err(at(
+            file,
+            line,
+            format!("{what} {tok} is off the track grid: {what}s are whole numbers"),
+        ));
     }
     Err(at(file, line, format!("{what} '{tok}' is not a number")))
 }
@@ -82,7 +94,11 @@ fn range(file: &str, line: usize, what: &str, tok: &str) -> Result<(i64, i64)> {
     let a = whole(file, line, what, a)?;
     let b = whole(file, line, what, b)?;
     if b < a {
-        return Err(at(file, line, format!("{what}s {tok}: the range runs backwards")));
+        return Err(at(
+            file,
+            line,
+            format!("{what}s {tok}: the range runs backwards"),
+        ));
     }
     Ok((a, b))
 }
@@ -129,7 +145,11 @@ impl Sym {
             let t: Vec<&str> = l.split_whitespace().collect();
             let arity = |k: usize, form: &str| -> Result<()> {
                 if t.len() != k {
-                    Err(at(&file, n, format!("'{l}' is garbled: the form is '{form}'")))
+                    Err(at(
+                        &file,
+                        n,
+                        format!("'{l}' is garbled: the form is '{form}'"),
+                    ))
                 } else {
                     Ok(())
                 }

@@ -16,7 +16,8 @@ pub struct Tech {
 fn read_toml(path: &Path) -> Result<toml::Value> {
     let text = std::fs::read_to_string(path)
         .map_err(|e| err(format!("{}: cannot read: {e}", path.display())))?;
-    text.parse::<toml::Value>().map_err(|e| err(format!("{}: {e}", path.display())))
+    text.parse::<toml::Value>()
+        .map_err(|e| err(format!("{}: {e}", path.display())))
 }
 
 impl Tech {
@@ -31,7 +32,10 @@ impl Tech {
             .ok_or_else(|| err(format!("{}: no [layers] table", kit_file.display())))?;
         for (name, v) in lt {
             let pair = v.as_array().filter(|a| a.len() == 2).ok_or_else(|| {
-                err(format!("{}: layer {name} is not [layer, datatype]", kit_file.display()))
+                err(format!(
+                    "{}: layer {name} is not [layer, datatype]",
+                    kit_file.display()
+                ))
             })?;
             let l = pair[0].as_integer();
             let d = pair[1].as_integer();
@@ -39,13 +43,23 @@ impl Tech {
                 (Some(l), Some(d)) => {
                     layers.insert(name.clone(), (l as i16, d as i16));
                 }
-                _ => return Err(err(format!("{}: layer {name} is not integers", kit_file.display()))),
+                _ => {
+                    return Err(err(format!(
+                        "{}: layer {name} is not integers",
+                        kit_file.display()
+                    )))
+                }
             }
         }
         let mut rules = BTreeMap::new();
         if let Some(dt) = kit.get("rules_digibnd").and_then(|v| v.as_table()) {
             for (name, v) in dt {
-                let x = v.as_float().ok_or_else(|| err(format!("{}: rule {name} is not a number", kit_file.display())))?;
+                let x = v.as_float().ok_or_else(|| {
+                    err(format!(
+                        "{}: rule {name} is not a number",
+                        kit_file.display()
+                    ))
+                })?;
                 rules.insert(format!("DigiBnd:{name}"), x);
             }
         }
@@ -54,14 +68,22 @@ impl Tech {
             .and_then(|v| v.as_table())
             .ok_or_else(|| err(format!("{}: no [rules] table", kit_file.display())))?;
         for (name, v) in rt {
-            let x = v
-                .as_float()
-                .ok_or_else(|| err(format!("{}: rule {name} is not a number", kit_file.display())))?;
+            let x = v.as_float().ok_or_else(|| {
+                err(format!(
+                    "{}: rule {name} is not a number",
+                    kit_file.display()
+                ))
+            })?;
             rules.insert(name.clone(), x);
         }
         let template_file = dir.join("template.toml");
         let template = read_toml(&template_file)?;
-        Ok(Tech { layers, rules, template, template_file: template_file.display().to_string() })
+        Ok(Tech {
+            layers,
+            rules,
+            template,
+            template_file: template_file.display().to_string(),
+        })
     }
 
     /// A kit rule by its name in the layout rules, in nm (areas: use rule_um); "DigiBnd:NAME"
@@ -71,11 +93,17 @@ impl Tech {
     }
 
     pub fn rule_um(&self, name: &str) -> Result<f64> {
-        self.rules.get(name).copied().ok_or_else(|| err(format!("tech/sg13g2.toml: no rule {name}")))
+        self.rules
+            .get(name)
+            .copied()
+            .ok_or_else(|| err(format!("tech/sg13g2.toml: no rule {name}")))
     }
 
     pub fn layer(&self, name: &str) -> Result<(i16, i16)> {
-        self.layers.get(name).copied().ok_or_else(|| err(format!("tech/sg13g2.toml: no layer {name}")))
+        self.layers
+            .get(name)
+            .copied()
+            .ok_or_else(|| err(format!("tech/sg13g2.toml: no layer {name}")))
     }
 
     fn tval(&self, path: &str) -> Result<&toml::Value> {
@@ -107,7 +135,10 @@ impl Tech {
         let f = |x: &toml::Value| x.as_float().or_else(|| x.as_integer().map(|i| i as f64));
         match (f(&a[0]), f(&a[1])) {
             (Some(lo), Some(hi)) => Ok((nm(lo), nm(hi))),
-            _ => Err(err(format!("{}: {path} is not numbers", self.template_file))),
+            _ => Err(err(format!(
+                "{}: {path} is not numbers",
+                self.template_file
+            ))),
         }
     }
 
