@@ -74,7 +74,8 @@ Height 6.30 um (15 Metal1 tracks of 0.42), site `ebret_site` 0.48 um, VDD and VS
 Metal1, 0.67 um wide, centred on the cell edges. A closed ptap1 ring (in pSD, marked by Substrate
 and the TEXT "sub!") surrounds the NMOS and a closed ntap1 ring (in NWell, TEXT "well") surrounds
 the PMOS, each inset 0.105 um from every edge so that neighbours' rings sit 0.21 um apart and never
-merge. NWell and pSD run to (NWell past) the edges, so cells abut at any site in either flip.
+merge (FILL_X1, one site wide, is too narrow for a hole: its taps are solid). NWell and pSD run
+to (NWell past) the edges, so cells abut at any site in either flip.
 DigiBnd covers every cell. Every number is worked out from the kit's rules in `tech/template.toml`.
 
 Known limit of the kit's KLayout LVS deck: its ntap1 WELL terminal is the NWell polygon, which
