@@ -52,29 +52,23 @@ impl Tech {
             }
         }
         let mut rules = BTreeMap::new();
-        if let Some(dt) = kit.get("rules_digibnd").and_then(|v| v.as_table()) {
-            for (name, v) in dt {
+        // [rules] by kit name; [rules_digibnd] as section 8.1 relaxes them, as "DigiBnd:NAME"
+        for (table, prefix, needed) in [("rules", "", true), ("rules_digibnd", "DigiBnd:", false)] {
+            let Some(t) = kit.get(table).and_then(|v| v.as_table()) else {
+                if needed {
+                    return Err(err(format!("{}: no [{table}] table", kit_file.display())));
+                }
+                continue;
+            };
+            for (name, v) in t {
                 let x = v.as_float().ok_or_else(|| {
                     err(format!(
                         "{}: rule {name} is not a number",
                         kit_file.display()
                     ))
                 })?;
-                rules.insert(format!("DigiBnd:{name}"), x);
+                rules.insert(format!("{prefix}{name}"), x);
             }
-        }
-        let rt = kit
-            .get("rules")
-            .and_then(|v| v.as_table())
-            .ok_or_else(|| err(format!("{}: no [rules] table", kit_file.display())))?;
-        for (name, v) in rt {
-            let x = v.as_float().ok_or_else(|| {
-                err(format!(
-                    "{}: rule {name} is not a number",
-                    kit_file.display()
-                ))
-            })?;
-            rules.insert(name.clone(), x);
         }
         let template_file = dir.join("template.toml");
         let template = read_toml(&template_file)?;
