@@ -143,3 +143,82 @@ impl Tech {
             .ok_or_else(|| err(format!("{}: {path} is not a string", self.template_file)))
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn repo_tech() -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tech")
+    }
+
+    fn scratch(name: &str, kit: &str, template: Option<&str>) -> std::path::PathBuf {
+        let d = std::env::temp_dir().join(format!("ebret-tech-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&d);
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(d.join("sg13g2.toml"), kit).unwrap();
+        if let Some(t) = template {
+            std::fs::write(d.join("template.toml"), t).unwrap();
+        }
+        d
+    }
+
+    #[test]
+    fn reads_the_kit_and_the_template() {
+        let t = Tech::load(&repo_tech()).unwrap();
+        assert_eq!(t.rule("M1.b").unwrap(), 180);
+        assert_eq!(t.rule("DigiBnd:Cnt.c").unwrap(), 50);
+        assert_eq!(t.layer("Metal1").unwrap(), (8, 0));
+        assert_eq!(t.t("cell.height").unwrap(), 6300);
+        assert_eq!(t.tpair("ring.ptap_bottom").unwrap(), (105, 405));
+    }
+
+    #[test]
+    fn a_missing_key_or_rule_names_itself() {
+        let t = Tech::load(&repo_tech()).unwrap();
+        assert!(t.rule("M9.z").unwrap_err().0.contains("no rule M9.z"));
+        assert!(t
+            .t("cell.no_such")
+            .unwrap_err()
+            .0
+            .contains("no key cell.no_such"));
+        assert!(t
+            .tpair("cell.height")
+            .unwrap_err()
+            .0
+            .contains("not [low, high]"));
+    }
+
+    #[test]
+    fn garbled_or_missing_files_fail() {
+        let kit = std::fs::read_to_string(repo_tech().join("sg13g2.toml")).unwrap();
+        let tpl = std::fs::read_to_string(repo_tech().join("template.toml")).unwrap();
+        let d = scratch(
+            "rule",
+            &kit.replace("\"M1.b\" = 0.18", "\"M1.b\" = \"wide\""),
+            Some(&tpl),
+        );
+        assert!(Tech::load(&d)
+            .unwrap_err()
+            .0
+            .contains("rule M1.b is not a number"));
+        let d = scratch(
+            "layer",
+            &kit.replace("Metal1 = [8, 0]", "Metal1 = [8]"),
+            Some(&tpl),
+        );
+        assert!(Tech::load(&d)
+            .unwrap_err()
+            .0
+            .contains("layer Metal1 is not [layer, datatype]"));
+        let d = scratch("syntax", "[rules\n", Some(&tpl));
+        assert!(Tech::load(&d).is_err());
+        let d = scratch("norules", "[layers]\nMetal1 = [8, 0]\n", Some(&tpl));
+        assert!(Tech::load(&d).unwrap_err().0.contains("no [rules] table"));
+        let d = scratch("notemplate", &kit, None);
+        assert!(Tech::load(&d)
+            .unwrap_err()
+            .0
+            .contains("template.toml: cannot read"));
+    }
+}
