@@ -192,11 +192,19 @@ impl Schematic {
                     ));
                 }
                 let dim = |k: &str| -> Result<i64> {
-                    let v = kv
-                        .get(k)
-                        .ok_or_else(|| at(&file, *n, format!("{} has no {k}=", plain[0])))?;
+                    let v = kv.get(k).ok_or_else(|| {
+                        at(
+                            &file,
+                            *n,
+                            format!("{} has no {}=", plain[0], k.to_uppercase()),
+                        )
+                    })?;
                     let x = spice_number(v).ok_or_else(|| {
-                        at(&file, *n, format!("{} {k}={v} is not a number", plain[0]))
+                        at(
+                            &file,
+                            *n,
+                            format!("{} {}={v} is not a number", plain[0], k.to_uppercase()),
+                        )
                     })?;
                     Ok((x * 1e9).round() as i64)
                 };
@@ -274,6 +282,74 @@ impl Schematic {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn parse_text(name: &str, text: &str) -> Result<Schematic> {
+        let d = std::env::temp_dir().join(format!("ebret-cdl-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let p = d.join("X.cdl");
+        std::fs::write(&p, text).unwrap();
+        Schematic::parse(&p)
+    }
+
+    const GOOD: &str = ".SUBCKT INV A Y VDD VSS\nMN Y A VSS sub! sg13_lv_nmos W=0.74u\n+ L=0.13u\nR1 VSS sub! ptap1 A=1.5p P=15u\n.ENDS\n";
+
+    #[test]
+    fn reads_devices_taps_and_continuations() {
+        let s = parse_text("good", GOOD).unwrap();
+        assert_eq!(s.ports, ["A", "Y", "VDD", "VSS"]);
+        assert_eq!((s.mos[0].w, s.mos[0].l), (740, 130));
+        assert_eq!(s.taps[0].nets, ["VSS", "sub!"]);
+        assert_eq!(
+            s.tap_param(&s.taps[0], "p").map(|x| (x * 1e9).round()),
+            Some(15000.0)
+        );
+    }
+
+    #[test]
+    fn garbled_schematics_fail_with_their_line() {
+        let cases = [
+            (
+                "noends",
+                ".SUBCKT INV A\nMN Y A VSS sub! sg13_lv_nmos W=1u L=0.13u\n",
+                "has no .ENDS",
+            ),
+            (
+                "outside",
+                "MN Y A VSS sub! sg13_lv_nmos W=1u L=0.13u\n",
+                ":1: 'MN",
+            ),
+            (
+                "element",
+                ".SUBCKT INV A\nC1 A 0 1f\n.ENDS\n",
+                ":2: 'C1' is neither",
+            ),
+            (
+                "model",
+                ".SUBCKT INV A\nMN Y A VSS sub! nfet W=1u L=0.13u\n.ENDS\n",
+                ":2: MN: model nfet",
+            ),
+            (
+                "width",
+                ".SUBCKT INV A\nMN Y A VSS sub! sg13_lv_nmos W=wide L=0.13u\n.ENDS\n",
+                ":2: MN W=wide is not a number",
+            ),
+            (
+                "fingers",
+                ".SUBCKT INV A\nMN Y A VSS sub! sg13_lv_nmos W=1u L=0.13u ng=2\n.ENDS\n",
+                ":2: MN: one finger",
+            ),
+            (
+                "twice",
+                ".SUBCKT INV A\n.ENDS\n.SUBCKT B A\n.ENDS\n",
+                ":3: one .SUBCKT",
+            ),
+            ("empty", "* nothing\n", "no .SUBCKT"),
+        ];
+        for (name, text, want) in cases {
+            let e = parse_text(name, text).unwrap_err();
+            assert!(e.0.contains(want), "{name}: {e} lacks {want}");
+        }
+    }
     #[test]
     fn numbers() {
         assert_eq!(spice_number("740n").map(|x| (x * 1e9).round()), Some(740.0));
