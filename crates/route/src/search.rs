@@ -135,7 +135,6 @@ fn next(g: &Grid, l: &Legal, n: Node) -> Vec<(Node, i64, u8)> {
                 let (x, y) = xy(g, n);
                 if y % g.track == 0 {
                     if let Some(k) = g.m2_cols.iter().position(|&c| c == x) {
-                        let _ = y;
                         let t = y / g.track;
                         if l.via.get(&(k, t)).copied().unwrap_or(false) {
                             v.push((Node::M2(k, t), VIA, 0));
@@ -285,7 +284,7 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                 (Node::M1(..), Node::M1(..)) => {
                     // extend the run while it keeps its direction
                     let (ax, ay) = xy(g, a);
-                    let (bx, by) = xy(g, b);
+                    let (_, by) = xy(g, b);
                     let horiz = ay == by;
                     let mut j = i + 1;
                     while j + 1 < path.len() {
@@ -316,8 +315,6 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                             rep.tracks.insert(format!("m1:y{:.2}", ay as f64 / 1000.0));
                         }
                     }
-                    let _ = bx;
-                    let _ = by;
                     i = j;
                 }
                 (Node::M2(k, ta), Node::M2(_, tb)) => {

@@ -662,8 +662,6 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         shapes.push(Shape::new("pSD", Rect::new(pi, p0, w - pi, p1), None));
     }
     // Substrate marks the ptap1 ring for the kit's LVS; TEXT names both tap devices
-    let (pb, _) = tech.tpair("ring.ptap_bottom")?;
-    let (_, pt) = tech.tpair("ring.ptap_top")?;
     // (drawn as the ptap1 ring itself: Substrate over a gate would hide the NMOS from the deck)
     let (pside, nside) = (tech.t("ring.ptap_side")?, tech.t("ring.ntap_side")?);
     shapes.extend(ring(
@@ -675,7 +673,6 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         pside,
         None,
     ));
-    let _ = (pb, pt);
     // the schematic states each ring's area and perimeter; the drawn ring must agree exactly
     for (model, bottom, top, side) in [
         (
