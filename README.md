@@ -20,7 +20,9 @@ template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
   `signoff/pending`, which CI prints; no release while it holds a row.
 - Rust (cargo; crates from crates.io, pinned by Cargo.lock; `gds21` writes GDS).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and a Python with KLayout's `klayout` module in
-  `$PYTHON_EXE` (the kit's KLayout LVS deck runs under it for the ring check).
+  `$PYTHON_EXE` (the kit's KLayout LVS deck runs under it for the ring check). The script tests
+  also import pytest (tests/requirements.txt): `.ci/run` makes `build/venv` over `$PYTHON_EXE`
+  with it and points `PYTHON_EXE` there; by hand, `make check PYTHON_EXE=build/venv/bin/python3`.
 
 ## Repository
 
