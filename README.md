@@ -22,7 +22,7 @@ template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and a Python with KLayout's `klayout` module in
   `$PYTHON_EXE` (the kit's KLayout LVS deck runs under it for the ring check). The script tests
   also import pytest (tests/requirements.txt): `.ci/run` makes `build/venv` over `$PYTHON_EXE`
-  with it and points `PYTHON_EXE` there; by hand, `make check PYTHON_EXE=build/venv/bin/python3`.
+  with it and points `PYTHON_EXE` there; outside CI, `make check PYTHON_EXE=build/venv/bin/python3`.
 
 ## Repository
 
