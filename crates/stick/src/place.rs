@@ -370,41 +370,66 @@ impl<'a> Ctx<'a> {
     }
 }
 
-/// Rectangles of a closed ring [x0,x1] x [y0,y1] with side widths; solid where the sides meet.
-fn ring(
-    layer: &str,
-    x0: i64,
-    x1: i64,
-    bottom: (i64, i64),
-    top: (i64, i64),
-    side: i64,
-    net: Option<&str>,
-) -> Vec<Shape> {
-    if x1 - x0 <= 2 * side {
-        return vec![Shape::new(layer, Rect::new(x0, bottom.0, x1, top.1), net)];
-    }
-    vec![
-        Shape::new(layer, Rect::new(x0, bottom.0, x1, bottom.1), net),
-        Shape::new(layer, Rect::new(x0, top.0, x1, top.1), net),
-        Shape::new(layer, Rect::new(x0, bottom.0, x0 + side, top.1), net),
-        Shape::new(layer, Rect::new(x1 - side, bottom.0, x1, top.1), net),
-    ]
+/// A closed tap ring of the template: sides `side` wide from x0 to x1, a lower and an upper side
+/// as the template gives them; solid where the sides meet (a one-site filler).
+pub struct Ring {
+    pub x0: i64,
+    pub x1: i64,
+    pub bottom: (i64, i64),
+    pub top: (i64, i64),
+    pub side: i64,
 }
 
-/// Area (nm2) and perimeter (nm, outer plus hole) of a ring as `ring` draws it.
-pub fn ring_area_perimeter(
-    x0: i64,
-    x1: i64,
-    bottom: (i64, i64),
-    top: (i64, i64),
-    side: i64,
-) -> (i64, i64) {
-    let (w, h) = (x1 - x0, top.1 - bottom.0);
-    if w <= 2 * side {
-        return (w * h, 2 * (w + h));
+impl Ring {
+    /// The template's "ptap" or "ntap" ring in a cell `w` wide.
+    pub fn of(tech: &Tech, which: &str, w: i64) -> Result<Ring> {
+        let inset = tech.t("ring.inset")?;
+        Ok(Ring {
+            x0: inset,
+            x1: w - inset,
+            bottom: tech.tpair(&format!("ring.{which}_bottom"))?,
+            top: tech.tpair(&format!("ring.{which}_top"))?,
+            side: tech.t(&format!("ring.{which}_side"))?,
+        })
     }
-    let (hw, hh) = (w - 2 * side, top.0 - bottom.1);
-    (w * h - hw * hh, 2 * (w + h) + 2 * (hw + hh))
+
+    fn solid(&self) -> bool {
+        self.x1 - self.x0 <= 2 * self.side
+    }
+
+    pub fn shapes(&self, layer: &str, net: Option<&str>) -> Vec<Shape> {
+        let (x0, x1, b, t, side) = (self.x0, self.x1, self.bottom, self.top, self.side);
+        if self.solid() {
+            return vec![Shape::new(layer, Rect::new(x0, b.0, x1, t.1), net)];
+        }
+        vec![
+            Shape::new(layer, Rect::new(x0, b.0, x1, b.1), net),
+            Shape::new(layer, Rect::new(x0, t.0, x1, t.1), net),
+            Shape::new(layer, Rect::new(x0, b.0, x0 + side, t.1), net),
+            Shape::new(layer, Rect::new(x1 - side, b.0, x1, t.1), net),
+        ]
+    }
+
+    /// Area (nm2) and perimeter (nm, outer plus hole), as the kit's deck measures a tap.
+    pub fn area_perimeter(&self) -> (i64, i64) {
+        let (w, h) = (self.x1 - self.x0, self.top.1 - self.bottom.0);
+        if self.solid() {
+            return (w * h, 2 * (w + h));
+        }
+        let (hw, hh) = (w - 2 * self.side, self.top.0 - self.bottom.1);
+        (w * h - hw * hh, 2 * (w + h) + 2 * (hw + hh))
+    }
+}
+
+/// The pSD frame over the ptap1 ring: the ring's shape from edge to edge of the cell.
+fn psd_frame(tech: &Tech, w: i64) -> Result<Ring> {
+    Ok(Ring {
+        x0: 0,
+        x1: w,
+        bottom: tech.tpair("wells.psd_ptap_bottom")?,
+        top: tech.tpair("wells.psd_ptap_top")?,
+        side: tech.t("wells.psd_ptap_side")?,
+    })
 }
 
 pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
@@ -592,26 +617,11 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         gate: None,
     });
     // rings
-    let inset = tech.t("ring.inset")?;
-    let (x0, x1) = (inset, w - inset);
-    shapes.extend(ring(
-        "Activ",
-        x0,
-        x1,
-        tech.tpair("ring.ptap_bottom")?,
-        tech.tpair("ring.ptap_top")?,
-        tech.t("ring.ptap_side")?,
-        Some(vss),
-    ));
-    shapes.extend(ring(
-        "Activ",
-        x0,
-        x1,
-        tech.tpair("ring.ntap_bottom")?,
-        tech.tpair("ring.ntap_top")?,
-        tech.t("ring.ntap_side")?,
-        Some(vdd),
-    ));
+    let ptap = Ring::of(tech, "ptap", w)?;
+    let ntap = Ring::of(tech, "ntap", w)?;
+    let (x0, x1) = (ptap.x0, ptap.x1);
+    shapes.extend(ptap.shapes("Activ", Some(vss)));
+    shapes.extend(ntap.shapes("Activ", Some(vdd)));
     let cont = tech.rule("Cnt.a")?;
     let cnt_b = tech.rule("Cnt.b")?;
     let cnt_c = tech.rule("Cnt.c")?;
@@ -651,10 +661,7 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         Some(vdd),
     ));
     // pSD frame over the ptap1 ring, to the cell edges
-    let side = tech.t("wells.psd_ptap_side")?;
-    let (b0, b1) = tech.tpair("wells.psd_ptap_bottom")?;
-    let (t0, t1) = tech.tpair("wells.psd_ptap_top")?;
-    shapes.extend(ring("pSD", 0, w, (b0, b1), (t0, t1), side, None));
+    shapes.extend(psd_frame(tech, w)?.shapes("pSD", None));
     // pSD over the PMOS devices
     if !pisl.is_empty() {
         let pi = tech.t("wells.psd_pmos_inset")?;
@@ -663,32 +670,10 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     }
     // Substrate marks the ptap1 ring for the kit's LVS; TEXT names both tap devices
     // (drawn as the ptap1 ring itself: Substrate over a gate would hide the NMOS from the deck)
-    let (pside, nside) = (tech.t("ring.ptap_side")?, tech.t("ring.ntap_side")?);
-    shapes.extend(ring(
-        "Substrate",
-        x0,
-        x1,
-        tech.tpair("ring.ptap_bottom")?,
-        tech.tpair("ring.ptap_top")?,
-        pside,
-        None,
-    ));
+    shapes.extend(ptap.shapes("Substrate", None));
     // the schematic states each ring's area and perimeter; the drawn ring must agree exactly
-    for (model, bottom, top, side) in [
-        (
-            "ptap1",
-            tech.tpair("ring.ptap_bottom")?,
-            tech.tpair("ring.ptap_top")?,
-            pside,
-        ),
-        (
-            "ntap1",
-            tech.tpair("ring.ntap_bottom")?,
-            tech.tpair("ring.ntap_top")?,
-            nside,
-        ),
-    ] {
-        let (a, p) = ring_area_perimeter(x0, x1, bottom, top, side);
+    for (model, r) in [("ptap1", &ptap), ("ntap1", &ntap)] {
+        let (a, p) = r.area_perimeter();
         let t = sch.taps.iter().find(|t| t.model == model).unwrap();
         let (sa, sp) = (sch.tap_param(t, "a"), sch.tap_param(t, "p"));
         let drawn = format!("A={:.5}p P={:.3}u", a as f64 / 1e6, p as f64 / 1e3);
@@ -705,8 +690,8 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
             }
         }
     }
-    let (rb0, rb1) = tech.tpair("ring.ptap_bottom")?;
-    let (nt0, nt1) = tech.tpair("ring.ntap_top")?;
+    let (rb0, rb1) = ptap.bottom;
+    let (nt0, nt1) = ntap.top;
     labels.push(Label {
         layer: "TEXT".into(),
         x: w / 2,
