@@ -55,18 +55,12 @@ impl Grid {
         let ntr = p.height / track;
         let tracks: Vec<i64> = (0..=ntr).map(|t| t * track).collect();
         let (lo, hi) = (m1_keep + m1w / 2, p.width - m1_keep - m1w / 2);
-        let mut cx: Vec<i64> = p
+        let (mut cx, mut cy): (Vec<i64>, Vec<i64>) = p
             .terminals
             .iter()
             .filter(|t| t.layer == "Metal1")
-            .map(|t| t.rect.centre().0)
-            .collect();
-        let mut cy: Vec<i64> = p
-            .terminals
-            .iter()
-            .filter(|t| t.layer == "Metal1")
-            .map(|t| t.rect.centre().1)
-            .collect();
+            .map(|t| t.rect.centre())
+            .unzip();
         cx.extend(m2_cols.iter().copied());
         cy.extend(tracks.iter().copied());
         let xs = axis(lo, hi, step, &cx);
