@@ -1,6 +1,6 @@
 # ebret: `make` builds every cell's views into build/; `make check` runs every test and check and
 # ends with signoff, whole. Targets name the files they make.
-CELLS := INV_X1 CE2_X1 CECG2_X1 FILL_X1 FILL_X2 FILL_X4
+CELLS := INV_X1 CE2_X1 CECG2_X1 HLRFF_X1 FILL_X1 FILL_X2 FILL_X4
 SITE := ebret_site
 EBRET := target/release/ebret
 PYTHON_EXE ?= python3

@@ -5,6 +5,9 @@ use stick::error::{err, Result};
 use stick::geom::{um, Rect, Shape};
 use stick::tech::Tech;
 
+/// Farthest a piece grows to meet the area rule, in nm.
+const GROW_MOST: i64 = 600;
+
 struct MetalRules {
     space: i64,
     wide_space: i64,
@@ -28,9 +31,11 @@ fn layer_rules(tech: &Tech, layer: &str) -> Result<MetalRules> {
     })
 }
 
-/// Rectangles that join same-net shapes closer than the spacing rule.
-pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
+/// Rectangles that join same-net shapes closer than the spacing rule, and the joints that
+/// could not be made as wide as the width rule.
+pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<(Vec<Shape>, Vec<Breach>)> {
     let mut fills: Vec<Shape> = vec![];
+    let mut narrow: Vec<Breach> = vec![];
     for layer in ["Metal1", "Metal2"] {
         let space = layer_rules(tech, layer)?.space;
         let width = tech.rule(if layer == "Metal1" { "M1.a" } else { "Mn.a" })?;
@@ -47,7 +52,28 @@ pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
                     if a.net != b.net {
                         continue;
                     }
-                    if let Some(f) = gap_fill(&a.rect, &b.rect, space, width) {
+                    let options = gap_fills(&a.rect, &b.rect, space, width);
+                    // the first option clear of every other net, else the first
+                    let clear = |f: &Rect| {
+                        cur.iter()
+                            .filter(|s| s.net != a.net)
+                            .all(|s| s.rect.dist(f) >= space as f64)
+                    };
+                    let pick = options.iter().find(|f| clear(&f.0)).or(options.first());
+                    if let Some(&(f, ok)) = pick {
+                        if !ok {
+                            narrow.push(Breach {
+                                text: format!(
+                                    "{}: no fill of {} as wide as the rule near ({:.3}, {:.3})",
+                                    if layer == "Metal1" { "M1.a" } else { "Mn.a" },
+                                    a.net.as_deref().unwrap_or("?"),
+                                    um(f.x0),
+                                    um(f.y0)
+                                ),
+                                nets: a.net.iter().cloned().collect(),
+                                place: f,
+                            });
+                        }
                         let f = Shape {
                             layer: layer.to_string(),
                             rect: f,
@@ -70,41 +96,152 @@ pub fn fill_notches(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
             fills.extend(added);
         }
     }
-    Ok(fills)
+    Ok((fills, narrow))
+}
+
+/// Metal that brings each same-net piece under the area rule up to it, where that keeps the
+/// spacing to every other net. A piece that cannot grow is left for `check_metal` to report.
+pub fn grow_small_pieces(all: &[Shape], tech: &Tech) -> Result<Vec<Shape>> {
+    let mut grown = vec![];
+    for layer in ["Metal1", "Metal2"] {
+        let r = layer_rules(tech, layer)?;
+        let cur: Vec<&Shape> = all.iter().filter(|s| s.layer == layer).collect();
+        for (root, rs) in pieces(&cur) {
+            let area = union_area(&rs);
+            let least = (r.area_um2 * 1e6).ceil() as i64;
+            if area >= least {
+                continue;
+            }
+            let net = cur[root].net.clone();
+            let clear = |f: &Rect| {
+                cur.iter().filter(|s| s.net != net).all(|s| {
+                    let space = if s.rect.w().min(s.rect.h()) > r.wide {
+                        r.wide_space
+                    } else {
+                        r.space
+                    };
+                    s.rect.dist(f) >= space as f64
+                })
+            };
+            // each rectangle of the piece, largest first, grows from one of its four sides by
+            // the least whole 5 nm steps that bring the union up to the rule
+            let mut order = rs.clone();
+            order.sort_by_key(|q| (-q.area(), q.x0, q.y0));
+            let mut tries = vec![];
+            for q in &order {
+                for side in 0..4 {
+                    let grow = |d: i64| match side {
+                        0 => Rect::new(q.x0, q.y1, q.x1, q.y1 + d),
+                        1 => Rect::new(q.x0, q.y0 - d, q.x1, q.y0),
+                        2 => Rect::new(q.x1, q.y0, q.x1 + d, q.y1),
+                        _ => Rect::new(q.x0 - d, q.y0, q.x0, q.y1),
+                    };
+                    let mut d = 5;
+                    while d <= GROW_MOST {
+                        let f = grow(d);
+                        let mut with = rs.clone();
+                        with.push(f);
+                        if union_area(&with) >= least {
+                            tries.push(f);
+                            break;
+                        }
+                        d += 5;
+                    }
+                }
+            }
+            if let Some(f) = tries.iter().find(|f| clear(f)) {
+                grown.push(Shape {
+                    layer: layer.to_string(),
+                    rect: *f,
+                    net,
+                });
+            }
+        }
+    }
+    Ok(grown)
+}
+
+/// Same-net pieces of one layer: touching rectangles joined, by the index of a first member.
+fn pieces(cur: &[&Shape]) -> Vec<(usize, Vec<Rect>)> {
+    let n = cur.len();
+    let mut joined = crate::join::Join::new(n);
+    for i in 0..n {
+        for j in i + 1..n {
+            if cur[i].net == cur[j].net && cur[i].rect.gaps(&cur[j].rect) == (0, 0) {
+                joined.join(i, j);
+            }
+        }
+    }
+    joined
+        .groups()
+        .into_iter()
+        .map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect()))
+        .collect()
 }
 
 fn contains(outer: &Rect, inner: &Rect) -> bool {
     outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1
 }
 
+#[cfg(test)]
 fn gap_fill(a: &Rect, b: &Rect, space: i64, width: i64) -> Option<Rect> {
+    gap_fills(a, b, space, width).first().map(|f| f.0)
+}
+
+/// Ways to fill the gap between two same-net rectangles closer than the spacing rule, best
+/// first, each with whether it meets both shapes along the width rule; none where they
+/// overlap, touch along an edge or keep the rule.
+fn gap_fills(a: &Rect, b: &Rect, space: i64, width: i64) -> Vec<(Rect, bool)> {
     if a.overlaps(b) {
-        return None;
+        return vec![];
     }
     let (gx, gy) = a.gaps(b);
+    let _ = width;
     let ox = a.x1.min(b.x1) - a.x0.max(b.x0); // overlap of x projections
     let oy = a.y1.min(b.y1) - a.y0.max(b.y0);
     if gx == 0 && gy == 0 {
         // touching along an edge is one polygon; touching at a corner is not
         if ox > 0 || oy > 0 {
-            return None;
+            return vec![];
         }
     } else if a.dist(b) >= space as f64 {
-        return None;
+        return vec![];
     }
+    // a fill over an overlap narrower than the width rule must still meet each shape along the
+    // width rule, or the joint is a neck: it spans a window of that width at the near end of
+    // each, on the 5 nm grid. Where the shapes are too narrow for it, the narrow fill stays and
+    // the width check reports it.
+    let spans = |lo: i64, hi: i64, first: (i64, i64), second: (i64, i64)| -> Vec<(i64, i64, bool)> {
+        if hi - lo >= width {
+            return vec![(lo, hi, true)];
+        }
+        let (l, r) = if first.0 <= second.0 { (first, second) } else { (second, first) };
+        if l.1 - l.0 < width || r.1 - r.0 < width {
+            return vec![(lo, hi, false)];
+        }
+        let from = (l.1.min(r.1) - width).max(l.0);
+        let to = (r.0 + width).min(r.1).max(from + width);
+        vec![(from.div_euclid(5) * 5, (to + 4).div_euclid(5) * 5, true), (lo, hi, false)]
+    };
     if gy > 0 && ox > 0 {
         let (lo, hi) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
-        return Some(Rect::new(a.x0.max(b.x0), lo.y1, a.x1.min(b.x1), hi.y0));
+        return spans(a.x0.max(b.x0), a.x1.min(b.x1), (a.x0, a.x1), (b.x0, b.x1))
+            .into_iter()
+            .map(|(x0, x1, ok)| (Rect::new(x0, lo.y1, x1, hi.y0), ok))
+            .collect();
     }
     if gx > 0 && oy > 0 {
         let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
-        return Some(Rect::new(l.x1, a.y0.max(b.y0), r.x0, a.y1.min(b.y1)));
+        return spans(a.y0.max(b.y0), a.y1.min(b.y1), (a.y0, a.y1), (b.y0, b.y1))
+            .into_iter()
+            .map(|(y0, y1, ok)| (Rect::new(l.x1, y0, r.x0, y1), ok))
+            .collect();
     }
     // corner to corner: a box over both corners, reaching half a wire into each
     let e = width / 2;
     let (l, r) = if a.x1 <= b.x0 { (a, b) } else { (b, a) };
     let (lo, hi) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
-    Some(Rect::new(l.x1 - e, lo.y1 - e, r.x0 + e, hi.y0 + e))
+    vec![(Rect::new(l.x1 - e, lo.y1 - e, r.x0 + e, hi.y0 + e), true)]
 }
 
 /// Exact area of a union of rectangles, by coordinate compression.
@@ -129,7 +266,27 @@ pub fn union_area(rs: &[Rect]) -> i64 {
 
 /// Checks spacing between nets and the area of each same-net piece on Metal1 and Metal2.
 pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
-    let mut bad = vec![];
+    let bad: Vec<String> = breaches(all, tech)?.into_iter().map(|b| b.text).collect();
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(err(format!(
+            "the routed cell breaks the generator's rules:\n  {}",
+            bad.join("\n  ")
+        )))
+    }
+}
+
+/// One breach of the rules: what it is, the nets it involves and where.
+pub struct Breach {
+    pub text: String,
+    pub nets: Vec<String>,
+    pub place: Rect,
+}
+
+/// Every breach of metal spacing between nets and of each same-net piece's area.
+pub fn breaches(all: &[Shape], tech: &Tech) -> Result<Vec<Breach>> {
+    let mut bad: Vec<Breach> = vec![];
     for layer in ["Metal1", "Metal2"] {
         let r = layer_rules(tech, layer)?;
         let cur: Vec<&Shape> = all.iter().filter(|s| s.layer == layer).collect();
@@ -158,54 +315,41 @@ pub fn check_metal(all: &[Shape], tech: &Tech) -> Result<()> {
                     (r.space, rule.0)
                 };
                 if a.rect.dist(&b.rect) < need as f64 {
-                    bad.push(format!(
-                        "{name}: {} and {} {:.3} um apart near ({:.3}, {:.3})",
-                        a.net.as_deref().unwrap_or("?"),
-                        b.net.as_deref().unwrap_or("?"),
-                        a.rect.dist(&b.rect) / 1000.0,
-                        um(a.rect.x1.min(b.rect.x1)),
-                        um(a.rect.y1.min(b.rect.y1))
-                    ));
+                    bad.push(Breach {
+                        text: format!(
+                            "{name}: {} and {} {:.3} um apart near ({:.3}, {:.3})",
+                            a.net.as_deref().unwrap_or("?"),
+                            b.net.as_deref().unwrap_or("?"),
+                            a.rect.dist(&b.rect) / 1000.0,
+                            um(a.rect.x1.min(b.rect.x1)),
+                            um(a.rect.y1.min(b.rect.y1))
+                        ),
+                        nets: [&a.net, &b.net].iter().filter_map(|n| (*n).clone()).collect(),
+                        place: a.rect.bbox(&b.rect),
+                    });
                 }
             }
         }
         // same-net pieces: join touching rectangles
-        let n = cur.len();
-        let mut joined = crate::join::Join::new(n);
-        for i in 0..n {
-            for j in i + 1..n {
-                if cur[i].net == cur[j].net && cur[i].rect.gaps(&cur[j].rect) == (0, 0) {
-                    joined.join(i, j);
-                }
-            }
-        }
-        let groups: Vec<(usize, Vec<Rect>)> = joined
-            .groups()
-            .into_iter()
-            .map(|g| (g[0], g.iter().map(|&i| cur[i].rect).collect()))
-            .collect();
-        for (root, rs) in groups {
+        for (root, rs) in pieces(&cur) {
             let a = union_area(&rs) as f64 / 1e6;
             if a < r.area_um2 - 1e-9 {
                 let (x, y) = rs[0].centre();
-                bad.push(format!(
-                    "{}: {} piece of {a:.4} um2 near ({:.3}, {:.3})",
-                    rule.2,
-                    cur[root].net.as_deref().unwrap_or("?"),
-                    um(x),
-                    um(y)
-                ));
+                bad.push(Breach {
+                    text: format!(
+                        "{}: {} piece of {a:.4} um2 near ({:.3}, {:.3})",
+                        rule.2,
+                        cur[root].net.as_deref().unwrap_or("?"),
+                        um(x),
+                        um(y)
+                    ),
+                    nets: cur[root].net.iter().cloned().collect(),
+                    place: rs.iter().skip(1).fold(rs[0], |b, q| b.bbox(q)),
+                });
             }
         }
     }
-    if bad.is_empty() {
-        Ok(())
-    } else {
-        Err(err(format!(
-            "the routed cell breaks the generator's rules:\n  {}",
-            bad.join("\n  ")
-        )))
-    }
+    Ok(bad)
 }
 
 #[cfg(test)]

@@ -15,10 +15,9 @@ pub struct Grid {
     pub nx: i64,
     pub ny: i64,
     pub width: i64,
-    pub site: i64,
     pub track: i64,
-    pub m2_cols: Vec<i64>,   // x of each Metal2 column
-    pub m2_tracks: Vec<i64>, // track numbers Metal2 may use
+    /// Metal2 stays between the first and the last inner track, clear of the row's edges
+    pub m2_y: (i64, i64),
     pub m1w: i64,
     pub m1s: i64,
     pub m1s_wide: i64,
@@ -26,6 +25,7 @@ pub struct Grid {
     pub m2w: i64,
     pub m2s: i64,
     pub v1: i64,
+    pub v1_space: i64,
     pub via_m1: (i64, i64),
     pub via_m2: (i64, i64),
     pub m1_keep: i64,
@@ -51,7 +51,7 @@ impl Grid {
         let v1c = tech.rule("V1.c")?;
         let v1c1 = tech.rule("V1.c1")?;
         let mnc1 = tech.rule("Mn.c1")?;
-        let m2_cols: Vec<i64> = (0..p.sites).map(|k| site / 2 + k * site).collect();
+        let sites: Vec<i64> = (0..p.sites).map(|k| site / 2 + k * site).collect();
         let ntr = p.height / track;
         let tracks: Vec<i64> = (0..=ntr).map(|t| t * track).collect();
         let (lo, hi) = (m1_keep + m1w / 2, p.width - m1_keep - m1w / 2);
@@ -61,21 +61,20 @@ impl Grid {
             .filter(|t| t.layer == "Metal1")
             .map(|t| t.rect.centre())
             .unzip();
-        cx.extend(m2_cols.iter().copied());
+        cx.extend(sites.iter().copied());
         cy.extend(tracks.iter().copied());
         let xs = axis(lo, hi, step, &cx);
         let ys = axis(0, p.height, step, &cy);
         let (nx, ny) = (xs.len() as i64, ys.len() as i64);
+
         Ok(Grid {
             xs,
             ys,
             nx,
             ny,
             width: p.width,
-            site,
             track,
-            m2_cols,
-            m2_tracks: (1..ntr).collect(),
+            m2_y: (track, (ntr - 1) * track),
             m1w,
             m1s: tech.rule("M1.b")?,
             m1s_wide: tech.rule("M1.e")?,
@@ -83,6 +82,7 @@ impl Grid {
             m2w,
             m2s,
             v1,
+            v1_space: tech.rule("V1.b")?,
             // Metal1 pad: end caps along x, V1.c along y; Metal2 pad: end caps along y
             via_m1: (v1 + 2 * v1c1, v1 + 2 * v1c),
             // long enough for its end caps, and for a one-track run between two vias to hold Mn.d
@@ -106,17 +106,9 @@ impl Grid {
         )
     }
 
-    pub fn ix_of(&self, x: i64) -> Option<i64> {
-        self.xs.binary_search(&x).ok().map(|i| i as i64)
-    }
-
-    pub fn iy_of(&self, y: i64) -> Option<i64> {
-        self.ys.binary_search(&y).ok().map(|i| i as i64)
-    }
-
     /// Spacing a new piece of Metal1 needs from `other` (M1.e beside any wide line, whatever
     /// the run: the router does not track run lengths).
-    fn m1_space(&self, other: &Rect) -> i64 {
+    pub fn m1_space(&self, other: &Rect) -> i64 {
         if other.w().min(other.h()) > self.m1_wide {
             self.m1s_wide
         } else {
@@ -137,6 +129,10 @@ impl Grid {
         if r.x0 < self.m2_keep || r.x1 > self.width - self.m2_keep {
             return false;
         }
+        let pad = self.via_m2.1 / 2;
+        if r.y0 < self.m2_y.0 - pad || r.y1 > self.m2_y.1 + pad {
+            return false;
+        }
         others.iter().all(|s| s.rect.dist(r) >= self.m2s as f64)
     }
 
@@ -148,13 +144,15 @@ impl Grid {
         )
     }
 
-    /// Metal2 between tracks ta < tb on column x.
-    pub fn m2_run(&self, x: i64, ta: i64, tb: i64) -> Rect {
+    /// Metal2 from node (ax, ay) to node (bx, by), in line.
+    pub fn m2_between(&self, ax: i64, ay: i64, bx: i64, by: i64) -> Rect {
+        let (x0, x1) = (self.xs[ax as usize], self.xs[bx as usize]);
+        let (y0, y1) = (self.ys[ay as usize], self.ys[by as usize]);
         Rect::new(
-            x - self.m2w / 2,
-            ta * self.track - self.m2w / 2,
-            x + self.m2w / 2,
-            tb * self.track + self.m2w / 2,
+            x0.min(x1) - self.m2w / 2,
+            y0.min(y1) - self.m2w / 2,
+            x0.max(x1) + self.m2w / 2,
+            y0.max(y1) + self.m2w / 2,
         )
     }
 }

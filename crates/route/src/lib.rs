@@ -5,6 +5,7 @@ mod check;
 mod grid;
 mod join;
 mod search;
+mod space;
 
 pub use check::check_metal;
 use grid::Grid;
@@ -73,8 +74,13 @@ impl Layers {
     }
 }
 
-/// Attempts of the whole routing, each starting with the last failed net first.
-const ATTEMPTS: usize = 40;
+// Negotiated congestion
+const ROUNDS: usize = 60; // rounds of rerouting every contested net before the router gives up
+const CROSSING_FIRST: i64 = 50; // first round's price of another net's metal, in hundredths
+const CROSSING_MOST: i64 = 1_000_000;
+const HISTORY: u32 = 10;
+const BREACH: u32 = 2000; // cost added near a breach that filling and growing could not mend
+const BREACH_REACH: i64 = 300; // how far round a breach its nets' resources grow dearer, in nm // cost added to a resource each round that nets contest it
 
 /// GatPoly straps in the pad rows: neighbouring gates of one row (no other gate between) that
 /// share a net are joined by a bar as tall as their pads, which keeps every pad rule. Their Metal1
@@ -154,78 +160,140 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     };
     // signals first, shortest first; the rails' drops last
     order.sort_by_key(|n| (n == vdd || n == vss, span(n), n.clone()));
-    let mut last_fail: Vec<String> = vec![];
-    for _ in 0..ATTEMPTS {
-        let mut fixed: Vec<Shape> = p
-            .shapes
-            .iter()
-            .filter(|s| s.layer == "Metal1" || s.layer == "Metal2")
-            .cloned()
-            .collect();
-        fixed.extend(poly.iter().filter(|s| s.layer == "Metal1").cloned());
-        let mut out = vec![];
-        let mut reports = vec![];
-        let mut failed = vec![];
+
+    // net ids for the occupancy map
+    let names: Vec<String> = by_net.keys().cloned().collect();
+    let id = |n: &str| -> u16 { names.iter().position(|m| m == n).map_or(space::NO_NET, |i| i as u16) };
+    let mut space = space::Space::new(&grid);
+    for s in p.shapes.iter().chain(poly.iter()) {
+        if s.layer == "Metal1" || s.layer == "Metal2" {
+            space.fix(s, s.net.as_deref().map_or(space::NO_NET, id));
+        }
+    }
+
+    // negotiated congestion: every net routes, crossing others at a price that rises each round,
+    // and resources that stay contested grow dearer for good
+    let mut done: BTreeMap<String, search::NetRoute> = BTreeMap::new();
+    let mut crossing = CROSSING_FIRST;
+    let mut scratch = search::Scratch::new(&space);
+    let mut again: BTreeSet<String> = BTreeSet::new();
+    let mut last_breach = String::new();
+    let contested = |space: &space::Space, done: &BTreeMap<String, search::NetRoute>, n: &str| {
+        done.get(n)
+            .is_none_or(|r| r.used.iter().any(|&i| space.others(i, id(n)).next().is_some()))
+    };
+    for _round in 0..ROUNDS {
         for net in &order {
-            match search::route_net(&grid, net, &by_net[net], &fixed) {
-                Some((shapes, rep)) => {
-                    fixed.extend(
-                        shapes
-                            .iter()
-                            .filter(|s| s.layer == "Metal1" || s.layer == "Metal2")
-                            .cloned(),
-                    );
-                    out.extend(shapes);
-                    reports.push(rep);
+            let me = id(net);
+            if !contested(&space, &done, net) && !again.contains(net) {
+                continue;
+            }
+            if let Some(old) = done.remove(net) {
+                for s in &old.shapes {
+                    space.unmark(s, me);
                 }
-                None => failed.push(net.clone()),
+            }
+            let found = search::route_net(&space, me, net, &by_net[net], crossing, &mut scratch);
+            if let Some(r) = found {
+                for s in &r.shapes {
+                    space.mark(s, me);
+                }
+                done.insert(net.clone(), r);
             }
         }
-        if failed.is_empty() {
-            out.extend(poly.iter().cloned());
-            for (net, len) in &poly_len {
-                match reports.iter_mut().find(|r: &&mut NetReport| &r.net == net) {
-                    Some(r) => {
-                        r.length_poly += len;
-                        r.layers.insert("GatPoly".into());
-                    }
-                    None => {
-                        let mut r = NetReport {
-                            net: net.clone(),
-                            length_poly: *len,
-                            ..Default::default()
-                        };
-                        r.layers.insert("GatPoly".into());
-                        reports.push(r);
-                    }
+        again.clear();
+        let mut clean = done.len() == order.len();
+        for (net, r) in &done {
+            for &i in &r.used {
+                if space.others(i, id(net)).next().is_some() {
+                    space.history[i] += HISTORY;
+                    clean = false;
                 }
             }
-            let mut all: Vec<Shape> = p.shapes.clone();
-            all.extend(out.iter().cloned());
-            let fills = check::fill_notches(&all, tech)?;
-            out.extend(fills);
-            let mut all: Vec<Shape> = p.shapes.clone();
-            all.extend(out.iter().cloned());
-            check_metal(&all, tech)?;
-            reports.sort_by(|a: &NetReport, b| a.net.cmp(&b.net));
+        }
+        if !clean {
+            crossing = (crossing * 3 / 2).min(CROSSING_MOST);
+            continue;
+        }
+
+        // legal routes: fill notches, grow small pieces, and check the whole
+        let mut out: Vec<Shape> = poly.clone();
+        for r in done.values() {
+            out.extend(r.shapes.iter().cloned());
+        }
+        let with = |out: &[Shape]| -> Vec<Shape> { p.shapes.iter().chain(out).cloned().collect() };
+        let (fills, mut breaches) = check::fill_notches(&with(&out), tech)?;
+        out.extend(fills);
+        out.extend(check::grow_small_pieces(&with(&out), tech)?);
+        breaches.extend(check::breaches(&with(&out), tech)?);
+        if breaches.is_empty() {
             return Ok(Routed {
                 shapes: out,
-                nets: reports,
+                nets: reports(done, &poly_len),
                 unrouted: vec![],
             });
         }
-        last_fail = failed.clone();
-        // try again with the failed nets first
-        let mut next: Vec<String> = failed.clone();
-        next.extend(order.iter().filter(|n| !failed.contains(n)).cloned());
-        if next == order {
-            break;
+        // a breach the legalising could not mend: its routed nets go round again, dearer there
+        last_breach = breaches[0].text.clone();
+        for b in &breaches {
+            let near = b.place.inflate(BREACH_REACH);
+            for net in b.nets.iter().filter(|n| done.contains_key(*n)) {
+                for &i in &done[net].used {
+                    let (m1, m2) = space.metal(space.resource(i));
+                    if m1.or(m2).is_some_and(|m| m.overlaps(&near)) {
+                        space.history[i] += BREACH;
+                    }
+                }
+                again.insert(net.clone());
+            }
         }
-        order = next;
+    }
+    let mut failed: Vec<String> = order
+        .iter()
+        .filter(|n| contested(&space, &done, n) || again.contains(*n))
+        .cloned()
+        .collect();
+    failed.sort();
+    if failed.is_empty() {
+        return Err(stick::error::err(format!(
+            "the router's rules could not be met: {last_breach}"
+        )));
+    }
+    // what did route, for a picture of the failure
+    let mut partial: Vec<Shape> = poly.clone();
+    for r in done.into_values() {
+        partial.extend(r.shapes);
     }
     Ok(Routed {
-        shapes: vec![],
+        shapes: partial,
         nets: vec![],
-        unrouted: last_fail,
+        unrouted: failed,
     })
+}
+
+/// Each net's report, GatPoly straps included, by net name.
+fn reports(
+    done: BTreeMap<String, search::NetRoute>,
+    poly_len: &BTreeMap<String, i64>,
+) -> Vec<NetReport> {
+    let mut reports: Vec<NetReport> = done.into_values().map(|r| r.report).collect();
+    for (net, len) in poly_len {
+        match reports.iter_mut().find(|r| &r.net == net) {
+            Some(r) => {
+                r.length_poly += len;
+                r.layers.insert("GatPoly".into());
+            }
+            None => {
+                let mut r = NetReport {
+                    net: net.clone(),
+                    length_poly: *len,
+                    ..Default::default()
+                };
+                r.layers.insert("GatPoly".into());
+                reports.push(r);
+            }
+        }
+    }
+    reports.sort_by(|a, b| a.net.cmp(&b.net));
+    reports
 }
