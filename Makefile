@@ -32,11 +32,15 @@ build/lef/$(SITE).lef: $(TECH) $(EBRET)
 views: $(LEF)
 	cp $(LEF) lef/
 
+# on a failure the report's lines of the failing cells are printed, not only make's error
 build/taps/report.txt: $(GDS) $(CELLS:%=cells/%.cdl) scripts/tap_devices.py
 	@mkdir -p build/taps
-	$(STAGE) tap-devices $(PYTHON_EXE) scripts/tap_devices.py --jobs $(JOBS) --gds 'build/gds/{cell}.gds' --cdl 'cells/{cell}.cdl' $(CELLS) > $@.part
-	mv $@.part $@
-	cat $@
+	@if $(STAGE) tap-devices $(PYTHON_EXE) scripts/tap_devices.py --jobs $(JOBS) --gds 'build/gds/{cell}.gds' --cdl 'cells/{cell}.cdl' $(CELLS) > $@.part; then \
+	  mv $@.part $@; cat $@; \
+	else \
+	  echo "tap-devices failed; the failing cells' lines of $@.part:"; \
+	  awk '/^== /{show = / FAIL /} show || /^FAIL |^tap_devices:/' $@.part; exit 1; \
+	fi
 
 test: $(EBRET)
 	$(STAGE) cargo-test cargo test --release --locked

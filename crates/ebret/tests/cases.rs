@@ -157,6 +157,21 @@ fn route_report_names_every_net_and_no_unrouted() {
 }
 
 #[test]
+fn the_flip_flop_of_58_devices_routes_every_net() {
+    let (ok, s) = route_report(&["cells/HLRFF_X1.sym"]);
+    assert!(ok, "{s}");
+    assert!(s.contains("unrouted: none"), "{s}");
+    // both clock nets reach gates in both rows: GatPoly straps, Metal1 and Metal2
+    for net in ["CKN ", "CKP "] {
+        let row = s
+            .lines()
+            .find(|l| l.starts_with(net))
+            .unwrap_or_else(|| panic!("{s}"));
+        assert!(row.contains("GatPoly,Metal1,Metal2"), "{row}");
+    }
+}
+
+#[test]
 fn every_cell_and_the_widest_case_build_the_same_bytes_twice() {
     let a = scratch("a");
     let b = scratch("b");

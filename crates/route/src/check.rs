@@ -211,18 +211,26 @@ fn gap_fills(a: &Rect, b: &Rect, space: i64, width: i64) -> Vec<(Rect, bool)> {
     // width rule, or the joint is a neck: it spans a window of that width at the near end of
     // each, on the 5 nm grid. Where the shapes are too narrow for it, the narrow fill stays and
     // the width check reports it.
-    let spans = |lo: i64, hi: i64, first: (i64, i64), second: (i64, i64)| -> Vec<(i64, i64, bool)> {
-        if hi - lo >= width {
-            return vec![(lo, hi, true)];
-        }
-        let (l, r) = if first.0 <= second.0 { (first, second) } else { (second, first) };
-        if l.1 - l.0 < width || r.1 - r.0 < width {
-            return vec![(lo, hi, false)];
-        }
-        let from = (l.1.min(r.1) - width).max(l.0);
-        let to = (r.0 + width).min(r.1).max(from + width);
-        vec![(from.div_euclid(5) * 5, (to + 4).div_euclid(5) * 5, true), (lo, hi, false)]
-    };
+    let spans =
+        |lo: i64, hi: i64, first: (i64, i64), second: (i64, i64)| -> Vec<(i64, i64, bool)> {
+            if hi - lo >= width {
+                return vec![(lo, hi, true)];
+            }
+            let (l, r) = if first.0 <= second.0 {
+                (first, second)
+            } else {
+                (second, first)
+            };
+            if l.1 - l.0 < width || r.1 - r.0 < width {
+                return vec![(lo, hi, false)];
+            }
+            let from = (l.1.min(r.1) - width).max(l.0);
+            let to = (r.0 + width).min(r.1).max(from + width);
+            vec![
+                (from.div_euclid(5) * 5, (to + 4).div_euclid(5) * 5, true),
+                (lo, hi, false),
+            ]
+        };
     if gy > 0 && ox > 0 {
         let (lo, hi) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
         return spans(a.x0.max(b.x0), a.x1.min(b.x1), (a.x0, a.x1), (b.x0, b.x1))
@@ -324,7 +332,10 @@ pub fn breaches(all: &[Shape], tech: &Tech) -> Result<Vec<Breach>> {
                             um(a.rect.x1.min(b.rect.x1)),
                             um(a.rect.y1.min(b.rect.y1))
                         ),
-                        nets: [&a.net, &b.net].iter().filter_map(|n| (*n).clone()).collect(),
+                        nets: [&a.net, &b.net]
+                            .iter()
+                            .filter_map(|n| (*n).clone())
+                            .collect(),
                         place: a.rect.bbox(&b.rect),
                     });
                 }
@@ -426,6 +437,50 @@ mod tests {
         assert_eq!(union_area(&[a, b]), 15000);
         assert_eq!(union_area(&[a]), 10000);
     }
+    #[test]
+    fn a_fill_over_a_short_overlap_meets_both_shapes_along_the_width_rule() {
+        // a via pad and a gate pad 0.175 apart, overlapping along x by 0.125 only
+        let via = Rect::new(6155, 3795, 6445, 4005);
+        let pad = Rect::new(6320, 3460, 6580, 3620);
+        let (f, ok) = gap_fills(&via, &pad, 180, 160)[0];
+        assert!(ok);
+        for shape in [via, pad] {
+            let joint = f.x1.min(shape.x1) - f.x0.max(shape.x0);
+            assert!(joint >= 160, "{f:?} meets {shape:?} along {joint} nm");
+        }
+        // either order gives the same fill
+        assert_eq!(gap_fills(&pad, &via, 180, 160)[0], (f, ok));
+        // too narrow a shape: only the narrow fill, marked so
+        let strip = Rect::new(6320, 3460, 6470, 3620);
+        assert_eq!(
+            gap_fills(&via, &strip, 180, 160),
+            vec![(Rect::new(6320, 3620, 6445, 3795), false)]
+        );
+    }
+
+    #[test]
+    fn a_small_piece_grows_to_the_area_rule_where_it_is_clear() {
+        let t = tech();
+        // 0.16 x 0.40 = 0.064 um2, under M1.d (0.09)
+        let small = m1("A", Rect::new(0, 1000, 160, 1400));
+        let grown = grow_small_pieces(&[small.clone()], &t).unwrap();
+        assert_eq!(grown.len(), 1);
+        let mut all = vec![small.clone()];
+        all.extend(grown);
+        assert!(check_metal(&all, &t).is_ok());
+        // hemmed in on every side by another net: left for check_metal
+        let walls = [
+            m1("B", Rect::new(-500, 1580, 700, 2000)),
+            m1("B", Rect::new(-500, 0, 700, 820)),
+            m1("B", Rect::new(340, 820, 700, 1580)),
+            m1("B", Rect::new(-500, 820, -180, 1580)),
+        ];
+        let mut boxed = vec![small];
+        boxed.extend(walls);
+        assert!(grow_small_pieces(&boxed, &t).unwrap().is_empty());
+        assert!(check_metal(&boxed, &t).unwrap_err().0.contains("M1.d"));
+    }
+
     #[test]
     fn notch_between_parallel_wires_is_filled() {
         let a = Rect::new(0, 0, 160, 1000);

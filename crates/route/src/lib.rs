@@ -163,7 +163,12 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
 
     // net ids for the occupancy map
     let names: Vec<String> = by_net.keys().cloned().collect();
-    let id = |n: &str| -> u16 { names.iter().position(|m| m == n).map_or(space::NO_NET, |i| i as u16) };
+    let id = |n: &str| -> u16 {
+        names
+            .iter()
+            .position(|m| m == n)
+            .map_or(space::NO_NET, |i| i as u16)
+    };
     let mut space = space::Space::new(&grid);
     for s in p.shapes.iter().chain(poly.iter()) {
         if s.layer == "Metal1" || s.layer == "Metal2" {
@@ -179,8 +184,11 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
     let mut again: BTreeSet<String> = BTreeSet::new();
     let mut last_breach = String::new();
     let contested = |space: &space::Space, done: &BTreeMap<String, search::NetRoute>, n: &str| {
-        done.get(n)
-            .is_none_or(|r| r.used.iter().any(|&i| space.others(i, id(n)).next().is_some()))
+        done.get(n).is_none_or(|r| {
+            r.used
+                .iter()
+                .any(|&i| space.others(i, id(n)).next().is_some())
+        })
     };
     for _round in 0..ROUNDS {
         for net in &order {

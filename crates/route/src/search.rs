@@ -23,16 +23,16 @@ const UNIT: i64 = 20;
 const BEND: i64 = 12;
 const VIA: i64 = 36;
 const M2_PER_UNIT: (i64, i64) = (6, 5); // Metal2 costs 6/5 of Metal1 a length
-// A Metal2 run that leaves a Via1 goes at least this far at once, so that two vias and the run
-// between them hold Mn.d: (0.36 + 0.20) x 0.20 plus the pads' ends along x, (0.42 + 0.30) x
-// 0.20 along y
+                                        // A Metal2 run that leaves a Via1 goes at least this far at once, so that two vias and the run
+                                        // between them hold Mn.d: (0.36 + 0.20) x 0.20 plus the pads' ends along x, (0.42 + 0.30) x
+                                        // 0.20 along y
 const JUMP: (i64, i64) = (360, 420);
 // The search weighs distance still to go above its true cost: a shade less than the best
 // route, found in a fraction of the time
 const HEURISTIC: (i64, i64) = (3, 2);
 const BASE: i64 = 20; // a resource's price before history, against which congestion multiplies
-// Direction a node was reached in: a via, Metal1 along x, along y, Metal2 along y, along x, or a
-// start of the search (which may leave in any way)
+                      // Direction a node was reached in: a via, Metal1 along x, along y, Metal2 along y, along x, or a
+                      // start of the search (which may leave in any way)
 const DIRS: usize = 6;
 const START: u8 = 5;
 
@@ -245,7 +245,11 @@ impl Search<'_, '_, '_> {
                 return Some(path);
             }
             for (m, c, md) in self.next(n, d) {
-                let bend = if d != 0 && d != START && md != 0 && md != d { BEND } else { 0 };
+                let bend = if d != 0 && d != START && md != 0 && md != d {
+                    BEND
+                } else {
+                    0
+                };
                 let nc = gcost + c + bend;
                 let mk = self.id(m) * DIRS + md as usize;
                 if self.w.stamp[mk] != now || nc < self.w.best[mk] {
@@ -361,7 +365,10 @@ fn off_line(g: &Grid, own: &[&Terminal], layer: &str) -> Vec<bool> {
 /// Metal1 a piece under M1.d, so the via stands just off the pad instead.
 fn no_via(g: &Grid, own: &[&Terminal]) -> Vec<bool> {
     let mut bad = vec![false; (g.nx * g.ny) as usize];
-    for t in own.iter().filter(|t| t.gate.is_some() && t.layer == "Metal1") {
+    for t in own
+        .iter()
+        .filter(|t| t.gate.is_some() && t.layer == "Metal1")
+    {
         let r = t.rect;
         let x0 = g.xs.partition_point(|&x| x < r.x0);
         let x1 = g.xs.partition_point(|&x| x <= r.x1);
@@ -423,7 +430,9 @@ pub fn route_net(
         }
         tree.extend(path.iter().copied());
         for w in path.windows(2) {
-            if let (Node::M1(..), Node::M2(ix, iy)) | (Node::M2(ix, iy), Node::M1(..)) = (w[0], w[1]) {
+            if let (Node::M1(..), Node::M2(ix, iy)) | (Node::M2(ix, iy), Node::M1(..)) =
+                (w[0], w[1])
+            {
                 search.vias.push((ix, iy));
             }
         }
@@ -513,7 +522,9 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                         }
                         j += 1;
                     }
-                    let Node::M2(ex, ey) = path[j] else { unreachable!() };
+                    let Node::M2(ex, ey) = path[j] else {
+                        unreachable!()
+                    };
                     let _ = (bx, by);
                     let r = g.m2_between(ax, ay, ex, ey);
                     shapes.push(Shape::new("Metal2", r, Some(net)));

@@ -118,7 +118,12 @@ impl<'a> Space<'a> {
         for iy in y0..y1 {
             for ix in x0..x1 {
                 let (ix, iy) = (ix as i64, iy as i64);
-                for r in [Res::M1(ix, iy), Res::Via(ix, iy), Res::Up(ix, iy), Res::Right(ix, iy)] {
+                for r in [
+                    Res::M1(ix, iy),
+                    Res::Via(ix, iy),
+                    Res::Up(ix, iy),
+                    Res::Right(ix, iy),
+                ] {
                     let (p1, p2) = self.metal(r);
                     let near = if layer == 1 { p1 } else { p2 };
                     if near.is_some_and(|p| p.dist(&s.rect) < space as f64) {
