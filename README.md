@@ -29,11 +29,12 @@ template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
 | path | what |
 |---|---|
 | `crates/stick` | .sym and CDL parsers, the template and kit rules, placement |
-| `crates/route` | grid router on Metal1 and Metal2 with Via1, its own notch fill and metal check |
+| `crates/route` | negotiated-congestion router on Metal1 and Metal2 with Via1, its own notch fill, area growth and metal check |
 | `crates/ebret` | the `ebret` command and its GDS, LEF and CDL writers |
 | `tech/sg13g2.toml` | kit layer numbers and every rule the generator obeys, by kit rule name |
 | `tech/template.toml` | the row template: height, site, rails, rings, wells, device bands |
-| `cells/` | per cell: `.sym` sticks, `.cdl` schematic (its own source), `.v` functional model |
+| `cells/` | per cell: `.sym` sticks, `.cdl` schematic (its own source), `.v` functional model; HLRFF_X1 also `.seu` (its nodes, redundant groups, clock nets and the reference paper's node pairs) |
+| `benches/` | ngspice decks that signoff runs as [[bench]]: `keeper.sp` (CE6 restores Q after a strike in slave hold) and `clk_q.sp` (CLK to Q at the kit flip-flop's table point) |
 | `lef/` | committed LEF abstracts, generated; signoff's `rebuilt` compares them with build/lef |
 | `scripts/tap_devices.py` | own check of the tap rings with the kit's KLayout LVS deck |
 | `signoff/` | `ebret.toml` (configuration), `ebret.limits.toml` (locked specification), `pending` |
@@ -67,8 +68,19 @@ Devices turn to share diffusion with their left neighbour; a diffusion whose net
 two gates stays uncontacted. Each gate has its own GatPoly contact pad in the pad row next to its
 device row: gates never cross the tap rings, so the router joins NMOS and PMOS gates on Metal1.
 On GatPoly the router joins neighbouring same-net gates of one row with a bar in the pad row
-(fingers of one device); Metal1 runs on a 0.06 um grid that also holds every strip's and pad's
-centre line, Metal2 only on site centres between tracks, Via1 where they meet.
+(fingers of one device, or the TGs of one clock phase placed side by side).
+
+## Router
+
+Metal1 and Metal2 share one grid: a 0.06 um step that also holds every strip's and pad's centre
+line, the site centres and the tracks. Metal2 runs both ways and stays between the first and the
+last inner track, and Via1 may stand on any node but inside a gate pad. Each net is an A* search
+over that grid that grows a tree from one terminal to the next. The nets negotiate congestion as
+in PathFinder: every net routes, other nets' metal within the kit's spacing costs more each round,
+and resources that stay contested grow dearer for good, until no two nets conflict (at most 60
+rounds). The legal routes then get notch fills and grow where a piece is under the area rule;
+a breach that neither mends sends its nets round again, dearer near it. HLRFF_X1, 58 devices in
+49 sites, routes in about 4 s.
 
 ## Template
 

@@ -8,7 +8,7 @@ built yet. "make check" is the whole check run that `.ci/run` calls.
 
 | id | finding | covered by |
 |---|---|---|
-| F1 | Inner nets had no names in the GDS | The sticks' `label NET` puts Metal1 text (8/25, not a pin) on a Metal1 strip or pad of the net and keeps that diffusion contacted: cargo test `labels_put_metal1_text_on_inner_nets` (tests/cases/sym/labelled.sym); a label on a net the schematic lacks fails (`label_not_in_schematic.sym`). No release-1 cell has a benched inner net yet: HLRFF_X1 is `plan:cell:HLRFF_X1`. |
+| F1 | Inner nets had no names in the GDS | The sticks' `label NET` puts Metal1 text (8/25, not a pin) on a Metal1 strip or pad of the net and keeps that diffusion contacted: cargo test `labels_put_metal1_text_on_inner_nets` (tests/cases/sym/labelled.sym); a label on a net the schematic lacks fails (`label_not_in_schematic.sym`). HLRFF_X1 labels N1..N12, M, QB, QK, CKN and CKP (cells/HLRFF_X1.sym), and signoff `lvs` passes on it in make check. No faulted copy is extracted yet: the faults are `plan:fault:keeper_tg_removed` and `plan:fault:n7_n8_tied`. |
 | F2 | SLEEP and RET buffered on the switched rail | Not built: `plan:block:counter8`, `plan:check:control_drivers`, `plan:bench:power_cycle`. |
 | F3 | Retained nodes on p+ in the switched NWell | Not built: `plan:cell:HLRFF_RET_X1`, `plan:check:pmos_bulk`. What stands today: `ebret build` refuses a MOS whose bulk is not its ring's net, so a PMOS cannot silently sit in the wrong well (case `wrong_bulk.sym`). |
 | F4 | Leakage-bound figures taken where leakage is least | Not built: `plan:bench:dynamic_hold`, `ebret:spec:hiz_hold` (both at ff, 1.32 V, 125 C). |
