@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------------------------------------
+// main.rs: the ebret command
+// ------------------------------------------------------------------------------------------------
 //! ebret: the cell library's command. `build` turns sticks and a schematic into GDS, LEF and
 //! CDL; `route` prints how each net was routed; `site` writes the row template's site LEF.
 mod cdl;

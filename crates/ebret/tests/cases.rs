@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------------------------------------
+// cases.rs: bad input, routing and repeatable builds
+// ------------------------------------------------------------------------------------------------
 //! Bad input fails with FILE:LINE and leaves no output; good input builds every view, the same
 //! bytes twice. Cases live in tests/cases/sym; each bad case says on its first line
 //! "# expect: FILE:LINE: words" what the error must contain.

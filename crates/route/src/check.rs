@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------------------------------------
+// check.rs: notch fills, area growth and the metal check
+// ------------------------------------------------------------------------------------------------
 //! The router's own last step: fill same-net gaps narrower than the spacing rule (they would be
 //! notches), then check metal spacing between nets and each same-net piece's area against the
 //! rules in tech/sg13g2.toml. A breach fails the build with the rule's name and place.

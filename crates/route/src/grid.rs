@@ -1,6 +1,9 @@
-//! The routing grid and its legality: Metal1 nodes every 0.06 um, Metal2 nodes and Via1 on
-//! site centres at Metal1 tracks. A node is legal for a net when its metal keeps the kit's
-//! spacing from every other net's metal and half of it from the cell's side edges.
+// ------------------------------------------------------------------------------------------------
+// grid.rs: the routing grid and its keep-outs
+// ------------------------------------------------------------------------------------------------
+//! The routing grid, one for Metal1, Via1 and Metal2: a node every 0.06 um, on every terminal's
+//! centre lines, the site centres and the tracks. Metal keeps half the spacing rule from the
+//! cell's side edges, and Metal2 stays between the first and the last inner track.
 use stick::error::{err, Result};
 use stick::geom::{Rect, Shape};
 use stick::place::Placed;
@@ -104,6 +107,17 @@ impl Grid {
             self.m1w,
             self.m1w,
         )
+    }
+
+    /// Grid nodes (ix, iy) whose point lies in r, edges included.
+    pub fn nodes_in(&self, r: &Rect) -> Vec<(i64, i64)> {
+        let x0 = self.xs.partition_point(|&x| x < r.x0);
+        let x1 = self.xs.partition_point(|&x| x <= r.x1);
+        let y0 = self.ys.partition_point(|&y| y < r.y0);
+        let y1 = self.ys.partition_point(|&y| y <= r.y1);
+        (y0..y1)
+            .flat_map(|iy| (x0..x1).map(move |ix| (ix as i64, iy as i64)))
+            .collect()
     }
 
     /// Spacing a new piece of Metal1 needs from `other` (M1.e beside any wide line, whatever

@@ -1,6 +1,10 @@
-//! route: connects each net's terminals on Metal1 (a 0.06 um grid) and Metal2 (site centres,
-//! between Metal1 tracks) through Via1, keeping every kit spacing as it goes, then fills
-//! same-net notches and checks its own result against the rules it obeys.
+// ------------------------------------------------------------------------------------------------
+// lib.rs: routes a placed cell, nets negotiating congestion
+// ------------------------------------------------------------------------------------------------
+//! route: connects each net's terminals on Metal1 and Metal2 through Via1, on one 0.06 um grid,
+//! the nets negotiating congestion until none comes closer to another than the kit's spacing;
+//! then fills same-net notches, grows pieces under the area rule, and checks the result
+//! against the rules it obeys.
 mod check;
 mod grid;
 mod join;

@@ -267,30 +267,13 @@ impl Search<'_, '_, '_> {
     fn nodes_of(&self, t: &Terminal) -> Vec<Node> {
         let g = self.g();
         let mut v = vec![];
-        if t.layer == "Metal1" {
-            let r = t.rect;
-            let x0 = g.xs.partition_point(|&x| x < r.x0);
-            let x1 = g.xs.partition_point(|&x| x <= r.x1);
-            let y0 = g.ys.partition_point(|&y| y < r.y0);
-            let y1 = g.ys.partition_point(|&y| y <= r.y1);
-            for iy in y0..y1 {
-                for ix in x0..x1 {
-                    let n = Res::M1(ix as i64, iy as i64);
-                    if self.enter(n).is_some() {
-                        v.push(Node::M1(ix as i64, iy as i64));
-                    }
+        for (ix, iy) in g.nodes_in(&t.rect) {
+            if t.layer == "Metal1" {
+                if self.enter(Res::M1(ix, iy)).is_some() {
+                    v.push(Node::M1(ix, iy));
                 }
-            }
-        } else if g.use_m2 {
-            let r = t.rect;
-            let x0 = g.xs.partition_point(|&x| x < r.x0);
-            let x1 = g.xs.partition_point(|&x| x <= r.x1);
-            let y0 = g.ys.partition_point(|&y| y < r.y0);
-            let y1 = g.ys.partition_point(|&y| y <= r.y1);
-            for iy in y0..y1 {
-                for ix in x0..x1 {
-                    v.push(Node::M2(ix as i64, iy as i64));
-                }
+            } else if g.use_m2 {
+                v.push(Node::M2(ix, iy));
             }
         }
         v
@@ -334,27 +317,20 @@ fn off_line(g: &Grid, own: &[&Terminal], layer: &str) -> Vec<bool> {
         if t.layer != layer || r.w().min(r.h()) >= 2 * w {
             continue;
         }
-        let reach = w;
-        let x0 = g.xs.partition_point(|&x| x < r.x0 - reach);
-        let x1 = g.xs.partition_point(|&x| x <= r.x1 + reach);
-        let y0 = g.ys.partition_point(|&y| y < r.y0 - reach);
-        let y1 = g.ys.partition_point(|&y| y <= r.y1 + reach);
         let (cx, cy) = r.centre();
-        for iy in y0..y1 {
-            for ix in x0..x1 {
-                let sq = square(ix as i64, iy as i64);
-                if !sq.overlaps(&r) {
-                    continue;
-                }
-                let (x, y) = (g.xs[ix], g.ys[iy]);
-                let ok = if r.h() >= r.w() {
-                    x == cx || (sq.y0 >= r.y0 && sq.y1 <= r.y1)
-                } else {
-                    y == cy || (sq.x0 >= r.x0 && sq.x1 <= r.x1)
-                };
-                if !ok {
-                    bad[iy * g.nx as usize + ix] = true;
-                }
+        for (ix, iy) in g.nodes_in(&r.inflate(w)) {
+            let sq = square(ix, iy);
+            if !sq.overlaps(&r) {
+                continue;
+            }
+            let (x, y) = (g.xs[ix as usize], g.ys[iy as usize]);
+            let ok = if r.h() >= r.w() {
+                x == cx || (sq.y0 >= r.y0 && sq.y1 <= r.y1)
+            } else {
+                y == cy || (sq.x0 >= r.x0 && sq.x1 <= r.x1)
+            };
+            if !ok {
+                bad[(iy * g.nx + ix) as usize] = true;
             }
         }
     }
@@ -369,15 +345,8 @@ fn no_via(g: &Grid, own: &[&Terminal]) -> Vec<bool> {
         .iter()
         .filter(|t| t.gate.is_some() && t.layer == "Metal1")
     {
-        let r = t.rect;
-        let x0 = g.xs.partition_point(|&x| x < r.x0);
-        let x1 = g.xs.partition_point(|&x| x <= r.x1);
-        let y0 = g.ys.partition_point(|&y| y < r.y0);
-        let y1 = g.ys.partition_point(|&y| y <= r.y1);
-        for iy in y0..y1 {
-            for ix in x0..x1 {
-                bad[iy * g.nx as usize + ix] = true;
-            }
+        for (ix, iy) in g.nodes_in(&t.rect) {
+            bad[(iy * g.nx + ix) as usize] = true;
         }
     }
     bad
