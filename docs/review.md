@@ -33,3 +33,16 @@ part's description (its `signoff/pending` row) and stays there until its bench p
 | S1 | Retained state lost at wake-up when the clock was stopped high: with CLK high the slave is transparent when RET falls and copies the master's unreloaded value | Holds: the plan's power-down sequence only says "stop the clock", and a rising-edge flip-flop's slave is transparent while CLK is high | Not built. Rule for HLRFF_RET_X1: CLK low from before RET rises until after RET falls, each unretained clock-low interval within the published dynamic-hold limit; in its datasheet, its Verilog model (an error on RET edges with CLK high) and the counter's bench, which parks CLK high as well as low: `plan:cell:HLRFF_RET_X1`, `plan:bench:power_cycle`. |
 | S2 | A high D back-feeds the switched-off domain through the master's TGs (Q of one HLRFF_RET_X1 driving D of the next) | Holds: D reaches TG diffusions whose NWell is VDDV; with VDDV at 0 V and D at 1.2 V the p+ to NWell junction conducts; the planned bulk check reads only always-on nets | Not built. Rule for HLRFF_RET_X1: D enters through a gate on VDDV, so that the pin touches no diffusion; a retention bench holds D at VDDAO and checks Q and the VDDAO current: `plan:cell:HLRFF_RET_X1`, `plan:bench:retention_backfeed`. |
 | S3 | No header figure limits the supply drop while the domain runs; timing uses Liberty at the full supply | Holds: the planned HEADER_X4 rows are leakage, wake-up charge, inrush and wake-up time only | Not built. Rule for HEADER_X4: a spec row for the largest VDDAO-to-VDDV drop at a stated average and peak load at the slow corner, the header count sized from it, and that drop in the block's timing supply: `plan:cell:HEADER_X4`, `plan:bench:header_drop`. |
+
+## Review of the next three issues (one reviewer)
+
+Findings R1..R5 bind the spacing check, the hardening proof and the Liberty, none of which is
+built yet. Each stands in signoff/pending until the part that answers it comes.
+
+| id | finding | covered by |
+|---|---|---|
+| R1 | The pair table reads spacings that the spacing check never measures | Not built: `plan:rule:redundant_spacing`. cells/HLRFF_X1.seu lists the groups and the paper's 42 pairs the check will measure. |
+| R2 | The trace stops at Metal1 while the router joins drains on Metal2 | Not built: `plan:rule:redundant_spacing`. |
+| R3 | hiz_hold's keeperless reference cannot be measured in the bench | Not built: `plan:bench:hiz_hold`. |
+| R4 | hiz_hold's disturbance has no size a correct keeper can pass | Not built: `plan:bench:hiz_hold`. The keeper bench (benches/keeper.sp, spec row keeper_restores in make check) shows CE6 restoring Q after seu_qmax_fc in slave hold at every corner, not the keeper loop alone. |
+| R5 | The SEU runs break the 2-core budget, and the tie fault doubles them | Not built: `plan:tool:ebret-seu`. |
