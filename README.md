@@ -80,7 +80,7 @@ in PathFinder: every net routes, other nets' metal within the kit's spacing cost
 and resources that stay contested grow dearer for good, until no two nets conflict (at most 60
 rounds). The legal routes then get notch fills and grow where a piece is under the area rule;
 a breach that neither mends sends its nets round again, dearer near it. HLRFF_X1, 58 devices in
-49 sites, routes in about 4 s.
+49 sites, builds in about 5 s.
 
 ## Template
 
