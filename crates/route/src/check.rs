@@ -199,7 +199,6 @@ fn gap_fills(a: &Rect, b: &Rect, space: i64, width: i64) -> Vec<(Rect, bool)> {
         return vec![];
     }
     let (gx, gy) = a.gaps(b);
-    let _ = width;
     let ox = a.x1.min(b.x1) - a.x0.max(b.x0); // overlap of x projections
     let oy = a.y1.min(b.y1) - a.y0.max(b.y0);
     if gx == 0 && gy == 0 {
@@ -295,7 +294,8 @@ pub struct Breach {
     pub place: Rect,
 }
 
-/// Every breach of metal spacing between nets and of each same-net piece's area.
+/// Every breach of metal spacing between nets, of each same-net piece's area, and of Via1
+/// spacing.
 pub fn breaches(all: &[Shape], tech: &Tech) -> Result<Vec<Breach>> {
     let mut bad: Vec<Breach> = vec![];
     for layer in ["Metal1", "Metal2"] {
@@ -359,6 +359,31 @@ pub fn breaches(all: &[Shape], tech: &Tech) -> Result<Vec<Breach>> {
                     ),
                     nets: cur[root].net.iter().cloned().collect(),
                     place: rs.iter().skip(1).fold(rs[0], |b, q| b.bbox(q)),
+                });
+            }
+        }
+    }
+    // Via1 to Via1, whatever their nets: two vias of one net can also land too close
+    let space = tech.rule("V1.b")?;
+    let vias: Vec<&Shape> = all.iter().filter(|s| s.layer == "Via1").collect();
+    for i in 0..vias.len() {
+        for j in i + 1..vias.len() {
+            let (a, b) = (vias[i], vias[j]);
+            if a.rect != b.rect && a.rect.dist(&b.rect) < space as f64 {
+                bad.push(Breach {
+                    text: format!(
+                        "V1.b: Via1 of {} and {} {:.3} um apart near ({:.3}, {:.3})",
+                        a.net.as_deref().unwrap_or("?"),
+                        b.net.as_deref().unwrap_or("?"),
+                        a.rect.dist(&b.rect) / 1000.0,
+                        um(a.rect.x0),
+                        um(a.rect.y0)
+                    ),
+                    nets: [&a.net, &b.net]
+                        .iter()
+                        .filter_map(|n| (*n).clone())
+                        .collect(),
+                    place: a.rect.bbox(&b.rect),
                 });
             }
         }
@@ -433,6 +458,20 @@ mod tests {
         let small = Shape::new("Metal2", Rect::new(0, 0, 200, 715), Some("A"));
         assert!(check_metal(&[small], &t).unwrap_err().0.contains("Mn.d"));
     }
+    #[test]
+    fn via1_spacing_at_and_just_under_v1_b_whatever_the_nets() {
+        let t = tech();
+        let via = |net: &str, x: i64| Shape::new("Via1", Rect::new(x, 0, x + 190, 190), Some(net));
+        assert!(breaches(&[via("A", 0), via("A", 410)], &t)
+            .unwrap()
+            .is_empty());
+        for (a, b) in [("A", "A"), ("A", "B"), ("B", "A")] {
+            let bad = breaches(&[via(a, 0), via(b, 405)], &t).unwrap();
+            assert_eq!(bad.len(), 1);
+            assert!(bad[0].text.starts_with("V1.b"), "{}", bad[0].text);
+        }
+    }
+
     #[test]
     fn union_of_overlapping_rects() {
         let a = Rect::new(0, 0, 100, 100);

@@ -5,7 +5,7 @@
 //! centre lines, the site centres and the tracks. Metal keeps half the spacing rule from the
 //! cell's side edges, and Metal2 stays between the first and the last inner track.
 use stick::error::{err, Result};
-use stick::geom::{Rect, Shape};
+use stick::geom::Rect;
 use stick::place::Placed;
 use stick::tech::Tech;
 
@@ -130,24 +130,18 @@ impl Grid {
         }
     }
 
-    pub fn m1_legal(&self, r: &Rect, others: &[&Shape]) -> bool {
-        if r.x0 < self.m1_keep || r.x1 > self.width - self.m1_keep {
-            return false;
-        }
-        others
-            .iter()
-            .all(|s| s.rect.dist(r) >= self.m1_space(&s.rect) as f64)
+    /// Metal1 inside the side keep-outs.
+    pub fn m1_inside(&self, r: &Rect) -> bool {
+        r.x0 >= self.m1_keep && r.x1 <= self.width - self.m1_keep
     }
 
-    pub fn m2_legal(&self, r: &Rect, others: &[&Shape]) -> bool {
-        if r.x0 < self.m2_keep || r.x1 > self.width - self.m2_keep {
-            return false;
-        }
+    /// Metal2 inside the side keep-outs and between the first and last inner track.
+    pub fn m2_inside(&self, r: &Rect) -> bool {
         let pad = self.via_m2.1 / 2;
-        if r.y0 < self.m2_y.0 - pad || r.y1 > self.m2_y.1 + pad {
-            return false;
-        }
-        others.iter().all(|s| s.rect.dist(r) >= self.m2s as f64)
+        r.x0 >= self.m2_keep
+            && r.x1 <= self.width - self.m2_keep
+            && r.y0 >= self.m2_y.0 - pad
+            && r.y1 <= self.m2_y.1 + pad
     }
 
     pub fn via_pads(&self, x: i64, y: i64) -> (Rect, Rect, Rect) {

@@ -260,9 +260,10 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
             }
         }
     }
+    // every net routed but a breach stayed: that is the error, not an unrouted net
     let mut failed: Vec<String> = order
         .iter()
-        .filter(|n| contested(&space, &done, n) || again.contains(*n))
+        .filter(|n| contested(&space, &done, n))
         .cloned()
         .collect();
     failed.sort();
@@ -271,13 +272,8 @@ pub fn route(p: &Placed, tech: &Tech, layers: Layers) -> Result<Routed> {
             "the router's rules could not be met: {last_breach}"
         )));
     }
-    // what did route, for a picture of the failure
-    let mut partial: Vec<Shape> = poly.clone();
-    for r in done.into_values() {
-        partial.extend(r.shapes);
-    }
     Ok(Routed {
-        shapes: partial,
+        shapes: vec![],
         nets: vec![],
         unrouted: failed,
     })

@@ -226,7 +226,6 @@ impl Search<'_, '_, '_> {
             heap.push(Reverse((h(self, s), count, k)));
             count += 1;
         }
-        let _ = START;
         while let Some(Reverse((f, _, k))) = heap.pop() {
             let gcost = self.w.best[k];
             let (id, d) = (k / DIRS, (k % DIRS) as u8);
@@ -480,7 +479,7 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                     }
                     i = j;
                 }
-                (Node::M2(ax, ay), Node::M2(bx, by)) => {
+                (Node::M2(ax, ay), Node::M2(bx, _)) => {
                     // extend the run while it keeps its direction
                     let vertical = ax == bx;
                     let mut j = i + 1;
@@ -494,7 +493,6 @@ fn geometry(g: &Grid, net: &str, paths: &[Vec<Node>]) -> (Vec<Shape>, NetReport)
                     let Node::M2(ex, ey) = path[j] else {
                         unreachable!()
                     };
-                    let _ = (bx, by);
                     let r = g.m2_between(ax, ay, ex, ey);
                     shapes.push(Shape::new("Metal2", r, Some(net)));
                     rep.layers.insert("Metal2".into());

@@ -95,8 +95,8 @@ impl<'a> Space<'a> {
             }
             let (p1, p2) = self.metal(r);
             self.open[i] = (p1.is_some() || p2.is_some())
-                && p1.is_none_or(|p| g.m1_legal(&p, &[]))
-                && p2.is_none_or(|p| g.m2_legal(&p, &[]));
+                && p1.is_none_or(|p| g.m1_inside(&p))
+                && p2.is_none_or(|p| g.m2_inside(&p));
         }
     }
 
