@@ -7,6 +7,7 @@ HARDENED := HLRFF_X1
 SITE := ebret_site
 EBRET := target/release/ebret
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 JOBS ?= $(shell nproc)
 STAGE := bash scripts/stage.sh
 SOURCES := Cargo.toml Cargo.lock $(wildcard crates/*/Cargo.toml crates/*/src/*.rs)
@@ -15,7 +16,17 @@ TECH := tech/sg13g2.toml tech/template.toml
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef) build/lef/$(SITE).lef
 
-.PHONY: all check test views spacing seu-all seu-kit clean
+# Liberty per corner and Verilog with specify delays from the typ Liberty
+CHARACTERISED := INV_X1 CE2_X1 CECG2_X1 HLRFF_X1
+LIB_typ  := build/lib/ebret_typ_1p20V_25C.lib
+LIB_slow := build/lib/ebret_slow_1p08V_125C.lib
+LIB_fast := build/lib/ebret_fast_1p32V_m40C.lib
+LIBS     := $(LIB_typ) $(LIB_slow) $(LIB_fast)
+VERILOG  := $(CELLS:%=build/verilog/%.v)
+CHAR_INPUTS := $(CHARACTERISED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.cdl) \
+               $(CELLS:%=cells/%.v) tech/char.toml scripts/char.py scripts/seu.py signoff/ebret.limits.toml $(EBRET)
+
+.PHONY: all check test views liberty compare spacing seu-all seu-kit clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -31,9 +42,34 @@ build/gds/%.gds build/lef/%.lef build/cdl/%.cdl: cells/%.sym cells/%.cdl $(TECH)
 build/lef/$(SITE).lef: $(TECH) $(EBRET)
 	$(EBRET) site -o build
 
-# committed abstracts; signoff's rebuilt compares them with build/lef
-views: $(LEF)
+# committed views; signoff's rebuilt compares them with build/lef, build/lib and build/verilog
+views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+# one corner at a time, each with every worker
+$(LIB_typ): $(CHAR_INPUTS)
+	$(STAGE) char-typ $(EBRET) char --corner typ --jobs $(JOBS)
+
+$(LIB_slow): $(CHAR_INPUTS)
+	$(STAGE) char-slow $(EBRET) char --corner slow --jobs $(JOBS)
+
+$(LIB_fast): $(CHAR_INPUTS)
+	$(STAGE) char-fast $(EBRET) char --corner fast --jobs $(JOBS)
+
+# the typ characterisation writes the Verilog too
+$(VERILOG): $(LIB_typ)
+	@test -f $@ || { echo "$@ missing after ebret char --corner typ"; exit 1; }
+
+liberty: $(LIBS) $(VERILOG)
+
+# the typ Liberty against the kit's, outside check
+build/compare/kit_typ.md: $(LIB_typ) scripts/compare_kit.py
+	@mkdir -p build/compare
+	$(PYTHON_EXE) scripts/compare_kit.py > $@.part && mv $@.part $@ && cat $@
+
+compare: build/compare/kit_typ.md
 
 # on a failure the report's lines of the failing cells are printed, not only make's error
 build/taps/report.txt: $(GDS) $(CELLS:%=cells/%.cdl) scripts/tap_devices.py
@@ -85,7 +121,7 @@ test: $(EBRET) $(GDS)
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
 
 # signoff runs the strike benches; their run counts and core-minutes are in the benches' logs
-check: test all build/taps/report.txt spacing build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt
+check: test all build/taps/report.txt spacing liberty build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt
 	$(STAGE) signoff signoff run signoff/ebret.toml
 	@echo "strike benches, runs and core-minutes by stage:"
 	@grep -h " runs, " build/signoff/ebret/spec/seu_*/*/command.log

@@ -341,7 +341,10 @@ def read_wave(path):
             raise SeuError(f"{path}: garbled row '{row.strip()}'")
         for column, (name, value) in enumerate(zip(names, values)):
             if names.index(name) == column:
-                columns[name].append(float(value))
+                try:
+                    columns[name].append(float(value))
+                except ValueError:
+                    raise SeuError(f"{path}: garbled value '{value}' in column {name}")
     if not columns.get("time"):
         raise SeuError(f"{path}: no samples")
     return columns

@@ -3,7 +3,7 @@
 // ------------------------------------------------------------------------------------------------
 //! ebret: the cell library's command. `build` turns sticks and a schematic into GDS, LEF and
 //! CDL; `route` prints how each net was routed; `site` writes the row template's site LEF;
-//! `seu` runs scripts/seu.py of the project in the current folder.
+//! `seu` and `char` run scripts/seu.py and scripts/char.py of the project in the current folder.
 mod cdl;
 mod gds;
 mod lef;
@@ -24,7 +24,8 @@ const USAGE: &str = "usage:
   ebret build CELL.sym... -o DIR [--tech DIR]     GDS, LEF and CDL into DIR/gds, DIR/lef, DIR/cdl
   ebret route CELL.sym [--layers poly,m1,m2] [--report] [--tech DIR]
   ebret site -o DIR [--tech DIR]                   DIR/lef/SITE.lef
-  ebret seu CELL --corner NAME [--pairs paper|all|none] ...   strikes (scripts/seu.py --help)";
+  ebret seu CELL --corner NAME [--pairs paper|all|none] ...   strikes (scripts/seu.py --help)
+  ebret char [CELL...] --corner NAME [--jobs N]               Liberty and Verilog (scripts/char.py --help)";
 
 struct Cell {
     placed: Placed,
@@ -174,29 +175,29 @@ fn report(sp: &Path, tech: &Tech, layers: Layers, verbose: bool) -> Result<bool>
     }
 }
 
-/// `ebret seu`: the strike harness is Python (ngspice decks, CSV, matplotlib), run from the
-/// project's root so that a copied project runs its own copy.
-fn seu(args: &[String]) -> Result<bool> {
-    let script = Path::new("scripts/seu.py");
+/// `ebret seu` and `ebret char` are Python (ngspice decks, CSV, Liberty), run from the project's
+/// root so that a copied project runs its own copy.
+fn script(name: &str, args: &[String]) -> Result<bool> {
+    let script = PathBuf::from(format!("scripts/{name}.py"));
     if !script.is_file() {
-        return Err(err("seu: scripts/seu.py not found: run from the project's root"));
+        return Err(err(format!("{name}: {} not found: run from the project's root", script.display())));
     }
     let python = std::env::var("PYTHON_EXE").unwrap_or_else(|_| "python3".into());
     let status = std::process::Command::new(&python)
-        .arg(script)
+        .arg(&script)
         .args(args)
         .status()
-        .map_err(|e| err(format!("seu: cannot start {python}: {e}")))?;
+        .map_err(|e| err(format!("{name}: cannot start {python}: {e}")))?;
     match status.code() {
         Some(0) => Ok(true),
         Some(1) => Ok(false),
-        _ => Err(err(format!("seu: {} ended with {status}", script.display()))),
+        _ => Err(err(format!("{name}: {} ended with {status}", script.display()))),
     }
 }
 
 fn run(args: &[String]) -> Result<bool> {
-    if args.get(1).map(String::as_str) == Some("seu") {
-        return seu(&args[2..]);
+    if let Some(name @ ("seu" | "char")) = args.get(1).map(String::as_str) {
+        return script(name, &args[2..]);
     }
     let mut pos = vec![];
     let mut out = None;

@@ -14,11 +14,11 @@ built yet. "make check" is the whole check run that `.ci/run` calls.
 | F4 | Leakage-bound figures taken where leakage is least | Both leakage-bound figures run at ff, 1.32 V, 125 C. The dynamic-hold study (scripts/dynamic_hold.py, build/dynamic_hold/HLRFF_X1.txt in make check) also runs ss, 1.08 V, 125 C, and the keeper drift check (scripts/keeper_drift.py, build/keeper_drift/report.txt in make check) takes its drift at ff, 1.32 V, 125 C. Tests: tests/test_dynamic_hold.py and tests/test_keeper_drift.py, each with a drift compared with a hand calculation of C times the swing over the leakage. |
 | F5 | An SEU injection that misses reads as "> Qmax" | `ebret seu` resolves every node name against the extracted netlist before the first run (tests/test_seu.py: a misspelt node and a misspelt pair stop with "is not a net of", and no run folder is made), and stops when Qmax moves a struck net by less than half the supply (`test_strike_that_moves_its_net_under_half_the_supply_fails`, at 0.601 V and 0.599 V). Nets that touch no transistor (ground, and the extraction's substrate net untied_substrate, which it joins to ground through 1 mOhm) are never struck (`test_nets_with_only_capacitors_are_not_struck`). |
 | F6 | Retention and clock nets never struck; one enable opens every slave TG | The harness strikes every net but the supplies, CLK and D, clock nets included, in slave hold and master hold, both stored values, D equal and opposite, at every corner (signoff bench seu_singles). The clock nets upset at 42.2 to 114.1 fC (docs/hardening.md section 3, stretch row clock_nodes_qcrit). Retention: not built, `plan:cell:HLRFF_RET_X1`. |
-| F7 | Verilog written before the Liberty it takes delays from | `ebret build` writes GDS, LEF and CDL only: cargo test `every_cell_and_the_widest_case_build_the_same_bytes_twice` counts three files a cell. Verilog with specify from the typ Liberty: `plan:tool:ebret-char`. cells/NAME.v are functional models, judged by signoff `logic`. |
-| F8 | `rebuilt` could never pass | Built and committed LEF share names (build/lef, lef/); headers name generator, version and sources, with no date: signoff `rebuilt` passes on 7 LEF files in make check; the same cargo test builds twice and compares bytes. Liberty: `plan:tool:ebret-char`. |
+| F7 | Verilog written before the Liberty it takes delays from | `ebret build` writes GDS, LEF and CDL only: cargo test `every_cell_and_the_widest_case_build_the_same_bytes_twice` counts three files a cell. `ebret char --corner typ` writes build/verilog/CELL.v from cells/CELL.v with specify delays read from the typ figures it has just written into the typ Liberty, and signoff's `verilog` path is build/verilog, so signoff `liberty` (item CELL/specify) judges the built files in make check. The committed verilog/ equals the built by signoff `rebuilt`. |
+| F8 | `rebuilt` could never pass | Built and committed views share names (build/lef and lef/, build/lib and lib/, build/verilog and verilog/). Headers name generator, version and sources, with no date or run id. signoff `rebuilt` compares all three pairs in make check; the LEF cargo test builds twice and compares bytes. |
 | F9 | The VDDAO domain could not be drawn | Not built: the router stops at Metal2 today; Via2 and Metal3 come with `plan:cell:HEADER_X4` and `plan:cell:HLRFF_RET_X1`. |
 | F10 | `--pairs all` in CI breaks the budget | `--pairs all` runs only in `make seu-all`, outside `make check` (480 runs, 5.2 core-minutes at typ). CI runs the paper's pairs in bench seu_pairs. |
-| F11 | 7 x 7 constraint tables searched by bisection | Not built: `plan:tool:ebret-char`. |
+| F11 | 7 x 7 constraint tables searched by bisection | Constraint tables are 3 x 3 over D and CLK slew (tech/char.toml), found by bisection on capture in 11 steps after both ends are checked: 48 searches and 624 runs of HLRFF_X1 a corner. tests/test_char.py: on a stub, the search ends within one step past the boundary at either sign, and a boundary just past either end of the range stops. One setup and one hold entry are confirmed by hand-written decks 5 ps on both sides (tests/cases/char). signoff `arcs` simulates one grid point of each and finds the cell working there and disturbed 30% short of it, at every corner. |
 | F12 | HLRFF is dynamic in hold | The dynamic-hold study measures the longest clock-high and clock-low time at ff, 1.32 V, 125 C and ss, 1.08 V, 125 C, both stored values, D opposite: 0.43 us for either phase at ff (docs/hardening.md section 6). The limit is published there as a known weakness. The retention flip-flop that would answer it: `plan:cell:HLRFF_RET_X1`. |
 | F13 | hiz_hold too short to catch the keeper fault | The hiz_hold bench holds for hold_ns = 1200 ns, and scripts/keeper_drift.py in make check fails when three times the keeperless drift exceeds it (363.4 ns for Q storing 0; Q storing 1 never reaches mid-supply and its exit from the 10% band at 213.9 ns stands in). signoff [[fault]] keeper_tg_removed removes the keeper's TG, and in `.ci/run` on a fresh clone signoff caught it by spec row hiz_hold, q_held = 0 at all nine points. |
 | F14 | Ring labels and merged rings break the kit's LVS of a row | scripts/tap_devices.py in make check (build/taps/report.txt): each cell matches the kit's KLayout LVS alone with its ptap1 and ntap1 listed, and a 4 x 3 abutted array (mirrored in x and about the shared rails) extracts one ptap1 and one ntap1 per ring with the lone cell's A and P. tests/test_tap_devices.py: a broken ring, touching rings, an LVS mismatch, a missing GDS or schematic fail. signoff `abutment` and `lvs` pass on every cell. The deck's limit (ntap1 hoisted to an array's top level, so no per-cell CDL matches an array) is in the README and the script's header. |
