@@ -6,7 +6,6 @@
 import argparse
 import itertools
 import json
-import os
 import re
 import subprocess
 import sys
@@ -602,7 +601,7 @@ def case_waves(cell, case, start_ns, full_ns, vdd):
     return waves
 
 
-def measure_case(fixture, tables, arc, case, jobs_label):
+def measure_case(fixture, tables, arc, case, name):
     """delay, slew and energy tables of one case over every slew and load"""
     cell, vdd = fixture.cell, fixture.corner.vdd
     runs = []
@@ -617,7 +616,7 @@ def measure_case(fixture, tables, arc, case, jobs_label):
         runs.append(Run(f"{case.describe()} slew {slew:g} ns load {load:g} pF",
                         case_waves(cell, case, EDGE, full, vdd), load, EDGE + full + SETTLE, step_for(full),
                         preset, pull))
-    waves = fixture.simulate(jobs_label, runs)
+    waves = fixture.simulate(name, runs)
     delay, slew_out, energy = [], [], []
     out = fixture.output.lower()
     for run, wave, (slew, load) in zip(runs, waves, itertools.product(tables.slews, tables.loads)):
@@ -946,48 +945,35 @@ def measure_flop(fixture, tables, jobs):
                                 SECOND_EDGE + full + 2.5, step_for(full)))
         waves = fixture.simulate(kind, runs)
         rise, fall = [], []
-        for k, slew in enumerate(tables.slews):
-            full = slew / tables.ramp_share
+        for k in range(len(tables.slews)):
             pair = []
             for stored in (0, 1):
                 run, wave = runs[2 * k + stored], waves[2 * k + stored]
                 where = f"{cell.name} {run.label}"
-                if kind != "clock" and stored == 1:
-                    # D falls first when 1 is stored
-                    first = supply_energy(wave, vdd, (FLOP_EDGE - 0.01) * 1e-9, (SECOND_EDGE - 0.01) * 1e-9, where)
-                    second = supply_energy(wave, vdd, (SECOND_EDGE - 0.01) * 1e-9, run.stop_ns * 1e-9, where)
-                    pair.append((second, first))
-                else:
-                    first = supply_energy(wave, vdd, (FLOP_EDGE - 0.01) * 1e-9, (SECOND_EDGE - 0.01) * 1e-9, where)
-                    second = supply_energy(wave, vdd, (SECOND_EDGE - 0.01) * 1e-9, run.stop_ns * 1e-9, where)
-                    pair.append((first, second))
+                first = supply_energy(wave, vdd, (FLOP_EDGE - 0.01) * 1e-9, (SECOND_EDGE - 0.01) * 1e-9, where)
+                second = supply_energy(wave, vdd, (SECOND_EDGE - 0.01) * 1e-9, run.stop_ns * 1e-9, where)
+                # D falls first when 1 is stored
+                pair.append((second, first) if kind != "clock" and stored == 1 else (first, second))
             rise.append(sum(p[0] for p in pair) / 2)
             fall.append(sum(p[1] for p in pair) / 2)
         return {"rise": rise, "fall": fall}
 
     # setup, hold and pulse widths
-    def setup_run(d_rising, d_slew, clk_slew):
-        loaded = 0 if d_rising else 1
+    def constraint_run(kind, d_rising, d_slew, clk_slew):
+        """D's edge lies `value` before (setup) or after (hold) CLK's 50% point; Q starts
+        opposite to what the flop must take"""
+        before = 0 if d_rising else 1
+        setup = kind == "setup"
         full_d, full_c = d_slew / tables.ramp_share, clk_slew / tables.ramp_share
 
         def make(value):
-            return Run(f"setup D {'rise' if d_rising else 'fall'}", {
+            at = CONSTRAINT_AT - value if setup else CONSTRAINT_AT + value
+            return Run(f"{kind} D {'rise' if d_rising else 'fall'}", {
                 clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
-                data: [(0.0, vdd * loaded)] + ramp(CONSTRAINT_AT - value - full_d / 2, full_d, d_rising, vdd)},
+                data: data_wave(vdd, before if setup else 1 - before, before,
+                                ramp(at - full_d / 2, full_d, d_rising, vdd))},
                 tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_for(min(full_d, full_c)))
-        return make, vdd * (1 - loaded)
-
-    def hold_run(d_rising, d_slew, clk_slew):
-        captured = 0 if d_rising else 1
-        full_d, full_c = d_slew / tables.ramp_share, clk_slew / tables.ramp_share
-
-        def make(value):
-            return Run(f"hold D {'rise' if d_rising else 'fall'}", {
-                clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
-                data: data_wave(vdd, 1 - captured, captured,
-                                ramp(CONSTRAINT_AT + value - full_d / 2, full_d, d_rising, vdd))},
-                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_for(min(full_d, full_c)))
-        return make, vdd * captured
+        return make, vdd * (1 - before if setup else before)
 
     def width_run(high, clk_slew, stored):
         full = clk_slew / tables.ramp_share
@@ -1004,10 +990,10 @@ def measure_flop(fixture, tables, jobs):
 
     searches = []
     check = CONSTRAINT_AT + CHECK_AFTER
-    for kind, maker in (("setup", setup_run), ("hold", hold_run)):
+    for kind in ("setup", "hold"):
         for d_rising in (True, False):
             for d_slew, clk_slew in itertools.product(tables.constraint_slews, tables.constraint_slews):
-                make, expect = maker(d_rising, d_slew, clk_slew)
+                make, expect = constraint_run(kind, d_rising, d_slew, clk_slew)
                 label = f"{kind} D {'rise' if d_rising else 'fall'} slews D {d_slew:g} CLK {clk_slew:g} ns"
                 searches.append(Search(label, make, qnode, expect, check, SEARCH_LOW, SEARCH_HIGH))
     for high in (True, False):
