@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------------------------
 
 import argparse
+import hashlib
 import itertools
 import json
 import re
@@ -36,8 +37,9 @@ CHECK_AFTER   = 2.5      # flop: Q is judged this long after the constrained edg
 SEARCH_LOW    = -1.0     # every constraint lies within these bounds
 SEARCH_HIGH   = 1.0
 SEARCH_STEPS  = 11       # 2 ns / 2048: 1 ps
-LEAK_HOLD     = 8.0      # leakage: mean over the last LEAK_WINDOW of a run this long
-LEAK_WINDOW   = 2.0
+LEAK_HOLD     = 500.0    # leakage: a state set by a transient this long, about one period of a slow
+LEAK_WINDOW   = 100.0    #   controller clock; a state lost at DC takes its mean over the last window
+LEAK_STEP     = 1.0      #   with this largest step, since nothing moves but the settling nodes
 PULL_OHMS     = 10e3     # three-state disable: pull to the other rail
 DISABLE_PCT   = 10       # disable delay: the output has moved this share of the swing
 MAX_STEP      = 0.02     # largest time step
@@ -798,16 +800,22 @@ def leakage_of(fixture, runs, states):
         where = f"{cell.name} leakage {run.label}"
         transient = mean_power(wave, vdd, cell.inputs, (LEAK_HOLD - LEAK_WINDOW) * 1e-9, LEAK_HOLD * 1e-9, where)
         out = column(wave, f"v({fixture.output.lower()})", where)[-1]
-        kept = abs(level - out) < 0.1 * vdd
-        found.append({"state": state, "power": power if kept else transient, "operating_point": kept})
+        found.append(dict(state=state, **state_power(power, level, transient, out, vdd)))
     return found
+
+
+def state_power(operating, operating_level, transient, transient_level, vdd):
+    """the operating point's power where it keeps the output within 10% of the supply of the
+    transient's last level, else the transient's"""
+    kept = abs(operating_level - transient_level) < 0.1 * vdd
+    return {"power": operating if kept else transient, "operating_point": kept}
 
 
 def measure_leakage(fixture, states):
     """every source's power in each static input state"""
     vdd = fixture.corner.vdd
     runs = [Run(" ".join(f"{k}={v}" for k, v in state.items()),
-                {p: [(0.0, vdd * state[p])] for p in fixture.cell.inputs}, 0.001, LEAK_HOLD, MAX_STEP)
+                {p: [(0.0, vdd * state[p])] for p in fixture.cell.inputs}, 0.001, LEAK_HOLD, LEAK_STEP)
             for state in states]
     return leakage_of(fixture, runs, states)
 
@@ -1075,7 +1083,7 @@ def measure_flop_leakage(fixture):
             clk_wave = clock_wave(vdd, [])
         states.append({clock: clk, data: d, q: stored})
         runs.append(Run(f"{clock}={clk} {data}={d} {q}={stored}", {clock: clk_wave, data: data_wave(vdd, stored, d)},
-                        0.001, LEAK_HOLD, MAX_STEP))
+                        0.001, LEAK_HOLD, LEAK_STEP))
     found = leakage_of(fixture, runs, [{clock: s[clock], data: s[data]} for s in states])
     for entry, state, run in zip(found, states, runs):
         entry["state"] = state
@@ -1350,6 +1358,39 @@ def version():
     return found.group(1)
 
 
+def sources_of(netlist):
+    """digests of what a cell's figures come from: its netlist, the characteriser and its tables"""
+    digest = hashlib.sha256()
+    for path in (REPO / "scripts" / "char.py", REPO / "scripts" / "seu.py", REPO / "tech" / "char.toml"):
+        digest.update(path.read_bytes())
+    return {"netlist": hashlib.sha256(netlist.read_bytes()).hexdigest(), "characteriser": digest.hexdigest()}
+
+
+def read_measured(store, cells, netlist_pattern):
+    """every cell's figures of this corner; a cell with none, or with figures older than its
+    netlist or the characteriser, is named as missing"""
+    measured, missing = {}, []
+    for cell in cells:
+        if cell.fill:
+            continue
+        path = store / f"{cell.name}.json"
+        if not path.is_file():
+            missing.append(f"no figures of {cell.name}")
+            continue
+        try:
+            figures = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise CharError(f"{path}: cannot read: {error}")
+        netlist = Path(netlist_pattern.format(cell=cell.name))
+        if not netlist.is_file():
+            raise CharError(f"{netlist}: netlist missing")
+        if figures.get("sources") != sources_of(netlist):
+            missing.append(f"the figures of {cell.name} are older than its netlist or the characteriser")
+            continue
+        measured[cell.name] = figures
+    return measured, missing
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ebret char", description="Liberty and Verilog timing views.")
     parser.add_argument("cells", nargs="*", help="default: every cell of tech/char.toml")
@@ -1393,29 +1434,21 @@ def char(args):
         fixture = Fixture(cell, corner, netlist, header, env, store / name)
         progress(f"{name} {corner.name}: measuring with {args.jobs} workers")
         measured = measure_flop(fixture, tables, args.jobs) if cell.flop else measure_combinational(fixture, tables, args.jobs)
+        measured["sources"] = sources_of(netlist)
         (store / f"{name}.json").write_text(json.dumps(measured, indent=1))
         progress(f"{name} {corner.name}: {fixture.runs} runs")
 
     # library from every cell's measurements
     cells = [load_cell(name, described) for name in described]
-    measured, missing = {}, []
-    for cell in cells:
-        if cell.fill:
-            continue
-        path = store / f"{cell.name}.json"
-        if not path.is_file():
-            missing.append(cell.name)
-            continue
-        try:
-            measured[cell.name] = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise CharError(f"{path}: cannot read: {error}")
-    if missing:
-        progress(f"library not written: no measurement of {', '.join(missing)} at {corner.name}")
-        return
+    measured, missing = read_measured(store, cells, args.netlist)
     name = library_name(corner)
-    (out / "lib").mkdir(parents=True, exist_ok=True)
     path = out / "lib" / f"{name}.lib"
+    # an older library of the corner goes, so that nothing reads it as this one
+    if missing:
+        path.unlink(missing_ok=True)
+        progress(f"{path} not written: {'; '.join(missing)}")
+        return
+    (out / "lib").mkdir(parents=True, exist_ok=True)
     path.write_text(liberty_text(corner, cells, measured, tables, version()))
     progress(f"wrote {path}")
     if corner.name == "typ":

@@ -58,8 +58,8 @@ def liberty_leakage(text, cell, when):
     return float(found.group(1))
 
 
-def hand_deck(tmp_path, deck, params, netlist=None):
-    """a hand-written deck of tests/cases/char at typ with its .param lines set; its output"""
+def own_deck(tmp_path, deck, params, netlist=None):
+    """a deck of tests/cases/char, apart from char.py, at typ with its .param lines set; its output"""
     work = tmp_path / f"{deck.stem}_{len(list(tmp_path.iterdir()))}"
     work.mkdir()
     seu.own_header(work, CORNER)
@@ -180,6 +180,12 @@ def test_settled_just_inside_and_just_past_ten_percent():
     assert not char.settled(wave, "q", 1.2, 1.2, 0.5e-9, "case")
 
 
+def test_leakage_takes_the_operating_point_only_where_it_keeps_the_output():
+    assert char.state_power(1.0e-9, 1.2 - 0.119, 5.0e-9, 1.2, 1.2) == {"power": 1.0e-9, "operating_point": True}
+    assert char.state_power(1.0e-9, 1.2 - 0.121, 5.0e-9, 1.2, 1.2) == {"power": 5.0e-9, "operating_point": False}
+    assert char.state_power(1.0e-9, 0.119, 5.0e-9, 0.0, 1.2)["operating_point"]
+
+
 def test_energy_of_a_constant_current_less_its_leakage():
     times = [k * 1e-10 for k in range(101)]
     current = [-1e-9 if t < 2e-9 or t > 3e-9 else -101e-9 for t in times]
@@ -276,6 +282,24 @@ def test_failed_missing_or_garbled_ngspice_output_stops(tmp_path, body, says):
         fixture.simulate("stub", [run])
 
 
+def test_figures_older_than_their_netlist_are_not_read(tmp_path):
+    tables, described = char.read_config(REPO / "tech" / "char.toml")
+    cells = [char.load_cell(name, described) for name in ("INV_X1", "CE2_X1")]
+    pattern = str(FIXTURES / "{cell}.spice")
+    fresh = {"arcs": [], "sources": char.sources_of(FIXTURES / "INV_X1.spice")}
+    stale = {"arcs": [], "sources": dict(char.sources_of(FIXTURES / "CE2_X1.spice"), netlist="0" * 64)}
+    (tmp_path / "INV_X1.json").write_text(char.json.dumps(fresh))
+    (tmp_path / "CE2_X1.json").write_text(char.json.dumps(stale))
+    measured, missing = char.read_measured(tmp_path, cells, pattern)
+    assert list(measured) == ["INV_X1"] and missing == [
+        "the figures of CE2_X1 are older than its netlist or the characteriser"]
+    (tmp_path / "CE2_X1.json").unlink()
+    assert char.read_measured(tmp_path, cells, pattern)[1] == ["no figures of CE2_X1"]
+    (tmp_path / "INV_X1.json").write_text("{garbled")
+    with pytest.raises(char.CharError, match="cannot read"):
+        char.read_measured(tmp_path, cells, pattern)
+
+
 @pytest.mark.parametrize("text", [".ic v(xdut.n1) = 1.2x", "garbage line"])
 def test_garbled_node_voltages_stop(tmp_path, text):
     path = tmp_path / "run0.nodes"
@@ -287,21 +311,21 @@ def test_garbled_node_voltages_stop(tmp_path, text):
 
 
 # ------------------------------------------------------------------------------------------------
-# Against hand-written decks and hand calculations
+# Against decks of their own and hand calculations
 # ------------------------------------------------------------------------------------------------
 # The committed typ Liberty must equal the one just built (signoff's rebuilt), so these read it.
-def test_setup_entry_holds_on_both_sides_in_a_hand_deck(tmp_path, extracted):
+def test_setup_entry_holds_on_both_sides_in_a_own_deck(tmp_path, extracted):
     setup = liberty_table(COMMITTED.read_text(), "HLRFF_X1", "D", "timing_type : setup_rising;", "rise_constraint")[1][1]
-    early = measured(hand_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup + 0.005:.4f}n"}, extracted), "q_end")
-    late = measured(hand_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup - 0.005:.4f}n"}, extracted), "q_end")
+    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup + 0.005:.4f}n"}, extracted), "q_end")
+    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup - 0.005:.4f}n"}, extracted), "q_end")
     # captured means Q within 10% of the new value; 5 ps past the entry Q is still resolving
     assert early > 0.9 * CORNER.vdd and late < 0.9 * CORNER.vdd, (setup, early, late)
 
 
-def test_hold_entry_holds_on_both_sides_in_a_hand_deck(tmp_path, extracted):
+def test_hold_entry_holds_on_both_sides_in_a_own_deck(tmp_path, extracted):
     hold = liberty_table(COMMITTED.read_text(), "HLRFF_X1", "D", "timing_type : hold_rising;", "rise_constraint")[1][1]
-    late = measured(hand_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold + 0.005:.4f}n"}, extracted), "q_end")
-    early = measured(hand_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold - 0.005:.4f}n"}, extracted), "q_end")
+    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold + 0.005:.4f}n"}, extracted), "q_end")
+    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold - 0.005:.4f}n"}, extracted), "q_end")
     assert late < 0.1 * CORNER.vdd and early > 0.1 * CORNER.vdd, (hold, late, early)
 
 
@@ -317,9 +341,9 @@ def test_inverter_energy_against_c_v_squared_of_its_output():
 
 def test_inverter_leakage_against_its_two_devices_alone(tmp_path):
     liberty = liberty_leakage(COMMITTED.read_text(), "INV_X1", "!A") * 1e-12
-    current = measured(hand_deck(tmp_path, CASES / "inverter_devices.sp", {}), "i(vdrain)")
-    by_hand = abs(current) * CORNER.vdd
-    assert 0.75 < liberty / by_hand < 1.33, (liberty, by_hand)
+    current = measured(own_deck(tmp_path, CASES / "inverter_devices.sp", {}), "i(vdrain)")
+    alone = abs(current) * CORNER.vdd
+    assert 0.75 < liberty / alone < 1.33, (liberty, alone)
 
 
 def test_disable_delay_against_the_pull_and_the_load_by_hand():

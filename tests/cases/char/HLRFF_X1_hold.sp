@@ -1,4 +1,4 @@
-HLRFF_X1 hold of a rising D against the rising CLK, written by hand
+HLRFF_X1 hold of a rising D against the rising CLK, apart from ebret char
 * D is low at the clock edge and rises so that its 50% point lies `hold` after CLK's; both ramps
 * take 290 ps from 0 to 100%. A first clock pulse with D high loads Q with 1, so that the
 * captured 0 shows. q_end is Q 2.5 ns after CLK.

@@ -1,4 +1,4 @@
-HLRFF_X1 setup of a rising D against the rising CLK, written by hand
+HLRFF_X1 setup of a rising D against the rising CLK, apart from ebret char
 * D rises so that its 50% point lies `setup` before CLK's; both ramps take 290 ps from 0 to 100%
 * (174 ps from 20% to 80%). A first clock pulse loads Q with 0. q_end is Q 2.5 ns after CLK.
 .param setup = 0

@@ -1,4 +1,4 @@
-INV_X1's two devices alone with A low, written by hand
+INV_X1's two devices alone with A low, apart from ebret char
 * The NMOS is off with the supply across it. The PMOS is on, its gate at 0 V under the whole
 * supply, so its gate current flows too. Both drains sit on the supply, which feeds all current.
 .include header.spice

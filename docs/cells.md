@@ -94,11 +94,16 @@ to the other. Y's capacitance with the driver off, the greatest over the off sta
 stacks, and CECG2_X1's Y shows 3.3 fF. signoff `arcs`
 simulates the enable arcs, the pin capacitances and the leakage, and says that no legal input
 sequence shows the C-elements' energy through Y alone. It does not simulate disable arcs. The
-disable delay is compared with the pull's R C by hand in tests/test_char.py.
+disable delay is compared with a hand calculation of the pull's R C in tests/test_char.py.
 
 The Verilog models in verilog/ are cells/NAME.v with a specify block. Each delay is the typ
 table's middle entry (174 ps, 10.5 fF), and each setup, hold and pulse width the middle entry of
 its table, the greater of the two D edges.
+
+Each corner takes 2,097 runs, 780 of them of HLRFF_X1, of which 624 search the constraints. In
+`.ci/run` on a fresh clone of commit c30fa84 the three corners took 13.7, 14.7 and 15.0
+core-minutes and about 3.5 minutes each on 8 cores, and the whole of `make check` 86.3
+core-minutes and 22.2 minutes.
 
 ## 5. Drive balance of the C-elements
 
@@ -158,7 +163,7 @@ edge with Y's own C V^2, and A's coupling into VDD makes its falling edge negati
 | fall slew (ps) | 96.6 ps, 23.4 fF | 563 | 78.7 | 7.15 |
 | CLK capacitance (fF) |  | 6.40 | 2.77 | 2.31 |
 | D capacitance (fF) |  | 32.9 | 1.42 | 23.16 |
-| leakage (pW) |  | 6030 | 511 | 11.81 |
+| leakage (pW) |  | 957 | 511 | 1.87 |
 | energy, rise + fall (fJ) | 18.6 ps, 1 fF | 129 | 51.1 | 2.53 |
 | energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 128 | 51.2 | 2.51 |
 | CLK energy, rise + fall (fJ) | 18.6 ps | 67.1 | 31.7 | 2.12 |
@@ -179,17 +184,20 @@ the clock edge and then a slow approach to the rail that takes about 400 ps more
 and the clock alone costs 2.1 times its energy, since CKN and CKP switch the gates of all ten
 TGs. D drives the five master TGs straight into N1..N4 and M, with no input inverter, so while
 CLK is low D charges those nodes and the C-element gates on them and loads 32.9 fF, 23 times
-the kit's 1.42 fF. With CLK high D sees 5.7 fF. A driver of D must be sized for the 32.9 fF, and a block's
-timing takes it from the Liberty.
+the kit's 1.42 fF. With CLK high D sees 5.7 fF. A driver of D must be sized for the 32.9 fF,
+and a block's timing takes it from the Liberty.
 
-Setup and hold have the other signs. HLRFF_X1's master closes late after a fast CLK edge, so a
-rising D may arrive 72 ps after it and still be captured, and must then be held 88 ps. The kit
+Setup and hold have the other signs. HLRFF_X1 captures a rising D that arrives up to 72 ps
+after a fast CLK edge, and D must then be held 88 ps. The kit
 flip-flop needs D 112 ps before CLK and lets it go 35 to 59 ps before. A block built of HLRFF_X1
 sees hold times of up to 310 ps at typ (rising D, 640.8 ps CLK slew), which hold repair must
 meet.
 
-The mean leakage (6.03 nW) is held up by the four states in which D differs from Q. There the
-master's copy differs from the slave's and the DC operating point loses Q, and the 5.4 to 17.6 nW
-given are the mean over 2 ns after the state is set. With D equal to Q it leaks 556 to 1211 pW,
-1.1 to 2.4 times the kit's mean. The flip-flop is dynamic in hold (docs/hardening.md section 6),
-so a figure that holds for microseconds is not a property of this cell.
+The mean leakage (957 pW, 1.9 times the kit's) takes in the four states in which D differs from
+Q. There the master's copy differs from the slave's, the DC operating point loses Q, and the
+figure is the mean power over the last 100 ns of a 500 ns transient, 790 to 1604 pW at typ. It
+falls the longer the state stands, because stack nodes that the clock edges pushed past the
+rails are still settling (5.4 to 17.6 nW over the first 8 ns). With D equal to Q the operating
+point holds and HLRFF_X1 leaks 556 to 1211 pW. The flip-flop is dynamic in hold
+(docs/hardening.md section 6), so no leakage figure of a state holds for longer than that
+limit.

@@ -18,7 +18,7 @@ built yet. "make check" is the whole check run that `.ci/run` calls.
 | F8 | `rebuilt` could never pass | Built and committed views share names (build/lef and lef/, build/lib and lib/, build/verilog and verilog/). Headers name generator, version and sources, with no date or run id. signoff `rebuilt` compares all three pairs in make check; the LEF cargo test builds twice and compares bytes. |
 | F9 | The VDDAO domain could not be drawn | Not built: the router stops at Metal2 today; Via2 and Metal3 come with `plan:cell:HEADER_X4` and `plan:cell:HLRFF_RET_X1`. |
 | F10 | `--pairs all` in CI breaks the budget | `--pairs all` runs only in `make seu-all`, outside `make check` (480 runs, 5.2 core-minutes at typ). CI runs the paper's pairs in bench seu_pairs. |
-| F11 | 7 x 7 constraint tables searched by bisection | Constraint tables are 3 x 3 over D and CLK slew (tech/char.toml), found by bisection on capture in 11 steps after both ends are checked: 48 searches and 624 runs of HLRFF_X1 a corner. tests/test_char.py: on a stub, the search ends within one step past the boundary at either sign, and a boundary just past either end of the range stops. One setup and one hold entry are confirmed by hand-written decks 5 ps on both sides (tests/cases/char). signoff `arcs` simulates one grid point of each and finds the cell working there and disturbed 30% short of it, at every corner. |
+| F11 | 7 x 7 constraint tables searched by bisection | Constraint tables are 3 x 3 over D and CLK slew (tech/char.toml), found by bisection on capture in 11 steps after both ends are checked: 48 searches and 624 runs of HLRFF_X1 a corner. tests/test_char.py: on a stub, the search ends within one step past the boundary at either sign, and a boundary just past either end of the range stops. One setup and one hold entry are confirmed 5 ps on both sides by decks of their own, apart from ebret char (tests/cases/char). signoff `arcs` simulates one grid point of each and finds the cell working there and disturbed 30% short of it, at every corner. |
 | F12 | HLRFF is dynamic in hold | The dynamic-hold study measures the longest clock-high and clock-low time at ff, 1.32 V, 125 C and ss, 1.08 V, 125 C, both stored values, D opposite: 0.43 us for either phase at ff (docs/hardening.md section 6). The limit is published there as a known weakness. The retention flip-flop that would answer it: `plan:cell:HLRFF_RET_X1`. |
 | F13 | hiz_hold too short to catch the keeper fault | The hiz_hold bench holds for hold_ns = 1200 ns, and scripts/keeper_drift.py in make check fails when three times the keeperless drift exceeds it (363.4 ns for Q storing 0; Q storing 1 never reaches mid-supply and its exit from the 10% band at 213.9 ns stands in). signoff [[fault]] keeper_tg_removed removes the keeper's TG, and in `.ci/run` on a fresh clone signoff caught it by spec row hiz_hold, q_held = 0 at all nine points. |
 | F14 | Ring labels and merged rings break the kit's LVS of a row | scripts/tap_devices.py in make check (build/taps/report.txt): each cell matches the kit's KLayout LVS alone with its ptap1 and ntap1 listed, and a 4 x 3 abutted array (mirrored in x and about the shared rails) extracts one ptap1 and one ntap1 per ring with the lone cell's A and P. tests/test_tap_devices.py: a broken ring, touching rings, an LVS mismatch, a missing GDS or schematic fail. signoff `abutment` and `lvs` pass on every cell. The deck's limit (ntap1 hoisted to an array's top level, so no per-cell CDL matches an array) is in the README and the script's header. |
