@@ -376,3 +376,17 @@ def test_specify_delays_are_the_typ_tables_middle_entries():
     hold = max(liberty_table(text, "HLRFF_X1", "D", "timing_type : hold_rising;", edge)[1][1]
                for edge in ("rise_constraint", "fall_constraint"))
     assert f"$setuphold(posedge CLK, D, {setup:.3f}, {hold:.3f});" in model
+
+
+def test_c_element_energy_against_c_v_squared_of_the_nodes_it_charges():
+    # signoff finds no input sequence that shows this energy alone. A rise of Y from A charges Y
+    # and the PMOS stack node NP from VDD, and a fall draws next to nothing from VDD.
+    text = COMMITTED.read_text()
+    body = text[text.index("cell (CE2_X1)"):]
+    group = body[body.index("internal_power () {"):]
+    assert group.split("\n")[1].strip() == 'related_pin : "A";'
+    rise = liberty_table(body, "CE2_X1", "Y", "internal_power () {", "rise_power")[0][0]
+    fall = liberty_table(body, "CE2_X1", "Y", "internal_power () {", "fall_power")[0][0]
+    nodes = sum(sum(hand.node_capacitance(FIXTURES / "CE2_X1.spice", net, channel_on="none")) for net in ("Y", "np"))
+    by_hand = nodes * CORNER.vdd ** 2
+    assert 0.6 < (rise + fall) * 1e-12 / by_hand < 1.6, (rise, fall, by_hand)

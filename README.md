@@ -29,7 +29,7 @@ template, routes them on Metal1 and Metal2, and writes GDS, LEF and CDL.
   `build/venv` over `$PYTHON_EXE` with both and points `PYTHON_EXE` there. Outside CI, use
   `make check PYTHON_EXE=$PWD/build/venv/bin/python3`, an absolute path, because signoff's bench
   commands run `ebret seu` under it.
-- ngspice with the kit's OSDI models, for the strike harness and the benches.
+- ngspice with the kit's OSDI models, for the strike harness, the characteriser and the benches.
 
 ## Repository
 
@@ -175,7 +175,7 @@ are 20% to 80% times of a straight ramp. Delays are 50% to 50%.
   past the rails are still settling then, so that figure falls the longer a state stands.
 - HLRFF_X1: CLK to Q 7 x 7 for both edges of Q, setup and hold of D against the rising CLK for
   both D edges as 3 x 3 tables over D and CLK slew, and the least CLK high and low pulse widths,
-  each found by bisection on capture in 11 steps over 2 ns (1 ps), after both ends are shown to
+  each found by bisection on capture in 11 steps (1 ps or finer), after both ends are shown to
   capture and to miss. Internal energy of CLK alone (D equal to Q) and of D with CLK low and high.
 
 A failed ngspice run, an error line, a missing or garbled waveform, an output that does not

@@ -91,10 +91,12 @@ agree (three_state_enable from A and from B, and for CECG2_X1 from CK and CKN as
 returns to it when they part (three_state_disable). A single input never drives Y from one rail
 to the other. Y's capacitance with the driver off, the greatest over the off states at typ, is
 5.1 fF for CE2_X1 and 8.2 fF for CECG2_X1. With CK low the clock devices cut Y from the data
-stacks, and CECG2_X1's Y shows 3.3 fF. signoff `arcs`
-simulates the enable arcs, the pin capacitances and the leakage, and says that no legal input
-sequence shows the C-elements' energy through Y alone. It does not simulate disable arcs. The
-disable delay is compared with a hand calculation of the pull's R C in tests/test_char.py.
+stacks, and CECG2_X1's Y shows 3.3 fF.
+
+signoff `arcs` simulates the enable arcs, the pin capacitances and the leakage, and says that no
+legal input sequence shows the C-elements' energy through Y alone. It does not simulate disable
+arcs. tests/test_char.py compares the disable delay with a hand calculation of the pull's R C,
+and CE2_X1's energy with C V^2 of Y and of its PMOS stack node.
 
 The Verilog models in verilog/ are cells/NAME.v with a specify block. Each delay is the typ
 table's middle entry (174 ps, 10.5 fF), and each setup, hold and pulse width the middle entry of
