@@ -42,8 +42,9 @@ LEAK_WINDOW   = 100.0    #   controller clock; a state lost at DC takes its mean
 LEAK_STEP     = 1.0      #   with this largest step, since nothing moves but the settling nodes
 PULL_OHMS     = 10e3     # three-state disable: pull to the other rail
 DISABLE_PCT   = 10       # disable delay: the output has moved this share of the swing
-MAX_STEP      = 0.02     # largest time step
-TRTOL         = 0.15     # truncation error bound of the tables' runs; the searches take ngspice's 7
+MAX_STEP      = 0.02     # largest time step; the solver refines the edges under TRTOL
+TRTOL         = 0.15     # truncation error bound of the tables' runs; the searches take ngspice's 7.
+                         # With ngspice's own, CE2_X1's slew at 1 fF came out 11% slower than at 1 ps
 NGSPICE_LIMIT = 1800     # seconds a batch may take; a hang fails the command
 
 LIBRARY = "ebret"
@@ -331,22 +332,22 @@ class Fixture:
         self.cell, self.corner, self.netlist, self.header = cell, corner, netlist, header
         self.env, self.folder = env, folder
         self.output = (cell.flop or {}).get("output") or cell.outputs[0]
-        self.cpu, self.runs = 0.0, 0
+        self.runs = 0
 
     def deck(self, title, runs, drive=None, nodes=False, rough=False):
         vdd = self.corner.vdd
-        nodes = {p: p.lower() for p in self.cell.ports}
-        nodes.update({p: "vdd" if p.upper() == "VDD" else "vss" for p in self.cell.ports
-                      if p.upper() in ("VDD", "VSS")})
-        out = nodes[self.output]
+        nets = {p: p.lower() for p in self.cell.ports}
+        nets.update({p: "vdd" if p.upper() == "VDD" else "vss" for p in self.cell.ports
+                     if p.upper() in ("VDD", "VSS")})
+        out = nets[self.output]
         lines = [f"* ebret char: {title}",
                  f".include {self.header.resolve()}",
                  f".include {self.netlist.resolve()}",
-                 f"xdut {' '.join(nodes[p] for p in self.cell.ports)} {self.cell.name}",
+                 f"xdut {' '.join(nets[p] for p in self.cell.ports)} {self.cell.name}",
                  f"vvdd vdd 0 {vdd}",
                  "vvss vss 0 0"]
         for pin in self.cell.inputs:
-            lines.append(f"v{pin.lower()} {nodes[pin]} 0 pwl(0 0 1 0)")
+            lines.append(f"v{pin.lower()} {nets[pin]} 0 pwl(0 0 1 0)")
         lines += [f"cload {out} 0 1f",
                   "vprelevel prelevel 0 pwl(0 0 1 0)",
                   "vprehold prehold 0 pwl(0 0 1 0)",
@@ -376,7 +377,7 @@ class Fixture:
             lines.append(f"alter cload = {run.load_pf * 1e-12:.6e}")
             step = run.step_ns * 1e-9
             lines.append(f"tran {step:.4e} {run.stop_ns * 1e-9:.6e} 0 {step:.4e}")
-            probes = [f"v({nodes[p]})" for p in self.cell.inputs] + [f"v({out})", "i(vvdd)"]
+            probes = [f"v({nets[p]})" for p in self.cell.inputs] + [f"v({out})", "i(vvdd)"]
             probes += [f"i(v{p.lower()})" for p in self.cell.inputs] + (["i(vdrive)"] if drive else [])
             lines.append(f"wrdata run{k}.txt {' '.join(probes)}")
             if nodes:
@@ -583,12 +584,6 @@ def greatest(values):
     return max(pairs, key=lambda p: p[0])
 
 
-def step_for(full_ns):
-    """Largest time step in ns. The solver refines the edges itself under TRTOL: with ngspice's
-    own trtol, CE2_X1's output slew at 1 fF came out 11% slower than with a 1 ps step."""
-    return MAX_STEP
-
-
 # ------------------------------------------------------------------------------------------------
 # Combinational and three-state cells
 # ------------------------------------------------------------------------------------------------
@@ -616,7 +611,7 @@ def measure_case(fixture, tables, arc, case, name):
         if case.after == "z":
             pull = (0.0 if case.before == 1 else vdd, EDGE + full / 2)
         runs.append(Run(f"{case.describe()} slew {slew:g} ns load {load:g} pF",
-                        case_waves(cell, case, EDGE, full, vdd), load, EDGE + full + SETTLE, step_for(full),
+                        case_waves(cell, case, EDGE, full, vdd), load, EDGE + full + SETTLE, MAX_STEP,
                         preset, pull))
     waves = fixture.simulate(name, runs)
     delay, slew_out, energy = [], [], []
@@ -738,7 +733,7 @@ def measure_capacitance(fixture, tables, states):
                     waves[p] = ([(0.0, vdd * state[p])] + ramp(EDGE, full, up, vdd)
                                 + ramp(EDGE + full + 2.0, full, not up, vdd))
             runs.append(Run(f"{pin} with {state}", waves, tables.loads[0], EDGE + 2 * full + 4.0,
-                            step_for(full)))
+                            MAX_STEP))
             labels.append(pin)
     waves = fixture.simulate("capacitance", runs)
     found = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
@@ -757,7 +752,7 @@ def measure_output_capacitance(fixture, tables):
     full = tables.slews[2] / tables.ramp_share
     states = [s for s in static_states(cell) if cell.output(s) == "z"]
     runs = [Run(f"{fixture.output} driven with {' '.join(f'{k}={v}' for k, v in state.items())}",
-                {p: [(0.0, vdd * state[p])] for p in cell.inputs}, 0.0, EDGE + full + 3.0, step_for(full))
+                {p: [(0.0, vdd * state[p])] for p in cell.inputs}, 0.0, EDGE + full + 3.0, MAX_STEP)
             for state in states]
     waves = fixture.simulate("output_capacitance", runs, drive=ramp(EDGE, full, True, vdd))
     values = []
@@ -918,7 +913,7 @@ def measure_flop(fixture, tables, jobs):
             runs.append(Run(f"{clock}-{q} {'rise' if rising else 'fall'} slew {slew:g} ns load {load:g} pF",
                             {clock: clock_wave(vdd, [(FLOP_EDGE, full, True)]),
                              data: data_wave(vdd, loaded, 1 - loaded)},
-                            load, FLOP_EDGE + full + SETTLE, step_for(full)))
+                            load, FLOP_EDGE + full + SETTLE, MAX_STEP))
         waves = fixture.simulate(f"clock_to_q_{'rise' if rising else 'fall'}", runs)
         delay, slew_out, energy = [], [], []
         for run, wave in zip(runs, waves):
@@ -950,7 +945,7 @@ def measure_flop(fixture, tables, jobs):
                              data: data_wave(vdd, stored, stored, ramp(FLOP_EDGE, full, not stored, vdd)
                                              + ramp(SECOND_EDGE, full, bool(stored), vdd))}
                 runs.append(Run(f"{kind} slew {slew:g} ns stored {stored}", waves, tables.loads[0],
-                                SECOND_EDGE + full + 2.5, step_for(full)))
+                                SECOND_EDGE + full + 2.5, MAX_STEP))
         waves = fixture.simulate(kind, runs)
         rise, fall = [], []
         for k in range(len(tables.slews)):
@@ -980,7 +975,7 @@ def measure_flop(fixture, tables, jobs):
                 clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
                 data: data_wave(vdd, before if setup else 1 - before, before,
                                 ramp(at - full_d / 2, full_d, d_rising, vdd))},
-                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_for(min(full_d, full_c)))
+                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
         return make, vdd * (1 - before if setup else before)
 
     def width_run(high, clk_slew, stored):
@@ -993,7 +988,7 @@ def measure_flop(fixture, tables, jobs):
                 clk = ([(0.0, 0.0)] + ramp(LOAD_RISE, FAST_RAMP, True, vdd)
                        + pulse(vdd, CONSTRAINT_AT, CONSTRAINT_AT + value, full, False))
             return Run(f"CLK {'high' if high else 'low'} pulse", {clock: clk, data: data_wave(vdd, stored, 1 - stored)},
-                       tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_for(full))
+                       tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
         return make, vdd * (1 - stored)
 
     searches = []
@@ -1054,13 +1049,13 @@ def measure_flop_capacitance(fixture, tables):
         runs.append(Run(f"D with CLK={other} Q={stored}", {
             clock: clk, data: data_wave(vdd, stored, 0, ramp(FLOP_EDGE, full, True, vdd)
                                         + ramp(second, full, False, vdd))},
-            tables.loads[0], second + full + 2.0, step_for(full)))
+            tables.loads[0], second + full + 2.0, MAX_STEP))
         pins.append(data)
         # CLK moves with D held at other
         runs.append(Run(f"CLK with D={other} Q={stored}", {
             clock: clock_wave(vdd, [(FLOP_EDGE, full, True), (second, full, False)]),
             data: data_wave(vdd, stored, other)},
-            tables.loads[0], second + full + 2.0, step_for(full)))
+            tables.loads[0], second + full + 2.0, MAX_STEP))
         pins.append(clock)
     waves = fixture.simulate("capacitance", runs)
     found = {clock: {"rise": [], "fall": []}, data: {"rise": [], "fall": []}}
