@@ -6,8 +6,43 @@ CELLS := INV_X1 CE2_X1 CECG2_X1 HLRFF_X1 FILL_X1 FILL_X2 FILL_X4
 HARDENED := HLRFF_X1
 SITE := ebret_site
 EBRET := target/release/ebret
-PYTHON_EXE ?= python3
+
+# ------------------------------------------------------------------------------------------------
+# Python: build/venv, over a Python with the klayout module
+# ------------------------------------------------------------------------------------------------
+# Recipes run the venv's python by its absolute path, because signoff's bench commands and fault
+# copies run `ebret seu` under $PYTHON_EXE from other folders. The venv is made before any goal,
+# over $PYTHON_EXE when given, else over the first python3 that imports klayout.db. A given
+# PYTHON_EXE that is another clone's build/venv is used as it is: a fault copy inherits the outer
+# run's venv that way.
+VENV         := $(CURDIR)/build/venv
+PYTHON_GIVEN := $(filter-out $(VENV)/bin/python3 build/venv/bin/python3 ./build/venv/bin/python3,$(PYTHON_EXE))
+PYTHON_FOUND  = $(shell for p in python3 /usr/bin/python3; do "$$p" -c 'import klayout.db' 2>/dev/null && command -v "$$p" && break; done)
+.DEFAULT_GOAL := all
+
+ifneq ($(filter %/build/venv/bin/python3,$(PYTHON_GIVEN)),)
+override PYTHON_EXE := $(PYTHON_GIVEN)
+else
+override PYTHON_EXE := $(VENV)/bin/python3
+ifneq ($(MAKECMDGOALS),clean)
+include $(VENV)/ebret.mk
+endif
+endif
 export PYTHON_EXE
+
+# a venv left half made has no pip of its own (the base's pip still answers), so it is made again
+$(VENV)/ebret.mk: tests/requirements.txt
+	@base='$(or $(PYTHON_GIVEN),$(PYTHON_FOUND))'; \
+	test -n "$$base" || { echo "venv: no Python with the klayout module; set PYTHON_EXE" >&2; exit 1; }; \
+	"$$base" -c 'import klayout.db' || { echo "venv: $$base has no klayout module" >&2; exit 1; }; \
+	if ! { test -x $(VENV)/bin/pip && $(VENV)/bin/python3 -m pip --version >/dev/null 2>&1; }; then \
+	  echo "venv: $(VENV) over $$base"; \
+	  rm -rf $(VENV) && "$$base" -m venv --system-site-packages $(VENV); \
+	fi
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r tests/requirements.txt
+	$(VENV)/bin/python3 -c 'import klayout.db, pytest, matplotlib'
+	@echo '# build/venv holds tests/requirements.txt over a Python with klayout' > $@
+
 JOBS ?= $(shell nproc)
 STAGE := bash scripts/stage.sh
 SOURCES := Cargo.toml Cargo.lock $(wildcard crates/*/Cargo.toml crates/*/src/*.rs)
@@ -96,22 +131,28 @@ build/extracted/sg13g2_dfrbpq_1.spice:
 
 # dynamic hold of HLRFF_X1 at ff 1.32 V and ss 1.08 V, 125 C; sh -c keeps the stage line out of
 # the figures file
-build/dynamic_hold/HLRFF_X1.txt: build/extracted/HLRFF_X1.spice scripts/dynamic_hold.py scripts/seu.py
+build/dynamic_hold/HLRFF_X1.txt: build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice scripts/dynamic_hold.py scripts/seu.py
 	@mkdir -p build/dynamic_hold
 	$(STAGE) dynamic-hold sh -c '$(PYTHON_EXE) scripts/dynamic_hold.py HLRFF_X1 --jobs $(JOBS) > $@.part'
 	@mv $@.part $@; cat $@
 
 # keeperless drift of HLRFF_X1's Q against the hiz_hold bench's hold
-build/keeper_drift/report.txt: build/extracted/HLRFF_X1.spice benches/hiz_hold.sp signoff/ebret.limits.toml scripts/keeper_drift.py
+build/keeper_drift/report.txt: build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice benches/hiz_hold.sp signoff/ebret.limits.toml scripts/keeper_drift.py
 	@mkdir -p build/keeper_drift
 	$(STAGE) keeper-drift sh -c '$(PYTHON_EXE) scripts/keeper_drift.py > $@.part; status=$$?; cat $@.part; exit $$status'
 	@mv $@.part $@
 
+# keeper loop's critical charge on Q at slow, 125 C, against the hiz_hold bench's disturbance
+build/keeper_charge/report.txt: build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice benches/hiz_hold.sp signoff/ebret.limits.toml scripts/keeper_charge.py scripts/keeper_drift.py
+	@mkdir -p build/keeper_charge
+	$(STAGE) keeper-charge sh -c '$(PYTHON_EXE) scripts/keeper_charge.py --jobs $(JOBS) > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
 # strikes outside CI: every pair of HLRFF_X1's nodes, and the kit flip-flop's single nodes
-seu-all: $(EBRET) build/extracted/HLRFF_X1.spice build/spacing/HLRFF_X1.csv
+seu-all: $(EBRET) build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice build/spacing/HLRFF_X1.csv
 	$(STAGE) seu-all $(EBRET) seu HLRFF_X1 --corner typ --pairs all --no-singles --jobs $(JOBS)
 
-seu-kit: $(EBRET) build/extracted/sg13g2_dfrbpq_1.spice
+seu-kit: $(EBRET) build/extracted/sg13g2_dfrbpq_1.spice build/extracted/INV_X1.spice
 	$(STAGE) seu-kit $(EBRET) seu sg13g2_dfrbpq_1 --corner typ --no-seu --clock clkneg --clock clkpos \
 	  --tie RESET_B=1 --pairs none --jobs $(JOBS)
 
@@ -120,8 +161,10 @@ test: $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
 
-# signoff runs the strike benches; their run counts and core-minutes are in the benches' logs
-check: test all build/taps/report.txt spacing liberty build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt
+# signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
+# counts and core-minutes are in the benches' logs
+check: test all build/taps/report.txt spacing liberty build/extracted/INV_X1.spice build/dynamic_hold/HLRFF_X1.txt \
+       build/keeper_drift/report.txt build/keeper_charge/report.txt
 	$(STAGE) signoff signoff run signoff/ebret.toml
 	@echo "strike benches, runs and core-minutes by stage:"
 	@grep -h " runs, " build/signoff/ebret/spec/seu_*/*/command.log

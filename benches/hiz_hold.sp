@@ -12,17 +12,20 @@ HLRFF_X1 hiz_hold: the keeper alone holds Q in slave hold, both stored values
 * the slowest return found (0.80 ns at slow, 125 C, stored 1).
 .param back_ns     = 2
 
-* The disturbance is one half of 12.84 fC. The keeper loop's least critical charge on Q with N11
-* and N12 forced lies between 12.84 and 12.89 fC, at slow and 125 C with a stored 1. It is the
-* least over typ, slow and fast at -40, 25 and 125 C and both stored values, each found on this
-* deck with the hold cut to 20 ns by one run at seu_qmax_fc and 12 halvings from there to 0.
-.param q_hit_fc    = 6.42
+* The disturbance is one half of 12.79 fC. The keeper loop's least critical charge on Q with N11
+* and N12 forced lies between 12.74 and 12.79 fC, at slow and 125 C with a stored 1. It is the
+* least over typ, slow and fast at -40, 25 and 125 C and both stored values, each found with the
+* functions of scripts/keeper_charge.py on this deck with the hold cut to 20 ns, by one run at
+* seu_qmax_fc and 12 halvings from there to 0. make check runs that script at slow and 125 C.
+.param q_hit_fc    = 6.4
 
-* timeline, in ns
+* Timeline, in ns. Through the drivers CKN and CKP are within 2% of their rails by 2.6 ns, and
+* D and M by 3.9 ns, at the latest of the nine points (slow, 125 C). So D flips after the clock
+* has settled, and the forcing comes after D and M have.
 .param clk_rise_ns = 1
 .param clk_fall_ns = 2
-.param d_flip_ns   = 2.2
-.param force_ns    = 2.5
+.param d_flip_ns   = 3
+.param force_ns    = 4.5
 .param edge_ns     = 0.1
 .param held_ns     = {force_ns + edge_ns}
 .param hit_ns      = {held_ns + hold_ns}
@@ -34,20 +37,29 @@ HLRFF_X1 hiz_hold: the keeper alone holds Q in slave hold, both stored values
 .csparam back   = {(hit_ns + back_ns) * 1n}
 .csparam stop   = {end_ns * 1n}
 
-* supplies and clock
+* supplies
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
-Vclk clk 0 PWL(0 0 {clk_rise_ns * 1n} 0 {(clk_rise_ns + edge_ns) * 1n} {vdd} {clk_fall_ns * 1n} {vdd}
-+ {(clk_fall_ns + edge_ns) * 1n} 0)
 
-* D flips after CLK falls, so that the slave's fast TG leaks against the keeper.
-Vd1  d1 0 PWL(0 {vdd} {d_flip_ns * 1n} {vdd} {(d_flip_ns + edge_ns) * 1n} 0)
-Vd0  d0 0 PWL(0 0 {d_flip_ns * 1n} 0 {(d_flip_ns + edge_ns) * 1n} {vdd})
+* Stimulus. Each ideal source drives an INV_X1 and carries the inverse of its pin, because an
+* ideal source on a pin absorbs a strike on any net that an on TG ties to it. The pins' edges
+* come an inverter delay after the times above. D flips after CLK falls, so that the slave's fast
+* TG leaks against the keeper.
+Vclk_in clk_in 0 PWL(0 {vdd} {clk_rise_ns * 1n} {vdd} {(clk_rise_ns + edge_ns) * 1n} 0
++ {clk_fall_ns * 1n} 0 {(clk_fall_ns + edge_ns) * 1n} {vdd})
+Vd1_in  d1_in  0 PWL(0 0 {d_flip_ns * 1n} 0 {(d_flip_ns + edge_ns) * 1n} {vdd})
+Vd0_in  d0_in  0 PWL(0 {vdd} {d_flip_ns * 1n} {vdd} {(d_flip_ns + edge_ns) * 1n} 0)
+
+* drivers, one for each pin of each flip-flop
+Xclk_one  clk_in clk1 vdd vss INV_X1
+Xd_one    d1_in  d1   vdd vss INV_X1
+Xclk_zero clk_in clk0 vdd vss INV_X1
+Xd_zero   d0_in  d0   vdd vss INV_X1
 
 * Flip-flops under test. Q carries no load, so that its own capacitance alone stands against
 * leakage and the disturbance.
-Xone  clk d1 q1 vdd vss HLRFF_X1
-Xzero clk d0 q0 vdd vss HLRFF_X1
+Xone  clk1 d1 q1 vdd vss HLRFF_X1
+Xzero clk0 d0 q0 vdd vss HLRFF_X1
 
 * Forcing. Each source starts at its net's held value and is switched onto it at force_ns. N11
 * keeps its value and N12 moves to the other rail, because N11 couples 2 fF onto Q and N12 hardly
@@ -64,6 +76,7 @@ S11zero  xzero.n11 f11zero force 0 force
 S12zero  xzero.n12 f12zero force 0 force
 
 * disturbance, I(t) = I0 (exp(-t/tf) - exp(-t/tr)) and I0 = Q / (tf - tr)
+* CE6 drives the port Q, whose nodes are q1 and q0. ngspice silently makes a new node of xone.q.
 .param i0 = {q_hit_fc * 1e-15 / ((seu_tf_ps - seu_tr_ps) * 1e-12)}
 Ione  q1 0 EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})
 Izero 0 q0 EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})

@@ -15,7 +15,8 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(REPO / "scripts"))
-from seu import Corner, SeuError, interpolate, own_header, read_netlist, spice_environment  # noqa: E402
+from seu import (DRIVER, Corner, SeuError, interpolate, own_header, read_driver, read_netlist,  # noqa: E402
+                 spice_environment)
 
 # ------------------------------------------------------------------------------------------------
 # Study
@@ -37,14 +38,22 @@ STORED = (1, 0)
 # ------------------------------------------------------------------------------------------------
 # The master loads D while CLK is low and CLK rises at CLK_RISE. D turns to the opposite value at
 # D_CHANGE. A clock-high run keeps CLK high to the end, a clock-low run lets it fall at CLK_FALL
-# and keeps it low. Each hold starts at the middle of its edge, and losses are read from SETTLE
-# later, so that the glitches of the edges themselves do not count.
+# and keeps it low. Each hold starts at the middle of its edge at the driver's input, an inverter
+# delay before the pin, and losses are read from SETTLE later, so that the glitches of the edges
+# themselves do not count.
 CLK_RISE = 1.0
 D_CHANGE = 1.3
 CLK_FALL = 2.0
 EDGE     = 0.05
 SETTLE   = 1.0
 LOAD_FF  = 5.0           # Q load, about two gate inputs
+
+# ------------------------------------------------------------------------------------------------
+# Driver of D and CLK
+# ------------------------------------------------------------------------------------------------
+# An ideal source on D holds every net that an on TG ties to D, so D and CLK come from INV_X1's
+# extracted netlist and each ideal source drives an inverter's input with the inverse of its pin.
+DRIVER_CELL = DRIVER
 
 # ------------------------------------------------------------------------------------------------
 # Limits and simulator
@@ -57,8 +66,11 @@ NGSPICE_GUARD = 900      # seconds, only to turn a hung ngspice into a failure
 # Trapezoidal integration rings on the floating nodes, hence gear. The extraction ties the
 # substrate to ground through 1 mOhm, and with the default reltol and pivrel the step collapses
 # ("timestep too small") where the nodes flip in some cases. Leakage currents are tens of pA,
-# so the current tolerance is 10 fA rather than 1 pA.
-SPICE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 pivrel=1e-2"
+# so the current tolerance is 10 fA rather than 1 pA. With D and CLK from INV_X1 each pin is a
+# node of its own, and the step collapsed on it where Q flips in one case or another at every
+# grid ratio tried from 1.04 to 1.06. A charge tolerance of 0.1 fC rather than 10 fC carries
+# every case through at grid ratios from 1.03 to 1.07, with figures within 0.1% of one another.
+SPICE_OPTIONS = "method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 pivrel=1e-2"
 
 UNIT  = "us"
 SCALE = 1e6              # seconds to UNIT
@@ -127,6 +139,7 @@ def figure_line(name, time):
 class Bench:
     cell: str
     netlist: object
+    driver: object       # INV_X1 on D and CLK
     pins: list           # top-level node of each port, in the .subckt line's order
     nets: dict           # lower-case net name -> name as the netlist writes it
     work: Path
@@ -163,8 +176,16 @@ class Result:
     start: dict          # node -> voltage SETTLE into the hold
 
 
-def open_bench(cell, netlist_path, work):
-    """Ports and nets of the netlist, each checked before any run."""
+def open_driver(path):
+    """The strike harness's driver check, its failure as this study's."""
+    try:
+        return read_driver(path)
+    except SeuError as error:
+        raise HoldError(str(error))
+
+
+def open_bench(cell, netlist_path, work, driver_path):
+    """Ports and nets of the netlist and the driver, each checked before any run."""
     if not netlist_path.is_file():
         raise HoldError(f"{netlist_path}: netlist missing (signoff extract signoff/ebret.toml {cell} "
                         "writes it)")
@@ -183,12 +204,13 @@ def open_bench(cell, netlist_path, work):
         if name not in netlist.nets:
             raise HoldError(f"{netlist_path}: {cell} has no net {name}")
         nets[name] = netlist.nets[name]
+    driver = open_driver(driver_path)
     work.mkdir(parents=True, exist_ok=True)
     try:
         env = spice_environment(work)
     except SeuError as error:
         raise HoldError(str(error))
-    return Bench(cell, netlist, [pins[port.lower()] for port in netlist.ports], nets, work, env)
+    return Bench(cell, netlist, driver, [pins[port.lower()] for port in netlist.ports], nets, work, env)
 
 
 def header(bench, corner):
@@ -224,22 +246,30 @@ def deck(bench, case, wave):
     stored = vdd if case.stored else 0.0
     opposite = vdd - stored
     rise, fall = CLK_RISE, CLK_FALL
+
+    # driver inputs, the inverse of the pins
     if case.phase == "clock_high":
-        clock = f"PWL(0 0 {rise:g}n 0 {rise + EDGE:g}n {vdd:g})"
+        clock = f"PWL(0 {vdd:g} {rise:g}n {vdd:g} {rise + EDGE:g}n 0)"
     else:
-        clock = f"PWL(0 0 {rise:g}n 0 {rise + EDGE:g}n {vdd:g} {fall:g}n {vdd:g} {fall + EDGE:g}n 0)"
+        clock = f"PWL(0 {vdd:g} {rise:g}n {vdd:g} {rise + EDGE:g}n 0 {fall:g}n 0 {fall + EDGE:g}n {vdd:g})"
+    data = f"PWL(0 {opposite:g} {D_CHANGE:g}n {opposite:g} {D_CHANGE + EDGE:g}n {stored:g})"
     stop_us = case.hold_start_ns * 1e-3 + LIMIT_US
     return [
         f"{bench.cell} dynamic hold: {case.name}",
         f".include {header(bench, case.corner)}",
         f".include {bench.netlist.path.resolve()}",
+        f".include {bench.driver.path.resolve()}",
         f".option {SPICE_OPTIONS}",
         "",
-        "* supplies and stimulus",
+        "* supplies",
         f"Vdd  vdd 0 {vdd:g}",
         "Vss  vss 0 0",
-        f"Vclk clk 0 {clock}",
-        f"Vd   d 0 PWL(0 {stored:g} {D_CHANGE:g}n {stored:g} {D_CHANGE + EDGE:g}n {opposite:g})",
+        "",
+        "* stimulus, inverted into the drivers",
+        f"Vclk_in clk_in 0 {clock}",
+        f"Vd_in   d_in   0 {data}",
+        f"Xclk    clk_in clk vdd vss {DRIVER_CELL}",
+        f"Xd      d_in   d   vdd vss {DRIVER_CELL}",
         "",
         "* step grid",
         "* ngspice steps on every corner of this source, so that no step is longer than 5% of the",
@@ -420,8 +450,8 @@ def progress(text):
 # ------------------------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------------------------
-def study(cell, netlist_path, out, jobs):
-    bench = open_bench(cell, netlist_path, out / "runs")
+def study(cell, netlist_path, driver_path, out, jobs):
+    bench = open_bench(cell, netlist_path, out / "runs", driver_path)
     cases = [Case(corner, phase, stored) for corner in CORNERS for phase in PHASES for stored in STORED]
     for corner in CORNERS:
         header(bench, corner)
@@ -472,12 +502,13 @@ def main(argv=None):
                                      description="Longest clock phases before a flip-flop loses its value.")
     parser.add_argument("cell")
     parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
+    parser.add_argument("--driver", default=f"build/extracted/{DRIVER_CELL}.spice", help=f"{DRIVER_CELL} on D and CLK")
     parser.add_argument("--out", default="build/dynamic_hold")
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     netlist = Path(args.netlist or f"build/extracted/{args.cell}.spice")
     try:
-        figures = study(args.cell, netlist, Path(args.out), args.jobs)
+        figures = study(args.cell, netlist, Path(args.driver), Path(args.out), args.jobs)
     except HoldError as error:
         print(f"dynamic_hold: FAIL {args.cell}: {error}", file=sys.stderr)
         return 2

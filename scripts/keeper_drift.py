@@ -20,7 +20,10 @@ import seu  # noqa: E402
 # Settings
 # ------------------------------------------------------------------------------------------------
 CELL          = "HLRFF_X1"
+CELL_PORTS    = ["CLK", "D", "Q", "VDD", "VSS"]
 NETLIST       = REPO / "build" / "extracted" / f"{CELL}.spice"
+DRIVER_CELL   = seu.DRIVER   # drives D and CLK
+DRIVER        = REPO / "build" / "extracted" / f"{DRIVER_CELL}.spice"
 BENCH         = REPO / "benches" / "hiz_hold.sp"
 LIMITS        = REPO / "signoff" / "ebret.limits.toml"
 OUT           = REPO / "build" / "keeper_drift"
@@ -57,42 +60,73 @@ class Drift:
 
 
 # ------------------------------------------------------------------------------------------------
-# Bench constant and corner
+# Bench constants and corner
 # ------------------------------------------------------------------------------------------------
-def read_hold(bench):
-    """The bench's hold_ns, which must be one plain positive number."""
+def param_line(bench, name):
+    """Line number and text after the name of the bench's one .param line that sets name."""
     if not bench.is_file():
         raise DriftError(f"{bench}: bench missing")
     found = []
     for number, line in enumerate(bench.read_text().splitlines(), 1):
-        match = re.match(rf"\s*\.param\s+{HOLD_PARAM}\b(.*)", line, re.IGNORECASE)
+        match = re.match(rf"\s*\.param\s+{name}\b(.*)", line, re.IGNORECASE)
         if match:
             found.append((number, match.group(1).strip()))
     if len(found) != 1:
-        raise DriftError(f"{bench}: {len(found)} lines set {HOLD_PARAM}, not one")
-    number, rest = found[0]
+        raise DriftError(f"{bench}: {len(found)} lines set {name}, not one")
+    return found[0]
+
+
+def read_param(bench, name, unit):
+    """A constant of the bench, which must be one plain positive number."""
+    number, rest = param_line(bench, name)
     value = re.fullmatch(r"=\s*([0-9]+(?:\.[0-9]*)?(?:[eE][-+]?[0-9]+)?)", rest)
     if not value or float(value.group(1)) <= 0:
-        raise DriftError(f"{bench}:{number}: {HOLD_PARAM} is not a plain positive number of ns: '{rest}'")
+        raise DriftError(f"{bench}:{number}: {name} is not a plain positive number of {unit}: '{rest}'")
     return float(value.group(1))
 
 
-def read_corner(limits):
-    """The fast corner at the hiz_hold row's hottest temperature."""
+def read_hold(bench):
+    return read_param(bench, HOLD_PARAM, "ns")
+
+
+def read_corner(limits, name=CORNER):
+    """A corner of the limits file at the hiz_hold row's hottest temperature."""
     if not limits.is_file():
         raise DriftError(f"{limits}: limits file missing")
     data = tomllib.loads(limits.read_text())
-    corner = next((c for c in data.get("corner", []) if c.get("name") == CORNER), None)
+    corner = next((c for c in data.get("corner", []) if c.get("name") == name), None)
     row = next((r for r in data.get("spec", []) if r.get("name") == ROW), None)
     if corner is None or row is None:
-        raise DriftError(f"{limits}: no corner {CORNER} or no spec row {ROW}")
+        raise DriftError(f"{limits}: no corner {name} or no spec row {ROW}")
     temps = row.get("at", {}).get("temp")
     if not temps:
         raise DriftError(f"{limits}: spec row {ROW} names no temperatures")
     try:
         return Corner(corner["process"], float(corner["vdd"]), float(max(temps)), dict(corner.get("params", {})))
     except (KeyError, ValueError) as error:
-        raise DriftError(f"{limits}: corner {CORNER} lacks {error}")
+        raise DriftError(f"{limits}: corner {name} lacks {error}")
+
+
+def check_netlist(path, cell, ports, role):
+    """A netlist that holds cell with ports in that order."""
+    if not path.is_file():
+        raise DriftError(f"{path}: {role} missing (signoff extract signoff/ebret.toml {cell} writes it)")
+    try:
+        netlist = seu.read_netlist(path, cell)
+    except seu.SeuError as error:
+        raise DriftError(str(error))
+    if [port.upper() for port in netlist.ports] != ports:
+        raise DriftError(f"{path}: {cell} has ports {' '.join(netlist.ports)}, not {' '.join(ports)}")
+    return path
+
+
+def check_driver(path):
+    """The strike harness's driver check, its failure as this check's."""
+    try:
+        seu.read_driver(path)
+    except seu.SeuError as error:
+        raise DriftError(str(error))
+    return path
 
 
 # ------------------------------------------------------------------------------------------------
@@ -175,6 +209,18 @@ def bench_body(bench):
     return body
 
 
+def bench_analysis(bench):
+    """The bench's .tran line and its control section to .end."""
+    lines = bench.read_text().splitlines()[1:]
+    control = next((i for i, line in enumerate(lines) if line.strip().lower().startswith(".control")), None)
+    if control is None:
+        raise DriftError(f"{bench}: no .control section")
+    analysis = [line for line in lines[:control] if line.strip().lower().startswith(".tran")]
+    if len(analysis) != 1:
+        raise DriftError(f"{bench}: {len(analysis)} .tran lines before .control, not one")
+    return analysis + lines[control:]
+
+
 def header(library, corner):
     """Models, temperature and parameters of the corner, as signoff gives them to a bench."""
     params = {"vdd": corner.vdd, **corner.params}
@@ -182,12 +228,13 @@ def header(library, corner):
             *[f".param {name}={value}" for name, value in params.items()]]
 
 
-def drift_deck(bench, cut, library, corner, span_ns):
+def drift_deck(bench, cut, driver, library, corner, span_ns):
     """The bench's netlist on the cut cell, simulated to the end of the span and no further."""
     return [
         f"{CELL} keeper drift: bench {bench.name} without the keeper TG",
         *header(library, corner),
         f".include {cut.resolve()}",
+        f".include {driver.resolve()}",
         *bench_body(bench),
         f".csparam drift_from = {{held_ns * 1n}}",
         f".tran {STEP_NS:g}n {{(held_ns + {span_ns:g}) * 1n}}",
@@ -204,27 +251,34 @@ def drift_deck(bench, cut, library, corner, span_ns):
     ]
 
 
-def run_ngspice(work, deck, env):
-    """One ngspice process; its log must be free of errors."""
-    (work / "drift.sp").write_text("\n".join(deck) + "\n")
-    (work / "drift.txt").unlink(missing_ok=True)
+def run_ngspice(work, deck, env, name="drift"):
+    """One ngspice process on work/NAME.sp; its log, work/NAME.log, must be free of errors."""
+    (work / f"{name}.sp").write_text("\n".join(deck) + "\n")
     try:
-        done = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=work, env=env, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, env=env, capture_output=True, text=True,
                               timeout=NGSPICE_GUARD)
     except FileNotFoundError:
         raise DriftError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
-        raise DriftError(f"{work / 'drift.sp'}: ngspice ran past {NGSPICE_GUARD} s")
+        raise DriftError(f"{work / (name + '.sp')}: ngspice ran past {NGSPICE_GUARD} s")
     log = done.stdout + done.stderr
-    (work / "drift.log").write_text(log)
+    (work / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
     if done.returncode != 0 or errors:
-        raise DriftError(f"{work / 'drift.log'}: ngspice failed (exit {done.returncode}): "
+        raise DriftError(f"{work / (name + '.log')}: ngspice failed (exit {done.returncode}): "
                          f"{errors[0] if errors else 'see the log'}")
-    start = re.search(r"^drift_from\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if not start:
-        raise DriftError(f"{work / 'drift.log'}: no drift_from line")
-    return float(start.group(1))
+    return log
+
+
+def printed(log, name, path):
+    """The last value that ngspice printed under name."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise DriftError(f"{path}: no {name} line")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise DriftError(f"{path}: {name} = {found[-1]} is not a number")
 
 
 def read_wave(path):
@@ -262,7 +316,7 @@ def crossing(times, values, start, mid, falling):
     return None
 
 
-def measure(bench, netlist, limits, work, span_ns=None):
+def measure(bench, netlist, limits, work, span_ns=None, driver=DRIVER):
     """Drift of each stored value on the cut netlist, over span_ns or else the bench's hold."""
     hold = read_hold(bench)
     corner = read_corner(limits)
@@ -270,9 +324,12 @@ def measure(bench, netlist, limits, work, span_ns=None):
     # cut netlist and run
     work.mkdir(parents=True, exist_ok=True)
     cut, names = cut_keeper(netlist, work)
+    check_driver(driver)
     env, library = spice_environment(work)
     span = hold if span_ns is None else span_ns
-    start = run_ngspice(work, drift_deck(bench, cut, library, corner, span), env)
+    (work / "drift.txt").unlink(missing_ok=True)
+    log = run_ngspice(work, drift_deck(bench, cut, driver, library, corner, span), env)
+    start = printed(log, "drift_from", work / "drift.log")
     wave = read_wave(work / "drift.txt")
 
     # drift of each stored value
@@ -335,17 +392,18 @@ def judge(drifts, hold):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Keeperless Q drift against the hiz_hold bench's hold time.")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--driver", type=Path, default=DRIVER, help=f"{DRIVER_CELL} on D and CLK")
     parser.add_argument("--bench", type=Path, default=BENCH)
     parser.add_argument("--limits", type=Path, default=LIMITS)
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
     try:
-        hold, corner, names, drifts = measure(args.bench, args.netlist, args.limits, args.out)
+        hold, corner, names, drifts = measure(args.bench, args.netlist, args.limits, args.out, driver=args.driver)
     except DriftError as error:
         print(f"keeper_drift: FAIL: {error}", file=sys.stderr)
         return 2
     print(f"keeper_drift: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, {' and '.join(names)} cut "
-          f"from {args.netlist}, {HOLD_PARAM} = {hold:g} ns")
+          f"from {args.netlist}, D and CLK from {args.driver}, {HOLD_PARAM} = {hold:g} ns")
     passed, lines = judge(drifts, hold)
     for line in lines:
         print(f"keeper_drift: {line}")

@@ -38,6 +38,8 @@ class Seu:
     groups: list = field(default_factory=list)
     clocks: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    q: str = None        # the reference paper's Q: the net that CE6 drives
+    weak: list = field(default_factory=list)
 
 
 def read_rule(path):
@@ -81,9 +83,13 @@ def read_seu(path):
             seu.clocks += names
         elif keyword == "pair" and len(names) == 2:
             seu.pairs.append(tuple(names))
+        elif keyword == "q" and len(names) == 1 and seu.q is None:
+            seu.q = names[0]
+        elif keyword == "weak" and names:
+            seu.weak += names
         else:
-            raise CheckError(f"{path}:{number}: garbled line '{line.strip()}' "
-                             "(nodes NET..., latch NAME NET..., group NET NET..., clock NET..., pair NET NET)")
+            raise CheckError(f"{path}:{number}: garbled line '{line.strip()}' (nodes NET..., latch NAME NET..., "
+                             "group NET NET..., clock NET..., pair NET NET, q NET once, weak NET...)")
     return seu
 
 

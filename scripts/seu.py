@@ -25,22 +25,44 @@ from redundant_spacing import CheckError, logical_lines, read_seu  # noqa: E402
 # ------------------------------------------------------------------------------------------------
 # Timeline of every run, in ns
 # ------------------------------------------------------------------------------------------------
-# CLK rises at CLK_RISE and the master holds until CLK_FALL; the slave holds from CLK_FALL to
-# the end. D takes its hold value at D_CHANGE, after the capturing edge.
-CLK_RISE     = 0.5
-D_CHANGE     = 0.8
-STRIKE       = {"master": 1.5, "slave": 4.0}
-CLK_FALL     = 3.0
-END          = 6.0
-CHECKS       = {"master": (2.95, 5.95), "slave": (5.95,)}
-EDGE         = 0.05
-STEP         = 0.05      # ngspice's print step and largest internal step
-LOAD_FF      = 5.0       # Q load, about two gate inputs
-BISECT_STEPS = 8         # Qmax / 256 resolution
-WINDOW_FROM  = 1.5       # M window: strikes from CLK_FALL - 1.5 ns, the master-hold strike time,
-WINDOW_STEPS = 30        #   to 50 ps before CLK_FALL, every 50 ps
-FORCE_AT     = 3.2       # forced nets close onto their rails, 0.2 ns into the slave hold
+# These are the edges of the ideal sources, which reach the cell's CLK and D through the driver
+# inverters. CLK rises at CLK_RISE and the master holds until CLK_FALL; the slave holds from
+# CLK_FALL to the end. D takes its hold value at D_CHANGE, after the capturing edge.
+CLK_RISE  = 0.5
+D_CHANGE  = 0.8
+STRIKE    = {"master": 1.5, "slave": 4.0}
+CLK_FALL  = 3.0
+END       = 6.0
+CHECKS    = {"master": (2.95, 5.95), "slave": (5.95,)}
+EDGE      = 0.05
+LOAD_FF   = 5.0          # Q load, about two gate inputs
+FORCE_AT  = 3.2          # forced nets close onto their rails, 0.2 ns into the slave hold
+
+# ------------------------------------------------------------------------------------------------
+# Solver and searches
+# ------------------------------------------------------------------------------------------------
+# MAX_STEP bounds ngspice's internal step. Halving it moves a bisected critical charge by less
+# than the bisection's resolution (tests/test_seu.py, test_halving_the_step).
+PRINT_STEP    = 0.05     # ns
+MAX_STEP      = 0.01     # ns
+BISECT_STEPS  = 8        # Qmax / 256 resolution
+WINDOW_FROM   = 1.5      # M window: from CLK_FALL - 1.5 ns, the master-hold strike time,
+WINDOW_STEP   = 0.05     #   every 50 ps until the slave closes
 NGSPICE_LIMIT = 900      # seconds an ngspice answer may take; a hang fails the command
+
+# ------------------------------------------------------------------------------------------------
+# Drivers and senses
+# ------------------------------------------------------------------------------------------------
+# An ideal source on D would absorb any strike on a net that an on TG ties to D, so D and CLK
+# reach the cell through the library's inverter, and the ideal source drives its input inverted.
+DRIVER       = "INV_X1"
+DRIVER_PORTS = ["a", "y", "vdd", "vss"]
+DRIVEN       = ("clk", "d")
+PINS         = {"clk": "clk", "d": "d", "q": "vq", "vdd": "vdd", "vss": "vss"}
+
+# n+ collects electrons and pulls its net down; p+ collects holes and pulls it up
+SENSES = {"n+": "down", "p+": "up"}
+SIGNS  = {"down": 1, "up": -1}   # sign of the source's current out of the net
 
 
 class SeuError(Exception):
@@ -102,13 +124,24 @@ class Netlist:
     ports: list
     nets: dict           # lower-case name -> name as written
     device_nets: set     # nets on a transistor terminal
+    diffusions: dict = field(default_factory=dict)   # net -> {"n+", "p+"} of the MOS drains and sources
+
+
+def diffusion_type(model):
+    """n+ or p+ for a MOS model name, None for any other device."""
+    name = model.lower()
+    if "nmos" in name:
+        return "n+"
+    if "pmos" in name:
+        return "p+"
+    return None
 
 
 def read_netlist(path, cell):
     if not path.is_file():
         raise SeuError(f"{path}: netlist missing (signoff extract signoff/ebret.toml {cell} writes it)")
     lines = logical_lines(path.read_text())
-    ports, nets, devices, inside = None, {}, set(), False
+    ports, nets, devices, diffusions, inside = None, {}, set(), {}, False
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -123,20 +156,21 @@ def read_netlist(path, cell):
             inside = False
         elif inside:
             plain = [w for w in words[1:] if "=" not in w]
-            if head[0] == "x":
-                terminals = plain[:-1]
+            if head[0] in "xm":
+                terminals = plain[:-1] if head[0] == "x" else plain[:4]
                 devices.update(terminals)
+                kind = diffusion_type(plain[-1] if head[0] == "x" else plain[4]) if len(plain) >= 5 else None
+                if kind:
+                    for terminal in (terminals[0], terminals[2]):
+                        diffusions.setdefault(terminal, set()).add(kind)
             elif head[0] in "crldv":
                 terminals = plain[:2]
-            elif head[0] == "m":
-                terminals = plain[:4]
-                devices.update(terminals)
             else:
                 raise SeuError(f"{path}: cannot read element '{words[0]}' in {cell}")
             nets.update({t.lower(): t for t in terminals})
     if ports is None:
         raise SeuError(f"{path}: no .subckt {cell}")
-    return Netlist(path, ports, nets, devices)
+    return Netlist(path, ports, nets, devices, diffusions)
 
 
 def resolve(netlist, name, cell):
@@ -145,6 +179,21 @@ def resolve(netlist, name, cell):
     if found is None:
         raise SeuError(f"{cell}: node {name} is not a net of {netlist.path}")
     return found
+
+
+def read_driver(path):
+    """The driver inverter's extracted netlist, with the port order the decks wire."""
+    if not path.is_file():
+        raise SeuError(f"{path}: driver netlist missing (signoff extract signoff/ebret.toml {DRIVER} writes it)")
+    netlist = read_netlist(path, DRIVER)
+    if [p.lower() for p in netlist.ports] != DRIVER_PORTS:
+        raise SeuError(f"{path}: {DRIVER} has ports {netlist.ports}, not {' '.join(DRIVER_PORTS).upper()}")
+    return netlist
+
+
+def senses(netlist, net):
+    """The strike senses of a net: down for n+, up for p+, both for a net with both."""
+    return tuple(SENSES[kind] for kind in ("n+", "p+") if kind in netlist.diffusions.get(net, ()))
 
 
 # ------------------------------------------------------------------------------------------------
@@ -164,6 +213,16 @@ class Mode:
 MODES = [Mode(h, s, d) for h in ("slave", "master") for s in (1, 0) for d in ("equal", "opposite")]
 
 
+@dataclass(frozen=True)
+class Strike:
+    net: str
+    sense: str           # down or up
+
+    @property
+    def sign(self):
+        return SIGNS[self.sense]
+
+
 @dataclass
 class Bench:
     cell: str
@@ -174,33 +233,40 @@ class Bench:
     work: Path
     spice_env: dict
     forced: dict = field(default_factory=dict)     # net -> 0 or 1 in slave hold
+    driver: Path = None
     runs: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
 
     def node(self, net):
-        """The instance's net as a top-level node name."""
-        return "vq" if net == self.port("q") else f"xdut.{net}"
+        """A net of the cell as a top-level node: a port by its pin, an inner net inside xdut.
+        ngspice makes a new node, silently, for xdut.PORT."""
+        role = self.roles.get(net)
+        if role is None:
+            return f"xdut.{net}"
+        return PINS.get(role, f"tie_{net}")
 
     def port(self, role):
         return next(p for p, r in self.roles.items() if r == role)
 
     def deck(self, title, mode, struck, strike_at):
-        """Supplies, stimulus, the cell and one idle strike source per struck net."""
+        """Supplies, stimulus through the drivers, the cell and one idle strike source per net."""
         v = self.corner.vdd
         stored = v if mode.stored else 0.0
         held = stored if mode.d == "equal" else v - stored
         fall = CLK_FALL
-        pins = [{"clk": "clk", "d": "d", "q": "vq", "vdd": "vdd", "vss": "vss"}.get(self.roles[p], f"tie_{p}")
-                for p in self.netlist.ports]
+        pins = [self.node(p) for p in self.netlist.ports]
         lines = [
             f"{self.cell} SEU: {title}",
             f".include {self.header.resolve()}",
             f".include {self.netlist.path.resolve()}",
+            f".include {self.driver.resolve()}",
             "Vdd vdd 0 {vdd}",
             "Vss vss 0 0",
-            f"Vclk clk 0 PWL(0 0 {CLK_RISE:g}n 0 {CLK_RISE + EDGE:g}n {v:g} {fall:g}n {v:g} "
-            f"{fall + EDGE:g}n 0)",
-            f"Vd d 0 PWL(0 {stored:g} {D_CHANGE:g}n {stored:g} {D_CHANGE + EDGE:g}n {held:g})",
+            f"Vclk clk_in 0 PWL(0 {v:g} {CLK_RISE:g}n {v:g} {CLK_RISE + EDGE:g}n 0 {fall:g}n 0 "
+            f"{fall + EDGE:g}n {v:g})",
+            f"Xclk_driver clk_in clk vdd vss {DRIVER}",
+            f"Vd d_in 0 PWL(0 {v - stored:g} {D_CHANGE:g}n {v - stored:g} {D_CHANGE + EDGE:g}n {v - held:g})",
+            f"Xd_driver d_in d vdd vss {DRIVER}",
         ]
         for port, role in self.roles.items():
             if role in ("0", "1"):
@@ -230,9 +296,10 @@ class Bench:
 class Session:
     """One ngspice process in pipe mode, fed one strike at a time from here."""
 
-    def __init__(self, bench, stage, folder, title, mode, nets, strike_at):
+    def __init__(self, bench, stage, folder, title, mode, nets, strike_at, probes=()):
         self.bench, self.stage, self.folder, self.mode = bench, stage, folder, mode
         self.nets, self.strike_at, self.runs, self.serial = list(nets), strike_at, 0, 0
+        self.probes = list(probes)
         self.amplitudes = [0.0] * len(self.nets)
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "run.sp"
@@ -280,9 +347,9 @@ class Session:
             raise SeuError(f"{self.folder}: ngspice: {errors[0].strip()}")
         return output
 
-    def strike(self, amplitudes, strike_at=None):
+    def strike(self, amplitudes, strike_at=None, max_step=MAX_STEP):
         """One transient with each source's peak current in A (0 for idle), from strike_at or the
-        session's strike time; the waveforms of Q and the struck nets."""
+        session's strike time; the waveforms of Q, the struck nets and the probes."""
         moved = strike_at is not None and strike_at != self.strike_at
         self.strike_at = strike_at if strike_at is not None else self.strike_at
         commands = []
@@ -292,9 +359,10 @@ class Session:
         self.amplitudes = list(amplitudes)
         self.runs += 1
         name = f"wave{self.runs}.txt"
-        probes = dict.fromkeys([self.bench.node(self.bench.port("q"))] + [self.bench.node(n) for n in self.nets])
-        self.send(commands + [f"tran {STEP:g}n {END:g}n",
-                              f"wrdata {name} {' '.join(f'v({p})' for p in probes)}", "destroy all"])
+        nodes = [self.bench.node(self.bench.port("q"))] + [self.bench.node(n) for n in self.nets + self.probes]
+        self.send(commands + [f"tran {PRINT_STEP:g}n {END:g}n 0 {max_step:g}n",
+                              f"wrdata {name} {' '.join(f'v({p})' for p in dict.fromkeys(nodes))}",
+                              "destroy all"])
         return read_wave(self.folder / name)
 
     def close(self):
@@ -379,6 +447,19 @@ def before_strike(wave, name, t_ns):
     return found
 
 
+def crossing(wave, name, level, after_ns):
+    """The first time in ns after a time at which a waveform crosses a level, or None."""
+    times, values = wave["time"], wave[name.lower()]
+    for i in range(1, len(times)):
+        if times[i] <= after_ns * 1e-9:
+            continue
+        low, high = sorted((values[i - 1], values[i]))
+        if low <= level <= high and values[i] != values[i - 1]:
+            share = (level - values[i - 1]) / (values[i] - values[i - 1])
+            return (times[i - 1] + share * (times[i] - times[i - 1])) * 1e9
+    return None
+
+
 def wrong_time(wave, name, stored, vdd, start_ns, end_ns):
     """Time in ps that a net spends on the wrong side of mid-supply between two times."""
     times, values = wave["time"], wave[name.lower()]
@@ -444,12 +525,6 @@ def least(values):
     return found
 
 
-def directions(bench, wave, nets, strike_at):
-    """+1 discharges a net at 1, -1 charges a net at 0."""
-    vdd = bench.corner.vdd
-    return [1 if before_strike(wave, f"v({bench.node(n)})", strike_at) > vdd / 2 else -1 for n in nets]
-
-
 def hold_check(bench, mode, wave, folder):
     q = f"v({bench.node(bench.port('q'))})"
     for t in CHECKS[mode.hold]:
@@ -473,7 +548,12 @@ class Row:
     critical: tuple = None     # (lo, hi) fC, None when nothing upsets at Qmax
     spacing: tuple = ()
     strike_ns: float = 0.0
-    signs: tuple = ()
+    senses: tuple = ()
+    note: str = ""
+
+    @property
+    def signs(self):
+        return tuple(SIGNS[s] for s in self.senses)
 
 
 def parallel(jobs, tasks):
@@ -490,56 +570,63 @@ def check_moved(bench, mode, nets, outcome):
 
 
 def strike_groups(bench, stage, folder, mode, groups):
-    """Baseline, then each group of nets struck together at Qmax, each away from its value."""
-    nets = list(dict.fromkeys(n for group in groups for n in group))
+    """Baseline, then each group of strikes at Qmax together, each net in its group's sense."""
+    nets = list(dict.fromkeys(s.net for group in groups for s in group))
     strike_at = STRIKE[mode.hold]
     i0 = bench.corner.current(bench.corner.qmax_fc)
     outcomes = []
     with Session(bench, stage, folder, f"{stage} {mode.name}", mode, nets, strike_at) as session:
         base = session.strike([0.0] * len(nets))
         hold_check(bench, mode, base, folder)
-        sign = dict(zip(nets, directions(bench, base, nets, strike_at)))
         for group in groups:
-            amplitudes = [sign[n] * i0 if n in group else 0.0 for n in nets]
-            outcome = judge(bench, mode, session.strike(amplitudes), group, strike_at)
-            check_moved(bench, mode, group, outcome)
-            outcomes.append((outcome, [sign[n] for n in group]))
+            signs = {s.net: s.sign for s in group}
+            amplitudes = [signs[n] * i0 if n in signs else 0.0 for n in nets]
+            struck = [s.net for s in group]
+            outcome = judge(bench, mode, session.strike(amplitudes), struck, strike_at)
+            check_moved(bench, mode, struck, outcome)
+            outcomes.append(outcome)
     return outcomes
 
 
-def search(bench, folder, mode, nets, signs):
+def search(bench, folder, mode, nets, signs, steps=BISECT_STEPS, max_step=MAX_STEP):
     """Critical charge on nets struck together, one ngspice process for the whole bisection."""
     strike_at = STRIKE[mode.hold]
     scale = bench.corner.current(1.0)
     with Session(bench, "bisect", folder, f"bisect {mode.name} {' '.join(nets)}", mode, nets,
                  strike_at) as session:
         def upsets(charge):
-            wave = session.strike([s * charge * scale for s in signs])
+            wave = session.strike([s * charge * scale for s in signs], max_step=max_step)
             return judge(bench, mode, wave, nets, strike_at).upset
-        return bisect(upsets, bench.corner.qmax_fc)
+        return bisect(upsets, bench.corner.qmax_fc, steps)
 
 
 def bisect_upsets(bench, rows, jobs):
     """Critical charge of every row that upset at Qmax, each search in its own folder."""
     def bisect_row(row):
-        folder = bench.work / "bisect" / "_".join((row.mode.name,) + tuple(row.nets))
-        progress(f"{bench.cell} {bench.corner.name}: bisect {'/'.join(row.nets)} in {row.mode.name}")
-        row.critical = search(bench, folder, row.mode, list(row.nets), list(row.signs))
+        name = "_".join((row.mode.name,) + tuple(f"{n}_{s}" for n, s in zip(row.nets, row.senses)))
+        progress(f"{bench.cell} {bench.corner.name}: bisect {label(row)} in {row.mode.name}")
+        row.critical = search(bench, bench.work / "bisect" / name, row.mode, list(row.nets), list(row.signs))
 
     parallel(jobs, [lambda r=r: bisect_row(r) for r in rows if r.upset])
 
 
+def label(row):
+    return "/".join(f"{n} {s}" for n, s in zip(row.nets, row.senses))
+
+
 def singles(bench, nodes, modes, jobs):
-    """Every node at Qmax in every mode; nodes that upset are bisected."""
+    """Every node at Qmax in every mode and each sense of its diffusions; upsets are bisected."""
     qmax = bench.corner.qmax_fc
+    strikes = [Strike(net, sense) for net in nodes for sense in senses(bench.netlist, net)]
 
     def screen(mode):
         folder = bench.work / "singles" / mode.name
-        progress(f"{bench.cell} {bench.corner.name}: singles {mode.name}, {len(nodes)} nodes")
-        outcomes = strike_groups(bench, "singles", folder, mode, [[n] for n in nodes])
-        return [Row("single", mode, (net,), qmax, o.upset, o.glitch_ps, tuple(o.peaks),
-                    strike_ns=STRIKE[mode.hold], signs=tuple(signs))
-                for net, (o, signs) in zip(nodes, outcomes)]
+        progress(f"{bench.cell} {bench.corner.name}: singles {mode.name}, {len(nodes)} nodes, "
+                 f"{len(strikes)} strikes")
+        outcomes = strike_groups(bench, "singles", folder, mode, [[s] for s in strikes])
+        return [Row("single", mode, (s.net,), qmax, o.upset, o.glitch_ps, tuple(o.peaks),
+                    strike_ns=STRIKE[mode.hold], senses=(s.sense,))
+                for s, o in zip(strikes, outcomes)]
 
     rows = [row for part in parallel(jobs, [lambda m=m: screen(m) for m in modes]) for row in part]
 
@@ -548,19 +635,23 @@ def singles(bench, nodes, modes, jobs):
 
 
 def pairs(bench, chosen, spacing, jobs):
-    """Each pair struck together at Qmax on both nets, D opposite, both stored values."""
+    """Each pair struck together at Qmax, D opposite, both stored values, in every combination
+    of the two nets' senses."""
     qmax = bench.corner.qmax_fc
     classes = {}
     for hold, a, b in chosen:
         for stored in (1, 0):
-            classes.setdefault(Mode(hold, stored, "opposite"), []).append((a, b))
+            for sense_a, sense_b in itertools.product(senses(bench.netlist, a), senses(bench.netlist, b)):
+                group = (Strike(a, sense_a), Strike(b, sense_b))
+                classes.setdefault(Mode(hold, stored, "opposite"), []).append(group)
 
     def run_class(mode, members):
         folder = bench.work / "pairs" / mode.name
-        progress(f"{bench.cell} {bench.corner.name}: pairs {mode.name}, {len(members)} pairs")
-        outcomes = strike_groups(bench, "pairs", folder, mode, [list(p) for p in members])
-        return [Row("pair", mode, pair, qmax, o.upset, o.glitch_ps, tuple(o.peaks), spacing=spacing[pair],
-                    strike_ns=STRIKE[mode.hold], signs=tuple(signs)) for pair, (o, signs) in zip(members, outcomes)]
+        progress(f"{bench.cell} {bench.corner.name}: pairs {mode.name}, {len(members)} strikes")
+        outcomes = strike_groups(bench, "pairs", folder, mode, [list(g) for g in members])
+        return [Row("pair", mode, (a.net, b.net), qmax, o.upset, o.glitch_ps, tuple(o.peaks),
+                    spacing=spacing[(a.net, b.net)], strike_ns=STRIKE[mode.hold], senses=(a.sense, b.sense))
+                for (a, b), o in zip(members, outcomes)]
 
     rows = [r for part in parallel(jobs, [lambda m=m, p=p: run_class(m, p) for m, p in classes.items()])
             for r in part]
@@ -569,32 +660,58 @@ def pairs(bench, chosen, spacing, jobs):
     return rows
 
 
-def m_window(bench, net, jobs):
-    """Qmax on one net at a fixed count of times before CLK falls; Q judged in the slave hold."""
-    qmax = bench.corner.qmax_fc
-    step = WINDOW_FROM / WINDOW_STEPS
-    times = [round(CLK_FALL - WINDOW_FROM + k * step, 6) for k in range(WINDOW_STEPS)]
-    vdd = bench.corner.vdd
+def slave_closes(bench, wave, clocks):
+    """The time in ns at which the last internal clock net crosses mid-supply after CLK falls."""
+    found = []
+    for net in clocks:
+        time = crossing(wave, f"v({bench.node(net)})", bench.corner.vdd / 2, CLK_FALL)
+        if time is None:
+            raise SeuError(f"{bench.cell}: clock net {net} never crosses mid-supply after CLK falls")
+        found.append((time, net))
+    if not found:
+        raise SeuError(f"{bench.cell}: the window needs the internal clock nets (the .seu file's clock line)")
+    return max(found)
 
-    def sweep(stored):
+
+def window_times(closes_ns):
+    """Strike times every WINDOW_STEP from WINDOW_FROM before CLK falls until the slave closes."""
+    start = CLK_FALL - WINDOW_FROM
+    count = math.floor((closes_ns - start) / WINDOW_STEP + 1e-9) + 1
+    return [round(start + k * WINDOW_STEP, 6) for k in range(count)]
+
+
+def m_window(bench, net, clocks, jobs):
+    """Qmax on one net at a fixed step from before CLK falls until the slave closes in the run
+    without a strike, each sense of its diffusions; Q judged in the slave hold."""
+    qmax = bench.corner.qmax_fc
+    vdd = bench.corner.vdd
+    start = CLK_FALL - WINDOW_FROM
+    closes = {}
+
+    def sweep(stored, sense):
         mode = Mode("master", stored, "equal")
-        folder = bench.work / "window" / f"q{stored}"
-        progress(f"{bench.cell} {bench.corner.name}: window of {net}, stored {stored}, {len(times)} times")
+        folder = bench.work / "window" / f"q{stored}_{sense}"
         rows = []
         q = f"v({bench.node(bench.port('q'))})"
-        with Session(bench, "window", folder, f"window {net} {mode.name}", mode, [net], times[0]) as session:
+        with Session(bench, "window", folder, f"window {net} {sense} {mode.name}", mode, [net], start,
+                     probes=clocks) as session:
             base = session.strike([0.0])
             hold_check(bench, mode, base, folder)
-            sign = directions(bench, base, [net], times[0])[0]
+            closes[(stored, sense)] = slave_closes(bench, base, clocks)
+            times = window_times(closes[(stored, sense)][0])
+            progress(f"{bench.cell} {bench.corner.name}: window of {net} {sense}, stored {stored}, "
+                     f"{len(times)} times to {times[-1]:g} ns")
             for t in times:
-                wave = session.strike([sign * bench.corner.current(qmax)], t)
+                wave = session.strike([SIGNS[sense] * bench.corner.current(qmax)], t)
                 upset = (at(wave, q, CHECKS["slave"][-1]) < vdd / 2) == bool(stored)
-                rows.append(Row("window", mode, (net,), qmax, upset, strike_ns=t))
+                rows.append(Row("window", mode, (net,), qmax, upset, strike_ns=t, senses=(sense,)))
         return rows
 
-    rows = [row for part in parallel(jobs, [lambda s=s: sweep(s) for s in (1, 0)]) for row in part]
-    width = max(sum(step * 1000 for row in rows if row.upset and row.mode.stored == s) for s in (1, 0))
-    return rows, width
+    cases = [(stored, sense) for stored in (1, 0) for sense in senses(bench.netlist, net)]
+    rows = [row for part in parallel(jobs, [lambda c=c: sweep(*c) for c in cases]) for row in part]
+    width = max(sum(WINDOW_STEP * 1000 for row in rows if row.upset and (row.mode.stored, row.senses[0]) == c)
+                for c in cases)
+    return rows, width, max(closes.values())
 
 
 # ------------------------------------------------------------------------------------------------
@@ -641,9 +758,35 @@ def read_spacing(path, wanted):
 
 
 # ------------------------------------------------------------------------------------------------
+# Nets not struck
+# ------------------------------------------------------------------------------------------------
+def unstruck(bench, struck):
+    """Every net of the netlist that takes no strike, with the reason."""
+    rows = []
+    for net in sorted(bench.netlist.nets.values(), key=str.lower):
+        if net in struck:
+            continue
+        role = bench.roles.get(net)
+        if net == "0" or role in ("vdd", "vss"):
+            reason = "supply"
+        elif role in ("0", "1"):
+            reason = "tied to a rail"
+        elif net not in bench.netlist.device_nets:
+            reason = "no device terminal"
+        elif not bench.netlist.diffusions.get(net):
+            reason = "gates only: no source or drain collects charge"
+        else:
+            continue
+        rows.append(Row("not_struck", Mode("-", 0, "-"), (net,), 0.0, False, note=reason))
+    return rows
+
+
+# ------------------------------------------------------------------------------------------------
 # Reports
 # ------------------------------------------------------------------------------------------------
 def critical_text(row, qmax):
+    if row.kind in ("not_struck", "window"):
+        return ""
     if row.critical is None:
         return f"> {qmax:g}" if not row.upset else "?"
     return f"{row.critical[1]:.1f}"
@@ -653,18 +796,19 @@ def write_csv(path, rows, qmax):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["kind", "hold", "stored", "d", "nets", "strike_ns", "charge_fc", "upset",
-                         "critical_fc", "glitch_ps", "peak_v", "spacing_n_um", "spacing_p_um"])
+        writer.writerow(["kind", "hold", "stored", "d", "nets", "senses", "strike_ns", "charge_fc", "upset",
+                         "critical_fc", "glitch_ps", "peak_v", "spacing_n_um", "spacing_p_um", "note"])
         for row in rows:
             writer.writerow([row.kind, row.mode.hold, row.mode.stored, row.mode.d, "/".join(row.nets),
-                             f"{row.strike_ns:g}", f"{row.charge_fc:g}", int(row.upset),
+                             "/".join(row.senses), f"{row.strike_ns:g}", f"{row.charge_fc:g}", int(row.upset),
                              critical_text(row, qmax), f"{row.glitch_ps:.0f}",
                              " ".join(f"{p:.3f}" for p in row.peaks),
-                             row.spacing[0] if row.spacing else "", row.spacing[1] if row.spacing else ""])
+                             row.spacing[0] if row.spacing else "", row.spacing[1] if row.spacing else "",
+                             row.note])
 
 
 def write_map(path, rows, qmax, cell, corner):
-    """Critical charge of every pair struck, least over modes, as a node-by-node map."""
+    """Critical charge of every pair struck, least over modes and senses, as a node-by-node map."""
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -672,13 +816,13 @@ def write_map(path, rows, qmax, cell, corner):
     except ImportError:
         raise SeuError("matplotlib is not importable: pip install -r tests/requirements.txt")
     nodes = list(dict.fromkeys(n for row in rows for n in row.nets))
-    least = {}
+    least_found = {}
     for row in rows:
         value = row.critical[1] if row.critical else qmax
         key = tuple(sorted(row.nets, key=nodes.index))
-        least[key] = min(least.get(key, qmax), value)
+        least_found[key] = min(least_found.get(key, qmax), value)
     grid = [[float("nan")] * len(nodes) for _ in nodes]
-    for (a, b), value in least.items():
+    for (a, b), value in least_found.items():
         grid[nodes.index(a)][nodes.index(b)] = value
         grid[nodes.index(b)][nodes.index(a)] = value
     figure, axes = plot.subplots(figsize=(1 + 0.4 * len(nodes), 0.8 + 0.4 * len(nodes)))
@@ -693,8 +837,16 @@ def write_map(path, rows, qmax, cell, corner):
     plot.close(figure)
 
 
+def least_critical(rows, qmax, keep):
+    """The least critical charge over the rows that keep() takes, qmax when none upsets."""
+    found = least((r.critical[1], r.nets[0]) for r in rows if r.critical and keep(r))
+    return found[0] if found else qmax
+
+
 def progress(text):
-    print(f"seu: {text}", file=sys.stderr, flush=True)
+    # one write a line, so that the workers' lines do not interleave
+    sys.stderr.write(f"seu: {text}\n")
+    sys.stderr.flush()
 
 
 # ------------------------------------------------------------------------------------------------
@@ -740,7 +892,7 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--pairs", choices=("paper", "all", "none"), default="paper")
     parser.add_argument("--no-singles", action="store_true", help="pairs only")
-    parser.add_argument("--window", metavar="NET", help="sweep Qmax on NET around CLK falling")
+    parser.add_argument("--window", metavar="NET", help="sweep Qmax on NET until the slave closes")
     parser.add_argument("--seu", help="nodes, groups, clock nets and pairs (default cells/CELL.seu)")
     parser.add_argument("--no-seu", action="store_true", help="a cell without a .seu file (a kit cell)")
     parser.add_argument("--clock", action="append", default=[], help="an internal clock net")
@@ -750,6 +902,8 @@ def main(argv=None):
     parser.add_argument("--force", action="append", default=[], metavar="NET=0|1",
                         help="hold NET at a rail from 0.2 ns into the slave hold (with --holds slave)")
     parser.add_argument("--netlist")
+    parser.add_argument("--driver", default=f"build/extracted/{DRIVER}.spice",
+                        help=f"the extracted {DRIVER} that drives D and CLK")
     parser.add_argument("--spacing", help="default build/spacing/CELL.csv")
     parser.add_argument("--limits", default="signoff/ebret.limits.toml")
     parser.add_argument("--out", default="build/seu")
@@ -765,6 +919,22 @@ def main(argv=None):
     return 0
 
 
+def read_roles(netlist, cell, tie_args):
+    """Each port's role: CLK, D, Q, a supply, or a tie to a rail."""
+    ties = dict(t.split("=", 1) for t in tie_args if "=" in t)
+    if len(ties) != len(tie_args) or any(v not in ("0", "1") for v in ties.values()):
+        raise SeuError(f"--tie takes PORT=0 or PORT=1, not {tie_args}")
+    roles = {}
+    for port in netlist.ports:
+        role = ties.get(port, {"clk": "clk", "d": "d", "q": "q", "vdd": "vdd", "vss": "vss"}.get(port.lower()))
+        if role is None:
+            raise SeuError(f"{cell}: port {port} is neither CLK, D, Q, VDD, VSS nor tied (--tie {port}=0|1)")
+        roles[port] = role
+    if sorted(r for r in roles.values() if r not in ("0", "1")) != ["clk", "d", "q", "vdd", "vss"]:
+        raise SeuError(f"{cell}: ports {netlist.ports} lack one of CLK, D, Q, VDD, VSS")
+    return roles
+
+
 def seu(args):
     corner = read_corner(args.corner, Path(args.limits))
     cell = args.cell
@@ -776,22 +946,13 @@ def seu(args):
     work = out / "runs" / f"{cell}_{corner.name}"
     work.mkdir(parents=True, exist_ok=True)
 
-    # netlist and ports
+    # netlists, drivers and ports
     netlist_path = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST") or f"build/extracted/{cell}.spice")
     netlist = read_netlist(netlist_path, cell)
+    driver = Path(args.driver)
+    read_driver(driver)
     header = Path(os.environ["SIGNOFF_HEADER"]) if os.environ.get("SIGNOFF_HEADER") else own_header(work, corner)
-    roles = {}
-    ties = dict(t.split("=", 1) for t in args.tie if "=" in t)
-    if len(ties) != len(args.tie) or any(v not in ("0", "1") for v in ties.values()):
-        raise SeuError(f"--tie takes PORT=0 or PORT=1, not {args.tie}")
-    for port in netlist.ports:
-        role = {"clk": "clk", "d": "d", "q": "q", "vdd": "vdd", "vss": "vss"}.get(port.lower())
-        role = ties.get(port, role)
-        if role is None:
-            raise SeuError(f"{cell}: port {port} is neither CLK, D, Q, VDD, VSS nor tied (--tie {port}=0|1)")
-        roles[port] = role
-    if sorted(r for r in roles.values() if r not in ("0", "1")) != ["clk", "d", "q", "vdd", "vss"]:
-        raise SeuError(f"{cell}: ports {netlist.ports} lack one of CLK, D, Q, VDD, VSS")
+    roles = read_roles(netlist, cell, args.tie)
 
     # nodes, clock nets and pairs, each resolved before any run
     if args.no_seu:
@@ -800,11 +961,21 @@ def seu(args):
     else:
         seu_file = read_seu(Path(args.seu or f"cells/{cell}.seu"))
         clocks = [resolve(netlist, c, cell) for c in seu_file.clocks + args.clock]
-    # nets that touch no transistor (ground, the extraction's substrate net) collect no charge
-    driven = {p for p, r in roles.items() if r != "q"}
-    nodes = [n for n in sorted(netlist.device_nets, key=str.lower) if n not in driven]
+    weak = [resolve(netlist, n, cell) for n in seu_file.weak] if seu_file else []
+    if seu_file and seu_file.q is not None:
+        if seu_file.q not in seu_file.nodes:
+            raise SeuError(f"{cell}: the .seu file's q {seu_file.q} is not one of its nodes")
+        resolve(netlist, seu_file.q, cell)
+
+    # struck nets: every one with a source or drain but the supplies and the ties
+    rails = {p for p, r in roles.items() if r in ("vdd", "vss", "0", "1")}
+    nodes = [n for n in sorted(netlist.diffusions, key=str.lower) if n not in rails]
     if args.nodes:
         nodes = [resolve(netlist, n, cell) for n in args.nodes.split(",")]
+        for net in nodes:
+            if net in rails or not senses(netlist, net):
+                raise SeuError(f"{cell}: {net} touches no source or drain of the cell, or is a rail: "
+                               "it cannot be struck")
     modes = [m for m in MODES if args.holds in ("both", m.hold)]
 
     # forced nets
@@ -816,7 +987,7 @@ def seu(args):
         forced[resolve(netlist, net, cell)] = int(value)
     if forced and args.holds != "slave":
         raise SeuError("--force holds nets in the slave hold only: add --holds slave")
-    bench = Bench(cell, netlist, header, corner, roles, work, spice_environment(work), forced)
+    bench = Bench(cell, netlist, header, corner, roles, work, spice_environment(work), forced, driver)
     chosen = []
     if args.pairs != "none":
         if seu_file is None:
@@ -824,6 +995,9 @@ def seu(args):
         chosen = paper_pairs(seu_file) if args.pairs == "paper" else all_pairs(seu_file)
     named = {n for _, a, b in chosen for n in (a, b)} | (set(seu_file.nodes) if seu_file else set())
     resolved = {n: resolve(netlist, n, cell) for n in sorted(named)}
+    for net in {resolved[n] for _, a, b in chosen for n in (a, b)}:
+        if not senses(netlist, net):
+            raise SeuError(f"{cell}: pair net {net} touches no source or drain of the cell")
     window_net = resolve(netlist, args.window, cell) if args.window else None
     spacing = {}
     if chosen:
@@ -837,15 +1011,22 @@ def seu(args):
     # single nodes
     if not args.no_singles:
         single_rows = singles(bench, nodes, modes, args.jobs)
-        rows += single_rows
-        failed = {r.nets[0] for r in single_rows if r.upset and r.nets[0] not in clocks}
+        rows += unstruck(bench, set(nodes)) + single_rows
+        counted = [n for n in nodes if n not in clocks and n not in weak]
+        failed = {r.nets[0] for r in single_rows if r.upset and r.nets[0] in counted}
         figures.append(("single_nodes_failed", len(failed)))
-        # least critical charge, Qmax where nothing upsets
-        clock_least = least((r.critical[1], r.nets[0]) for r in single_rows if r.critical and r.nets[0] in clocks)
-        other_least = least((r.critical[1], r.nets[0]) for r in single_rows if r.critical and r.nets[0] not in clocks)
         if set(clocks) & set(nodes):
-            figures.append(("clock_qcrit_min_fc", f"{clock_least[0] if clock_least else qmax:g}"))
-        figures.append(("single_qcrit_min_fc", f"{other_least[0] if other_least else qmax:g}"))
+            figures.append(("clock_qcrit_min_fc",
+                            f"{least_critical(single_rows, qmax, lambda r: r.nets[0] in clocks):g}"))
+        for net in weak:
+            if net in nodes and any(m.hold == "slave" for m in modes):
+                value = least_critical(single_rows, qmax, lambda r: r.nets[0] == net and r.mode.hold == "slave")
+                figures.append((f"{net.lower()}_hold_qcrit_min_fc", f"{value:g}"))
+        data = bench.port("d")
+        if data in nodes:
+            figures.append(("d_qcrit_min_fc", f"{least_critical(single_rows, qmax, lambda r: r.nets[0] == data):g}"))
+        figures.append(("single_qcrit_min_fc",
+                        f"{least_critical(single_rows, qmax, lambda r: r.nets[0] in counted):g}"))
         for net in sorted(failed):
             progress(f"{cell} {corner.name}: {net} upsets alone at Qmax")
 
@@ -857,14 +1038,16 @@ def seu(args):
         figures.append(("paper_pairs_failed" if args.pairs == "paper" else "all_pairs_failed", len(failed)))
         for row in pair_rows:
             if row.upset:
-                progress(f"{cell} {corner.name}: pair {'/'.join(row.nets)} upsets in {row.mode.name}")
+                progress(f"{cell} {corner.name}: pair {label(row)} upsets in {row.mode.name}")
         write_map(out / f"{cell}_{corner.name}_pairs.png", pair_rows, qmax, cell, corner.name)
 
     # latch window of M
     if window_net:
-        window_rows, width = m_window(bench, window_net, args.jobs)
+        window_rows, width, (closes, clock) = m_window(bench, window_net, clocks, args.jobs)
         rows += window_rows
+        progress(f"{cell} {corner.name}: the slave closes at {closes:.3f} ns, when {clock} crosses mid-supply")
         figures.append(("m_window_ps", f"{width:g}"))
+        figures.append(("window_end_ns", f"{closes:.3f}"))
 
     # budget
     for stage in bench.runs:

@@ -12,12 +12,23 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "tests"))
 
 
-@pytest.fixture(scope="session")
-def extracted(tmp_path_factory):
-    """HLRFF_X1 extracted from build/gds by signoff, once for the whole test run."""
-    work = tmp_path_factory.mktemp("extracted")
-    assert (REPO / "build" / "gds" / "HLRFF_X1.gds").is_file(), "build/gds/HLRFF_X1.gds is missing: run make"
-    done = subprocess.run(["signoff", "extract", "signoff/ebret.toml", "HLRFF_X1", "--to", str(work),
+def extract(tmp_path_factory, cell):
+    """A cell extracted from build/gds by signoff into a folder of the test run."""
+    work = tmp_path_factory.mktemp(f"extracted_{cell}")
+    assert (REPO / "build" / "gds" / f"{cell}.gds").is_file(), f"build/gds/{cell}.gds is missing: run make"
+    done = subprocess.run(["signoff", "extract", "signoff/ebret.toml", cell, "--to", str(work),
                            "--out", str(work / "log")], cwd=REPO, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
-    return work / "HLRFF_X1.spice"
+    return work / f"{cell}.spice"
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    """HLRFF_X1 extracted once for the whole test run."""
+    return extract(tmp_path_factory, "HLRFF_X1")
+
+
+@pytest.fixture(scope="session")
+def driver(tmp_path_factory):
+    """INV_X1, the strike runs' driver of D and CLK, extracted once for the whole test run."""
+    return extract(tmp_path_factory, "INV_X1")

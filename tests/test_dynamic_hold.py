@@ -16,6 +16,7 @@ REPO = Path(__file__).resolve().parents[1]
 SCRIPT = REPO / "scripts" / "dynamic_hold.py"
 CASES = REPO / "tests" / "cases" / "dynamic_hold"
 SCHEMATIC = REPO / "cells" / "HLRFF_X1.cdl"
+DRIVER_SCHEMATIC = REPO / "cells" / "INV_X1.cdl"
 
 
 def load_script():
@@ -120,6 +121,34 @@ def test_netlist_without_the_cell_fails_with_a_message(tmp_path):
     assert "no_cell.spice: no .subckt HLRFF_X1" in output
 
 
+def test_missing_driver_netlist_fails_with_a_message(tmp_path):
+    status, output = study("--netlist", SCHEMATIC, "--driver", tmp_path / "absent.spice", out=tmp_path / "out")
+    assert status == 2
+    assert "FAIL HLRFF_X1" in output and "absent.spice: driver netlist missing" in output
+
+
+def test_driver_netlist_without_inv_x1_fails_with_a_message(tmp_path):
+    status, output = study("--netlist", SCHEMATIC, "--driver", SCHEMATIC, out=tmp_path / "out")
+    assert status == 2
+    assert "HLRFF_X1.cdl: no .subckt INV_X1" in output
+
+
+def test_deck_drives_d_and_clk_through_inv_x1(tmp_path):
+    bench = hold.open_bench("HLRFF_X1", SCHEMATIC, tmp_path, DRIVER_SCHEMATIC)
+    for phase in hold.PHASES:
+        lines = hold.deck(bench, hold.Case(SS, phase, 1), tmp_path / "wave.txt")
+        sources = [line.split()[:3] for line in lines if line[:1].upper() == "V"]
+        assert ["Vclk_in", "clk_in", "0"] in sources and ["Vd_in", "d_in", "0"] in sources
+        assert not any(node in ("clk", "d") for _, node, _ in sources)
+        assert "Xclk    clk_in clk vdd vss INV_X1" in lines and "Xd      d_in   d   vdd vss INV_X1" in lines
+        assert f".include {DRIVER_SCHEMATIC}" in lines
+
+        # stored 1: the pins start at D high and CLK low, so the inputs start low and high
+        data = next(line for line in lines if line.startswith("Vd_in"))
+        clock = next(line for line in lines if line.startswith("Vclk_in"))
+        assert data.split("PWL(")[1].split()[1] == "0" and clock.split("PWL(")[1].split()[1] == f"{SS.vdd:g}"
+
+
 def test_garbled_waveform_fails_with_a_message():
     vectors = ["vq", "xdut.n1", "xdut.n2", "xdut.n3", "xdut.n4"]
     with pytest.raises(hold.HoldError, match="garbled row '2.0000000e-11"):
@@ -128,7 +157,7 @@ def test_garbled_waveform_fails_with_a_message():
 
 def test_garbled_ngspice_output_fails_the_study(tmp_path):
     env = fake_ngspice(tmp_path, "garbled")
-    status, output = study("--netlist", SCHEMATIC, out=tmp_path / "out", env=env)
+    status, output = study("--netlist", SCHEMATIC, "--driver", DRIVER_SCHEMATIC, out=tmp_path / "out", env=env)
     assert status != 0
     assert "garbled row" in output
     assert not (tmp_path / "out" / "HLRFF_X1.csv").exists()
@@ -136,7 +165,7 @@ def test_garbled_ngspice_output_fails_the_study(tmp_path):
 
 def test_failed_ngspice_run_fails_the_study(tmp_path):
     env = fake_ngspice(tmp_path, "error")
-    status, output = study("--netlist", SCHEMATIC, out=tmp_path / "out", env=env)
+    status, output = study("--netlist", SCHEMATIC, "--driver", DRIVER_SCHEMATIC, out=tmp_path / "out", env=env)
     assert status != 0
     assert "ngspice failed (exit 1): Error: fake ngspice could not run the deck" in output
 
@@ -144,7 +173,7 @@ def test_failed_ngspice_run_fails_the_study(tmp_path):
 # ------------------------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------------------------
-# N1 at ff 1.32 V 125 C, clock high, stored 1, D low. N1 leaks towards D, and
+# N1 at ff 1.32 V 125 C, clock high, stored 1, D low from its INV_X1. N1 leaks towards D, and
 #   t = C (V_start - VDD/2) / I
 # C    every capacitor on n1 in the extracted netlist, and for each device on n1 an estimate from
 #      the kit's typical figures in sg13g2_moslv_parm.lib. A diffusion on n1 adds its junction at
@@ -154,7 +183,7 @@ def test_failed_ngspice_run_fails_the_study(tmp_path):
 # V    N1 SETTLE into the hold, read from the run. The fall of D couples about 0.2 V out of N1
 #      through the D to N1 wiring, so the swing is less than half the supply.
 # I    the current that sources holding N1..N4 at the middle of the swing feed into N1, from an
-#      .op with CLK high and D low.
+#      .op with CLK high and D low, each an ideal source at the rail where its driver stands.
 def leakage(bench, corner, netlist, volts, folder):
     """Current N1 leaks with N1..N4 held at volts, in A, from tests/cases/dynamic_hold/leakage.sp."""
     text = (CASES / "leakage.sp").read_text()
@@ -167,8 +196,8 @@ def leakage(bench, corner, netlist, volts, folder):
     return -float(found.group(1))
 
 
-def test_drift_of_n1_matches_the_hand_calculation(tmp_path, extracted):
-    bench = hold.open_bench("HLRFF_X1", extracted, tmp_path)
+def test_drift_of_n1_matches_the_hand_calculation(tmp_path, extracted, driver):
+    bench = hold.open_bench("HLRFF_X1", extracted, tmp_path, driver)
     case = hold.Case(FF, "clock_high", 1)
     result = hold.measure(bench, case)
     measured = result.times["n1"]

@@ -105,6 +105,18 @@ def test_half_a_keeper_tg_fails_with_a_message(tmp_path):
     assert "no keeper TG in HLRFF_X1" in output and "found X8 (sg13_lv_nmos, gate ckn)" in output
 
 
+def test_missing_driver_netlist_fails_with_a_message(tmp_path, extracted):
+    status, output = check("--netlist", extracted, "--driver", tmp_path / "absent.spice", out=tmp_path / "out")
+    assert status == 2
+    assert "keeper_drift: FAIL" in output and "absent.spice: driver netlist missing" in output
+
+
+def test_driver_netlist_without_inv_x1_fails_with_a_message(tmp_path, extracted):
+    status, output = check("--netlist", extracted, "--driver", extracted, out=tmp_path / "out")
+    assert status == 2
+    assert "no .subckt INV_X1" in output
+
+
 def test_garbled_hold_constant_fails_with_a_message(tmp_path):
     status, output = check("--bench", CASES / "hold_garbled.sp", out=tmp_path / "out")
     assert status == 2
@@ -118,8 +130,8 @@ def test_bench_hold_constant_is_read():
 # ------------------------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------------------------
-# Q at ff 1.32 V 125 C without the keeper TG, stored 0, D high, N11 and N12 forced as in the
-# bench. Q leaks towards D, and
+# Q at ff 1.32 V 125 C without the keeper TG, stored 0, D high from its INV_X1, N11 and N12
+# forced as in the bench. Q leaks towards D, and
 #   t = C (VDD/2 - V_start) / I
 # C    every capacitor on Q in the extracted netlist, and for each device on Q an estimate from
 #      the kit's typical figures in sg13g2_moslv_parm.lib. A diffusion on Q adds its junction at
@@ -128,7 +140,8 @@ def test_bench_hold_constant_is_read():
 #      is off for most of it.
 # V    Q at the start of the hold, read from the run.
 # I    the current that the cell feeds into Q held at the middle of the swing, from an .op of
-#      tests/cases/keeper/leakage.sp.
+#      tests/cases/keeper/leakage.sp. Its D is an ideal source at the rail, where the driver's
+#      output stands through the hold.
 HAND_SPAN_NS = 600                           # past the stored 0's crossing, short of the hold
 
 
@@ -152,9 +165,9 @@ def leakage(corner, netlist, volts, folder):
     return float(found.group(1))
 
 
-def test_drift_of_q_matches_the_hand_calculation(tmp_path, extracted):
+def test_drift_of_q_matches_the_hand_calculation(tmp_path, extracted, driver):
     bench, limits = drift.BENCH, drift.LIMITS
-    hold, corner, names, drifts = drift.measure(bench, extracted, limits, tmp_path / "drift", HAND_SPAN_NS)
+    hold, corner, names, drifts = drift.measure(bench, extracted, limits, tmp_path / "drift", HAND_SPAN_NS, driver)
     zero = next(d for d in drifts if d.stored == 0)
     assert zero.time_ns is not None, f"stored 0: Q never reached mid-supply in {HAND_SPAN_NS} ns"
 
