@@ -201,5 +201,5 @@ figure is the mean power over the last 100 ns of a 500 ns transient, 790 to 1604
 falls the longer the state stands, because stack nodes that the clock edges pushed past the
 rails are still settling (5.4 to 17.6 nW over the first 8 ns). With D equal to Q the operating
 point holds and HLRFF_X1 leaks 556 to 1211 pW. The flip-flop is dynamic in hold
-(docs/hardening.md section 6), so no leakage figure of a state holds for longer than that
+(*HLRFF_X1: hardening*, section 6), so no leakage figure of a state holds for longer than that
 limit.
