@@ -113,15 +113,8 @@ class Runner:
 # Search
 # ------------------------------------------------------------------------------------------------
 def bisect(upsets, qmax, halvings=HALVINGS):
-    """Bracket (lo, hi) of the least charge that upsets: lo never upset and hi did."""
-    lo, hi = 0.0, qmax
-    for _ in range(halvings):
-        middle = (lo + hi) / 2
-        if upsets(middle):
-            hi = middle
-        else:
-            lo = middle
-    return lo, hi
+    """The strike harness's bisection: lo never upset and hi did."""
+    return drift.seu.bisect(upsets, qmax, halvings)
 
 
 def search(run, stored, qmax, at_qmax, vdd):

@@ -777,7 +777,7 @@ def unstruck(bench, struck):
             reason = "gates only: no source or drain collects charge"
         else:
             continue
-        rows.append(Row("not_struck", Mode("-", 0, "-"), (net,), 0.0, False, note=reason))
+        rows.append(Row("not_struck", None, (net,), 0.0, False, note=reason))
     return rows
 
 
@@ -785,7 +785,7 @@ def unstruck(bench, struck):
 # Reports
 # ------------------------------------------------------------------------------------------------
 def critical_text(row, qmax):
-    if row.kind in ("not_struck", "window"):
+    if row.kind == "window":
         return ""
     if row.critical is None:
         return f"> {qmax:g}" if not row.upset else "?"
@@ -799,6 +799,9 @@ def write_csv(path, rows, qmax):
         writer.writerow(["kind", "hold", "stored", "d", "nets", "senses", "strike_ns", "charge_fc", "upset",
                          "critical_fc", "glitch_ps", "peak_v", "spacing_n_um", "spacing_p_um", "note"])
         for row in rows:
+            if row.kind == "not_struck":
+                writer.writerow([row.kind, "", "", "", row.nets[0]] + [""] * 9 + [row.note])
+                continue
             writer.writerow([row.kind, row.mode.hold, row.mode.stored, row.mode.d, "/".join(row.nets),
                              "/".join(row.senses), f"{row.strike_ns:g}", f"{row.charge_fc:g}", int(row.upset),
                              critical_text(row, qmax), f"{row.glitch_ps:.0f}",

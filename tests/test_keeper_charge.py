@@ -197,6 +197,6 @@ def test_missing_limits_fails_with_a_message(tmp_path):
 
 
 def test_log_without_a_measure_fails_with_a_message():
-    log = (CASES / "no_back.log").read_text()
+    log = (CASES / "no_back.txt").read_text()
     with pytest.raises(charge.DriftError, match="no q0_back_max line"):
-        charge.read_measures(log, CASES / "no_back.log")
+        charge.read_measures(log, CASES / "no_back.txt")
