@@ -130,8 +130,12 @@ back on D, not part of the project, still upset N8, N10 with Q stored 0 and held
 stored 1, so D's driver decides some of these pairs and not all.
 
 The fault n7_n8_tied ties N8 to N7 in the schematic, the sticks and the .seu file, so that the
-pairs that named both strike one net. signoff cannot count it as a catch while the row fails on
-the clean cell, and this harness has not been run on the tied cell.
+pairs that named both strike one net. On the tied cell at typ, `ebret seu HLRFF_X1 --corner typ
+--pairs paper --no-singles` run on its own extraction with the tied .seu file and spacing file
+gives 7 failing pairs, as many as the clean cell. N7 with N9, N10 and N12, and N12 with Q, fail
+only there, while N4 and N6 with M hold there. signoff's own run of the fault in `make check`
+gives 7, 11 and 9 failing pairs at typ, slow and fast on the tied cell, against 7, 8 and 12 on
+the clean cell, and cannot count the tie as a catch while the row fails on the clean cell.
 
 `make seu-all` strikes every pair of the .seu file's 16 nodes in both holds. It was not run
 with this harness.
@@ -154,7 +158,10 @@ q_held is 1 when Q stays within 10% of its rail from the forcing to the disturba
 back_ns after it to the end, for both stored values, with N11 and N12 still forced. The row
 hiz_hold holds at typ, slow and fast, each at -40, 25 and 125 C (`signoff sim signoff/ebret.toml
 hiz_hold --corner CORNER`). The deepest swing is at slow, 125 C, where a stored 1 dips to
-0.764 V and a stored 0 rises to 0.223 V under the disturbance.
+0.764 V and a stored 0 rises to 0.223 V under the disturbance. At typ, -40 C and at slow, -40 C
+and 25 C the operating point at t = 0 needs ngspice's transient fallback, and signoff notes that
+a node may be unsettled there. The slave's N7..N10 are driven only through off TGs at t = 0, but
+CLK loads both latches by 2 ns, and every measure starts at 4.5 ns.
 
 Without its TG the keeper cannot hold Q. `make check` runs scripts/keeper_drift.py, which cuts
 the keeper's TG out of a copy of the extracted netlist and runs the bench's netlist at ff,
@@ -261,20 +268,23 @@ The kit cell keeps D on gates, which is why its D is never struck.
 
 `make check` prints the run count and ngspice core-minutes of every strike stage at every
 corner after signoff. The table below gives them from `.ci/run` on a fresh clone of commit
-85c21aa. A run is one transient of the flip-flop. The run counts are the same in every run, and
-the core-minutes vary by about a fifth with the machine's load.
+cce3e6a, with CI=true and an empty HOME on this machine's 8 cores. A run is one transient of
+the flip-flop at the harness's 10 ps step. The run counts are the same in every run, and the
+core-minutes vary with the machine's load.
 
 | bench, corner | Qmax screen | bisection | M window | runs | core-minutes |
 |---|---|---|---|---|---|
-| seu_singles, typ | 280 | 72 | 62 | 414 | 3.38 |
-| seu_singles, slow | 280 | 184 | 62 | 526 | 4.55 |
-| seu_singles, fast | 280 | 72 | 62 | 414 | 3.38 |
-| seu_pairs, typ | 88 | 32 | | 120 | 1.11 |
-| seu_pairs, slow | 88 | 88 | | 176 | 1.61 |
-| seu_pairs, fast | 88 | 64 | | 152 | 1.34 |
+| seu_singles, typ | 440 | 136 | 144 | 720 | 14.27 |
+| seu_singles, slow | 440 | 224 | 156 | 820 | 15.52 |
+| seu_singles, fast | 440 | 120 | 140 | 700 | 12.82 |
+| seu_pairs, typ | 340 | 88 | | 428 | 8.40 |
+| seu_pairs, slow | 340 | 136 | | 476 | 9.02 |
+| seu_pairs, fast | 340 | 160 | | 500 | 9.40 |
 
-That is 1,802 strike runs and 15.4 core-minutes, against the plan's estimate of about 1,700 runs.
-The fault n7_n8_tied runs seu_pairs again on the clean and the tied cell. The hiz_hold bench
-adds nine runs, the keeper drift check one and the dynamic-hold study eight. The whole of
-`make check` took 50.2 core-minutes and 13.9 minutes on this machine's 8 cores, of which
-signoff took 42.1 core-minutes.
+That is 3,644 strike runs and 69.4 core-minutes, against 1,802 runs and 15.4 core-minutes before
+D was struck, each net was struck in each sense of its diffusions and the step was cut from 50 ps.
+The fault n7_n8_tied reruns seu_pairs on the tied cell at every corner, another 1,612 runs and
+31.9 core-minutes in the same CI run, where it gave 7, 11 and 9 failing pairs at typ, slow and
+fast. These are not in the table, which holds the clean cell's benches only. The whole of
+`make check` took 166.8 core-minutes and 30.0 minutes, of which signoff took 120.2 core-minutes
+and 16.1 minutes. On 2 cores that is about 83 minutes of work, within the plan's 120.
