@@ -38,10 +38,13 @@ The table below gives the strike time and the times at which Q is judged in each
 
 The sense of a strike follows the diffusion. An n+ diffusion collects electrons and pulls its
 net down, a p+ diffusion collects holes and pulls its net up, and a net with both is struck
-both ways. A strike that pushes a net past the rail it sits on is therefore tried too, and
-that is the strike that opens an off TG from its source side. ngspice's largest step is 10 ps.
-Halving it moved M's critical charge by less than the bisection's resolution in the test that
-checks this (tests/test_seu.py), where a 20 ps step had moved it by 10 fC.
+both ways. A strike that pushes a net past the rail it sits on is therefore tried too. Any
+strike that drives a net a diode drop past a rail can open an off TG from its source side.
+
+ngspice's largest step is 10 ps. Halving it moved M's critical charge by less than the
+bisection's resolution in the test that checks this (tests/test_seu.py). A scratch study of
+three strikes, not part of the project, found the harness's former 50 ps step 6.6 to 15.4 fC off
+the 2.5 ps figure, and 10 ps within 0.8 fC of it.
 
 An upset is Q on the wrong side of mid-supply at a judging time. A glitch that recovers is
 written to the CSV with its width and the struck net's peak voltage. The critical charge is the
