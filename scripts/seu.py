@@ -1002,6 +1002,8 @@ def seu(args):
         if not senses(netlist, net):
             raise SeuError(f"{cell}: pair net {net} touches no source or drain of the cell")
     window_net = resolve(netlist, args.window, cell) if args.window else None
+    if window_net and not senses(netlist, window_net):
+        raise SeuError(f"{cell}: window net {window_net} touches no source or drain of the cell")
     spacing = {}
     if chosen:
         path = Path(args.spacing or f"build/spacing/{cell}.csv")

@@ -281,6 +281,9 @@ def test_a_net_with_no_source_or_drain_cannot_be_named(tmp_path, driver):
     status, out = harness("FF_T", "--corner", "typ", "--netlist", CASES / "FF_T.spice", "--seu", CASES / "FF_T.seu",
                           "--pairs", "none", "--nodes", "CLK", out=tmp_path, driver=driver)
     assert status == 2 and "touches no source or drain" in out, out
+    status, out = harness("FF_T", "--corner", "typ", "--netlist", CASES / "FF_T.spice", "--seu", CASES / "FF_T.seu",
+                          "--pairs", "none", "--no-singles", "--window", "CLK", out=tmp_path, driver=driver)
+    assert status == 2 and "window net CLK touches no source or drain" in out, out
 
 
 # ------------------------------------------------------------------------------------------------
