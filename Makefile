@@ -61,7 +61,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR_INPUTS := $(CHARACTERISED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.cdl) \
                $(CELLS:%=cells/%.v) tech/char.toml scripts/char.py scripts/seu.py signoff/ebret.limits.toml $(EBRET)
 
-.PHONY: all check test views liberty compare spacing seu-all seu-kit clean
+.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -156,8 +156,16 @@ seu-kit: $(EBRET) build/extracted/sg13g2_dfrbpq_1.spice build/extracted/INV_X1.s
 	$(STAGE) seu-kit $(EBRET) seu sg13g2_dfrbpq_1 --corner typ --no-seu --clock clkneg --clock clkpos \
 	  --tie RESET_B=1 --pairs none --jobs $(JOBS)
 
+# every fault patch must still apply to the sources, since a stale patch plants nothing
+FAULT_PATCHES ?= $(wildcard tests/faults/*.patch)
+fault-patches:
+	@for p in $(FAULT_PATCHES); do \
+	  patch -p1 --dry-run --batch --fuzz=0 -s < $$p > /dev/null || { echo "fault patch $$p does not apply to the sources"; exit 1; }; \
+	  echo "fault patch $$p applies"; \
+	done
+
 # the script tests build and extract cells of their own from the built GDS
-test: $(EBRET) $(GDS)
+test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
 

@@ -1,27 +1,35 @@
-HLRFF_X1 hiz_hold: the keeper alone holds Q in slave hold, both stored values
+HLRFF_X1 hiz_hold: the keeper alone holds QS in slave hold, both stored values
 * ------------------------------------------------------------------------------------------------
 * hiz_hold.sp: slave hold with CE6 off, keeper only
 * ------------------------------------------------------------------------------------------------
 
-* The hold is at least three times the time that a keeperless Q storing 0 takes to drift past
-* mid-supply at ff, 1.32 V and 125 C. Storing 1, such a Q settles above mid-supply.
-* scripts/keeper_drift.py measures both drifts and reads this line.
-.param hold_ns     = 1200
+* The hold is at least three times the time that a keeperless QS storing 0 takes to drift past
+* mid-supply at ff, 1.32 V and 125 C, 649.3 ns. Storing 1, such a QS settles above mid-supply
+* and leaves the 10% band after 119.6 ns. scripts/keeper_drift.py measures both drifts and reads
+* this line. Both figures are from make build/keeper_drift/report.txt on the current extraction.
+.param hold_ns     = 2000
 
-* Q must be back within 10% of its rail this long after the disturbance, two and a half times
-* the slowest return found (0.80 ns at slow, 125 C, stored 1).
+* QS and the port Q must be back within 10% of their rail this long after the disturbance, two
+* and a half times the slowest return found, 0.796 ns of QS at slow, 125 C, stored 1, by
+* scripts/keeper_charge.py --sweep on the study's variant b2. The port Q never left its band at
+* any of the nine points there. The sweep was not run again on the committed cell, whose nine
+* points signoff's hiz_hold row judges against this constant in make check.
 .param back_ns     = 2
 
-* The disturbance is one half of 12.79 fC. The keeper loop's least critical charge on Q with N11
-* and N12 forced lies between 12.74 and 12.79 fC, at slow and 125 C with a stored 1. It is the
-* least over typ, slow and fast at -40, 25 and 125 C and both stored values, each found with the
-* functions of scripts/keeper_charge.py on this deck with the hold cut to 20 ns, by one run at
-* seu_qmax_fc and 12 halvings from there to 0. make check runs that script at slow and 125 C.
-.param q_hit_fc    = 6.4
+* The disturbance is one half of 14.75 fC. The keeper loop's least critical charge on QS with N11
+* and N12 forced lies between 14.70 and 14.75 fC at slow and 125 C with a stored 1, from make
+* build/keeper_charge/report.txt on the committed cell, by one run at seu_qmax_fc and 12 halvings
+* from there to 0 on this deck with the hold cut to 20 ns.
+* scripts/keeper_charge.py --sweep, which finds the least over typ, slow and fast at -40, 25 and
+* 125 C and both stored values, last ran on the study's variant b2 and found it at slow, 125 C
+* with a stored 1. It was not run again on the committed cell.
+.param q_hit_fc    = 7.37
 
-* Timeline, in ns. Through the drivers CKN and CKP are within 2% of their rails by 2.6 ns, and
-* D and M by 3.9 ns, at the latest of the nine points (slow, 125 C). So D flips after the clock
-* has settled, and the forcing comes after D and M have.
+* Timeline, in ns. Through the drivers CKN and CKP were within 2% of their rails by 2.585 ns,
+* and D and M by 3.563 ns, at the latest of the nine points (slow, 125 C), in the same sweep on
+* variant b2. So D flips after the clock has settled, and the forcing comes after D and M have.
+* D's flip couples more than 2% onto CKN for a while, so the sweep judges the clocks up to the
+* flip.
 .param clk_rise_ns = 1
 .param clk_fall_ns = 2
 .param d_flip_ns   = 3
@@ -47,8 +55,8 @@ Vss  vss 0 0
 * TG leaks against the keeper.
 Vclk_in clk_in 0 PWL(0 {vdd} {clk_rise_ns * 1n} {vdd} {(clk_rise_ns + edge_ns) * 1n} 0
 + {clk_fall_ns * 1n} 0 {(clk_fall_ns + edge_ns) * 1n} {vdd})
-Vd1_in  d1_in  0 PWL(0 0 {d_flip_ns * 1n} 0 {(d_flip_ns + edge_ns) * 1n} {vdd})
-Vd0_in  d0_in  0 PWL(0 {vdd} {d_flip_ns * 1n} {vdd} {(d_flip_ns + edge_ns) * 1n} 0)
+Vd1_in  d1_in  0 PWL(0 {vdd} {d_flip_ns * 1n} {vdd} {(d_flip_ns + edge_ns) * 1n} 0)
+Vd0_in  d0_in  0 PWL(0 0 {d_flip_ns * 1n} 0 {(d_flip_ns + edge_ns) * 1n} {vdd})
 
 * drivers, one for each pin of each flip-flop
 Xclk_one  clk_in clk1 vdd vss INV_X1
@@ -56,14 +64,16 @@ Xd_one    d1_in  d1   vdd vss INV_X1
 Xclk_zero clk_in clk0 vdd vss INV_X1
 Xd_zero   d0_in  d0   vdd vss INV_X1
 
-* Flip-flops under test. Q carries no load, so that its own capacitance alone stands against
-* leakage and the disturbance.
+* Flip-flops under test. The latches store the complement of D, so Xone, which takes D low,
+* holds QS at 1 and its port Q at 0, and Xzero the other way. The port Q carries no load, which QS
+* behind the output stage would not feel anyway.
 Xone  clk1 d1 q1 vdd vss HLRFF_X1
 Xzero clk0 d0 q0 vdd vss HLRFF_X1
 
 * Forcing. Each source starts at its net's held value and is switched onto it at force_ns. N11
-* keeps its value and N12 moves to the other rail, because N11 couples 2 fF onto Q and N12 hardly
-* any. Both stay forced to the end of the run, so that every check comes before their release.
+* keeps its value and N12 moves to the other rail, because in the extraction N11 couples more
+* onto QS than N12 does. Both stay forced to the end of the run, so that every check comes before
+* their release.
 .model force sw vt=0.5 vh=0.1 ron=1 roff=1e12
 Vforce   force   0 PWL(0 0 {force_ns * 1n} 0 {(force_ns + 0.01) * 1n} 1)
 Vn11one  f11one  0 0
@@ -75,11 +85,12 @@ S12one   xone.n12  f12one  force 0 force
 S11zero  xzero.n11 f11zero force 0 force
 S12zero  xzero.n12 f12zero force 0 force
 
-* disturbance, I(t) = I0 (exp(-t/tf) - exp(-t/tr)) and I0 = Q / (tf - tr)
-* CE6 drives the port Q, whose nodes are q1 and q0. ngspice silently makes a new node of xone.q.
+* Disturbance, I(t) = I0 (exp(-t/tf) - exp(-t/tr)) and I0 = Q / (tf - tr), on each storage net
+* QS. ngspice silently makes a new node of a name the cell lacks, so each name here is a net of
+* the extracted netlist.
 .param i0 = {q_hit_fc * 1e-15 / ((seu_tf_ps - seu_tr_ps) * 1e-12)}
-Ione  q1 0 EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})
-Izero 0 q0 EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})
+Ione  xone.qs 0 EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})
+Izero 0 xzero.qs EXP(0 {i0} {hit_ns * 1n} {seu_tr_ps * 1p} {hit_ns * 1n} {seu_tf_ps * 1p})
 
 * Step control. The edges of this source, every 10 ps for 2 ns from the disturbance, are
 * breakpoints that keep ngspice's step short through the pulse. At a 0.1 ns step alone the swing
@@ -93,20 +104,27 @@ run
 let top = v(vdd)[0]
 
 * held from forcing to the disturbance
-meas tran q1_hold_min min v(q1) from=$&forced to=$&hit
-meas tran q0_hold_max max v(q0) from=$&forced to=$&hit
+meas tran qs1_hold_min min v(xone.qs) from=$&forced to=$&hit
+meas tran qs0_hold_max max v(xzero.qs) from=$&forced to=$&hit
+meas tran q1_hold_max max v(q1) from=$&forced to=$&hit
+meas tran q0_hold_min min v(q0) from=$&forced to=$&hit
 
 * swing under the disturbance
-meas tran q1_dip min v(q1) from=$&hit to=$&back
-meas tran q0_peak max v(q0) from=$&hit to=$&back
+meas tran qs1_dip min v(xone.qs) from=$&hit to=$&back
+meas tran qs0_peak max v(xzero.qs) from=$&hit to=$&back
 
 * back after the disturbance
-meas tran q1_back_min min v(q1) from=$&back to=$&stop
-meas tran q0_back_max max v(q0) from=$&back to=$&stop
+meas tran qs1_back_min min v(xone.qs) from=$&back to=$&stop
+meas tran qs0_back_max max v(xzero.qs) from=$&back to=$&stop
+meas tran q1_back_max max v(q1) from=$&back to=$&stop
+meas tran q0_back_min min v(q0) from=$&back to=$&stop
 
-* A 1 stays above 90% of the supply and a 0 below 10%. A swing past its own rail counts as held.
-let q_held = (q1_hold_min gt 0.9 * top) and (q0_hold_max lt 0.1 * top) and (q1_back_min gt 0.9 * top) and (q0_back_max lt 0.1 * top)
+* A 1 stays above 90% of the supply and a 0 below 10%, on QS and on the port Q, its complement.
+* A swing past its own rail counts as held.
+let qs_held = (qs1_hold_min gt 0.9 * top) and (qs0_hold_max lt 0.1 * top) and (qs1_back_min gt 0.9 * top) and (qs0_back_max lt 0.1 * top)
+let port_held = (q1_hold_max lt 0.1 * top) and (q0_hold_min gt 0.9 * top) and (q1_back_max lt 0.1 * top) and (q0_back_min gt 0.9 * top)
+let q_held = qs_held and port_held
 print q_held
-print q1_hold_min q0_hold_max q1_dip q0_peak q1_back_min q0_back_max
+print qs1_hold_min qs0_hold_max q1_hold_max q0_hold_min qs1_dip qs0_peak qs1_back_min qs0_back_max q1_back_max q0_back_min
 .endc
 .end

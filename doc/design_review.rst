@@ -80,8 +80,16 @@ F14.
      - Resolve every node name against the extracted netlist first. At Qmax a struck net must
        move by half the supply, or the run fails. A misspelt node must fail a test.
      - tests/test_seu.py: a misspelt node and a misspelt pair stop with "is not a net of" and
-       make no run folder, and ``test_strike_that_moves_its_net_under_half_the_supply_fails``
-       at 0.601 V and 0.599 V. Nets that touch no transistor are never struck
+       make no run folder. Revision B changed the move the check asks for. Its DC inverter,
+       sized to hold its net, moves 0.44 V at Qmax, so half the supply would stop every run on
+       a hardened net. A struck net must now move a tenth of the supply in its strike's own
+       sense (``LANDING`` in scripts/seu.py), which a strike into an ideal source or onto no net
+       of the cell does not give, and a move against the strike's sense no longer counts.
+       ``test_strike_that_moves_its_net_under_the_landing_floor_fails`` at 0.121 V and 0.119 V
+       in each sense, ``test_a_move_against_the_strike_does_not_count_as_landing`` and
+       ``test_the_second_net_of_a_pair_is_judged_on_its_own_sense``. A sense swapped in the
+       check itself stopped the first revision-B run on an n+ stack node sitting at 0 V, and
+       every strike run of the test cells exercises the check in simulation. Nets that touch no transistor are never struck
        (``test_nets_with_only_capacitors_are_not_struck``), and a net named for a strike that
        touches no source or drain stops the command
        (``test_a_net_with_no_source_or_drain_cannot_be_named``).
@@ -96,7 +104,7 @@ F14.
      - Signoff bench seu_singles strikes every net with a source or drain but the supplies, D
        and the clock nets included, in slave and master hold, both stored values, D equal and
        opposite, at every corner. The clock nets' least critical charges are in *HLRFF_X1:
-       hardening*, section 3 (stretch row clock_nodes_qcrit). Retention is not built:
+       hardening*, section 4 (stretch row clock_nodes_qcrit). Retention is not built:
        ``plan:cell:HLRFF_RET_X1``.
    * - F7
      - Verilog written before the Liberty it takes delays from. A stale committed Liberty would
@@ -152,15 +160,17 @@ F14.
        weakness. HLRFF_RET_X1 restores N7..N10 statically while RET is high.
      - scripts/dynamic_hold.py in make check, at ff, 1.32 V, 125 C and ss, 1.08 V, 125 C, both
        stored values, D opposite, with D and CLK from INV_X1: the limit at ff is published as a
-       known weakness (*HLRFF_X1: hardening*, section 6). ``plan:cell:HLRFF_RET_X1`` is not built.
+       known weakness (*HLRFF_X1: hardening*, section 7). ``plan:cell:HLRFF_RET_X1`` is not built.
    * - F13
      - hiz_hold too short to catch the keeper fault. Without the keeper TG a stored 0 on Q
        crosses mid-rail after about 11 us at slow, so a bench of a few ns passes with the fault.
      - major
      - hiz_hold holds at the leakiest corner for a stated time long enough to see a floating Q,
        with a stated disturbance that the keeper must restore.
-     - hiz_hold holds for hold_ns = 1200 ns, and scripts/keeper_drift.py in make check fails
-       when three times the keeperless drift exceeds it (*HLRFF_X1: hardening*, section 5).
+     - hiz_hold holds for hold_ns = 2000 ns, and scripts/keeper_drift.py in make check fails
+       when three times the keeperless drift exceeds it (*HLRFF_X1: hardening*, section 6).
+       Revision B's keeperless QS drifts in 649.3 ns, and the run that found it failed against
+       the former 1900 ns before the constant moved.
        Signoff's fault keeper_tg_removed is caught by spec row hiz_hold in make check.
    * - F14
      - Ring labels and merged rings break the kit's LVS of a row. Two abutted cells merge their
@@ -277,12 +287,13 @@ the keeper drift check answer R3 to R5, as the table below gives.
        stated fraction of it, and judge Q within 10% of its rail and back within a stated time,
        both before release.
      - The disturbance q_hit_fc is half the keeper loop's least critical charge on the bench's own
-       deck (slow, 125 C, Q stored 1, *HLRFF_X1: hardening*, section 5). scripts/keeper_charge.py
+       deck (slow, 125 C, QS stored 1, 7.37 fC of 14.75 fC on revision B, *HLRFF_X1: hardening*,
+       section 6). scripts/keeper_charge.py
        in make check measures that charge again with D and CLK from INV_X1 and fails when
        q_hit_fc is not half of it within 10%. tests/test_keeper_charge.py: q_hit_fc at and just
        past both ends of the band, the least of two unequal charges in both orders, and a bench
-       without its constants or with a garbled one. q_held judges Q before N11 and N12 are
-       released, with back_ns = 2 ns.
+       without its constants or with a garbled one. q_held judges QS, and the port Q as its
+       complement, before N11 and N12 are released, with back_ns = 2 ns.
    * - R5
      - The SEU runs break the 2-core budget, and the tie fault doubles them: about 15,900 runs,
        185 of the 240 core-minutes that 2 cores give CI.
@@ -291,15 +302,15 @@ the keeper drift check answer R3 to R5, as the table below gives.
        first and bisection only where a net upsets.
      - Signoff benches seu_singles and seu_pairs, Qmax first and bisection only where a net
        upsets. make check prints each stage's runs and core-minutes per corner after signoff
-       (*HLRFF_X1: hardening*, section 8).
+       (*HLRFF_X1: hardening*, section 9).
 
 
 4. Review of the revision-B and block issues (turn 3)
 =====================================================
 
 A probe of the measured state and one reviewer's reading of the strike-bench, revision-B and
-block issues gave T1, M and R6 to R14. The rows below are those of the strike-bench issue. R7,
-R8 and R12 belong to the revision-B and block issues and are added with them.
+block issues gave T1, M and R6 to R14. The rows below are those of the strike-bench issue and of
+revision B (R7). R8 and R12 belong to the block issue and are added with it.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +344,7 @@ R8 and R12 belong to the revision-B and block issues and are added with them.
      - snu_nodes leaves M out, and the stretch row m_hold_qcrit measures it.
      - The .seu file's ``weak M`` line. single_nodes_failed leaves out the clock nets and M,
        and seu_singles prints m_hold_qcrit_min_fc, M's least critical charge in slave hold
-       (*HLRFF_X1: hardening*, sections 3 and 6). signoff prints the stretch row in make check.
+       (*HLRFF_X1: hardening*, sections 4 and 7). signoff prints the stretch row in make check.
    * - R6
      - D is never struck, and it is the weakest net. Struck with its driver in master hold, D
        goes past its rail and every off master TG conducts into N1..N4 and M together.
@@ -341,9 +352,23 @@ R8 and R12 belong to the revision-B and block issues and are added with them.
      - Strike every net that touches a source or drain of the cell, D included, with its driver.
      - The harness strikes every net with a source or drain but the supplies, D among them, in
        every mode (seu_singles at every corner in make check), and prints d_qcrit_min_fc. D
-       upsets at every corner (*HLRFF_X1: hardening*, section 3, and the pending row
-       ebret:spec:snu_nodes). ``test_n_plus_pulls_down_and_p_plus_pulls_up_in_simulation``
+       upset at every corner in revision A. In revision B D reaches gates only and is listed as
+       not struck, and snu_nodes holds at every corner (*HLRFF_X1: hardening*, sections 3 and
+       4). ``test_n_plus_pulls_down_and_p_plus_pulls_up_in_simulation``
        lists every net not struck with its reason.
+   * - R7
+     - Two fault patches stop applying after revision B. keeper_tg_removed and
+       spacing_violation delete the ring taps with revision A's A and P, and a resized cell
+       changes them, so a fault that cannot be planted catches nothing.
+     - major
+     - Rebuild the three patches from the revised sources, and let ``make test`` apply each with
+       --dry-run.
+     - ``make fault-patches``, the first step of ``make test``, runs ``patch -p1 --dry-run
+       --fuzz=0`` with every patch in tests/faults and fails on the first that does not apply.
+       tests/test_fault_patches.py runs it on the three patches, on revision A's
+       keeper_tg_removed patch (tests/cases/faults, which must fail), on a missing patch and on
+       a stale patch after a good one. The three patches were rebuilt from revision B's
+       sources, and signoff plants each in ``make check``.
    * - R9
      - With an output inverter the pairs naming Q would strike a driven net and let
        dnu_paper_pairs pass untested.
@@ -354,8 +379,11 @@ R8 and R12 belong to the revision-B and block issues and are added with them.
        the C-element on N11 and N12 drives in cells/HLRFF_X1.cdl, and
        ``test_a_seu_q_that_ce6_does_not_drive_is_found`` tells the two apart on
        tests/cases/seu/CE6_T.cdl, whose port Q is an inverter after CE6. Every net with a source
-       or drain is struck, so an output port is struck on its own. Today CE6 drives the port,
-       and the hold benches name its top-level node.
+       or drain is struck, so an output port is struck on its own. In revision B CE6 drives QS
+       (``q QS``) and the port Q is QX's inverter. benches/keeper.sp and benches/hiz_hold.sp
+       strike and force xone.qs and xzero.qs and judge the port as QS's complement, and
+       scripts/keeper_drift.py fails on a deck name the extracted netlist lacks, since ngspice
+       would make a floating node of it.
    * - R10
      - m_latch_window stops short of the slave's closing. The sweep's last strike was 50 ps
        before CLK falls, while the slave closes after two inverters switch, so a window that
@@ -390,8 +418,9 @@ R8 and R12 belong to the revision-B and block issues and are added with them.
      - State the harness's step and show that halving it moves a bisected charge by less than
        the bisection's resolution.
      - ``MAX_STEP`` in scripts/seu.py, 10 ps, in the README and the hardening datasheet.
-       ``test_halving_the_step_moves_a_critical_charge_less_than_the_resolution`` bisects M on
-       the extracted HLRFF_X1 in 12 steps at 10 ps and 5 ps.
+       ``test_halving_the_step_moves_a_critical_charge_less_than_the_resolution`` bisects CKP
+       on the extracted HLRFF_X1 in 12 steps at 10 ps and 5 ps. It bisected M until revision B,
+       whose M holds Qmax at typ.
 
 
 5. Cases from a review draw

@@ -405,7 +405,9 @@ def judge(case, wave, source):
         if node == "time":
             continue
         result.start[node] = value_at(times, values, start)
-        found = crossing(times, values, case.stored, vdd, start)
+        # an inner node holds D or its complement, as it started; Q holds the stored value
+        held = case.stored if node == "q" else int(result.start[node] > vdd / 2)
+        found = crossing(times, values, held, vdd, start)
         if found is None:
             result.times[node] = Longer(limit)
             result.steps[node] = None

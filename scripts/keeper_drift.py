@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# keeper_drift.py: keeperless Q drift against the hiz_hold bench's hold
+# keeper_drift.py: keeperless QS drift against the hiz_hold bench's hold
 # ------------------------------------------------------------------------------------------------
 
 import argparse
@@ -28,12 +28,13 @@ BENCH         = REPO / "benches" / "hiz_hold.sp"
 LIMITS        = REPO / "signoff" / "ebret.limits.toml"
 OUT           = REPO / "build" / "keeper_drift"
 CORNER        = "fast"       # its process, supply and parameters
-ROW           = "hiz_hold"   # its hottest temperature
+ROW           = "hiz_hold"   # its temperatures, by default the hottest
 HOLD_PARAM    = "hold_ns"
 STEP_NS       = 0.1          # largest ngspice step, as in the bench
 NGSPICE_GUARD = 900          # seconds, only to turn a hung ngspice into a failure
-FLIP_FLOPS    = {1: "q1", 0: "q0"}
-TG_CHANNEL    = {"q", "qk"}
+STORAGE       = "qs"         # the storage net that CE6 drives, as extracted
+FLIP_FLOPS    = {1: f"xone.{STORAGE}", 0: f"xzero.{STORAGE}"}
+TG_CHANNEL    = {STORAGE, "qk"}
 TG_GATES      = {"nmos": "ckn", "pmos": "ckp"}
 
 
@@ -52,11 +53,11 @@ class Corner:
 @dataclass
 class Drift:
     stored: int
-    time_ns: float | None    # None when Q never reached mid-supply
+    time_ns: float | None    # None when QS never reached mid-supply
     span_ns: float           # simulated time from the start of the hold
-    start_v: float           # Q at the start of the hold
-    end_v: float             # Q at the end of the span
-    band_ns: float | None = None   # Q's first step out of the bench's 10% band, or None
+    start_v: float           # QS at the start of the hold
+    end_v: float             # QS at the end of the span
+    band_ns: float | None = None   # QS's first step out of the bench's 10% band, or None
 
 
 # ------------------------------------------------------------------------------------------------
@@ -89,26 +90,48 @@ def read_hold(bench):
     return read_param(bench, HOLD_PARAM, "ns")
 
 
-def read_corner(limits, name=CORNER):
-    """A corner of the limits file at the hiz_hold row's hottest temperature."""
+def read_limits(limits):
+    """The corners of the limits file by name, and the temperatures of the hiz_hold row."""
     if not limits.is_file():
         raise DriftError(f"{limits}: limits file missing")
-    data = tomllib.loads(limits.read_text())
-    corner = next((c for c in data.get("corner", []) if c.get("name") == name), None)
+    try:
+        data = tomllib.loads(limits.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DriftError(f"{limits}: {error}")
+    corners = {c.get("name"): c for c in data.get("corner", [])}
     row = next((r for r in data.get("spec", []) if r.get("name") == ROW), None)
-    if corner is None or row is None:
-        raise DriftError(f"{limits}: no corner {name} or no spec row {ROW}")
+    if row is None:
+        raise DriftError(f"{limits}: no spec row {ROW}")
     temps = row.get("at", {}).get("temp")
     if not temps:
         raise DriftError(f"{limits}: spec row {ROW} names no temperatures")
+    return corners, [float(temp) for temp in temps]
+
+
+def read_corner(limits, name=CORNER, temp=None):
+    """A corner of the limits file at a temperature of the hiz_hold row, by default its hottest."""
+    corners, temps = read_limits(limits)
+    corner = corners.get(name)
+    if corner is None:
+        raise DriftError(f"{limits}: no corner {name}")
+    if temp is None:
+        temp = max(temps)
+    elif float(temp) not in temps:
+        raise DriftError(f"{limits}: spec row {ROW} is not run at {temp:g} C")
     try:
-        return Corner(corner["process"], float(corner["vdd"]), float(max(temps)), dict(corner.get("params", {})))
+        return Corner(corner["process"], float(corner["vdd"]), float(temp), dict(corner.get("params", {})))
     except (KeyError, ValueError) as error:
         raise DriftError(f"{limits}: corner {name} lacks {error}")
 
 
-def check_netlist(path, cell, ports, role):
-    """A netlist that holds cell with ports in that order."""
+def read_points(limits):
+    """Every corner of the limits file at every temperature of the hiz_hold row, by name."""
+    corners, temps = read_limits(limits)
+    return {f"{name}, {temp:g} C": read_corner(limits, name, temp) for name in corners for temp in temps}
+
+
+def check_netlist(path, cell, ports, role, nets=()):
+    """A netlist that holds cell with ports in that order and every one of nets."""
     if not path.is_file():
         raise DriftError(f"{path}: {role} missing (signoff extract signoff/ebret.toml {cell} writes it)")
     try:
@@ -117,6 +140,13 @@ def check_netlist(path, cell, ports, role):
         raise DriftError(str(error))
     if [port.upper() for port in netlist.ports] != ports:
         raise DriftError(f"{path}: {cell} has ports {' '.join(netlist.ports)}, not {' '.join(ports)}")
+
+    # A deck that names an inner net the cell lacks, a port among them, gets a new, floating node
+    # from ngspice, silently.
+    inner = set(netlist.nets) - {port.lower() for port in netlist.ports}
+    missing = [net for net in nets if net.lower() not in inner]
+    if missing:
+        raise DriftError(f"{path}: {cell} has no inner net {' '.join(missing)}")
     return path
 
 
@@ -144,7 +174,7 @@ def statements(text):
 
 
 def keeper_tg(groups, path):
-    """Indices and names of the keeper TG's two devices, channel between Q and qk, gate ckn or ckp."""
+    """Indices and names of the keeper TG's two devices, channel between qs and qk, gate ckn or ckp."""
     inside, found = False, []
     for index, group in enumerate(groups):
         words = " ".join(line.lstrip("+") for line in group).split()
@@ -162,8 +192,9 @@ def keeper_tg(groups, path):
     kinds = sorted((next((k for k in TG_GATES if k in model), "?"), gate) for _, _, model, gate in found)
     if kinds != sorted(TG_GATES.items()):
         names = ", ".join(f"{name} ({model}, gate {gate})" for _, name, model, gate in found) or "none"
+        channel = " and ".join(sorted(TG_CHANNEL))
         raise DriftError(f"{path}: no keeper TG in {CELL}. Wanted one nmos gated by ckn and one pmos gated "
-                         f"by ckp between Q and qk, found {names}")
+                         f"by ckp between {channel}, found {names}")
     return [index for index, *_ in found], [name for _, name, *_ in found]
 
 
@@ -323,6 +354,7 @@ def measure(bench, netlist, limits, work, span_ns=None, driver=DRIVER):
 
     # cut netlist and run
     work.mkdir(parents=True, exist_ok=True)
+    check_netlist(netlist, CELL, CELL_PORTS, "netlist", [STORAGE])
     cut, names = cut_keeper(netlist, work)
     check_driver(driver)
     env, library = spice_environment(work)
@@ -358,8 +390,8 @@ def measure(bench, netlist, limits, work, span_ns=None, driver=DRIVER):
 def judge(drifts, hold):
     """Whether the hold is at least three times each keeperless drift, with a line for each.
 
-    A stored value whose keeperless Q never reaches mid-supply is never lost that way, and the
-    bench sees its missing keeper only as Q leaving the 10% band. For such a value the time it
+    A stored value whose keeperless QS never reaches mid-supply is never lost that way, and the
+    bench sees its missing keeper only as QS leaving the 10% band. For such a value the time it
     leaves the band stands in for the drift. At least one value must reach mid-supply.
     """
     lines, passed, longest = [], True, []
@@ -368,18 +400,18 @@ def judge(drifts, hold):
             lines.append(f"stored {drift.stored}: drift {drift.time_ns:.1f} ns")
             longest.append(drift.time_ns)
             continue
-        lines.append(f"stored {drift.stored}: Q never reached mid-supply in the {drift.span_ns:g} ns simulated "
+        lines.append(f"stored {drift.stored}: QS never reached mid-supply in the {drift.span_ns:g} ns simulated "
                      f"({drift.end_v:.3f} V at the end)")
         if drift.band_ns is None:
             passed = False
-            lines.append(f"stored {drift.stored}: Q never left the 10% band either, so the bench cannot see its "
+            lines.append(f"stored {drift.stored}: QS never left the 10% band either, so the bench cannot see its "
                          "missing keeper")
         else:
-            lines.append(f"stored {drift.stored}: Q left the 10% band at {drift.band_ns:.1f} ns")
+            lines.append(f"stored {drift.stored}: QS left the 10% band at {drift.band_ns:.1f} ns")
             longest.append(drift.band_ns)
     if all(drift.time_ns is None for drift in drifts):
         passed = False
-        lines.append("no keeperless Q reached mid-supply, so the drift is undecided")
+        lines.append("no keeperless QS reached mid-supply, so the drift is undecided")
     if longest and max(longest) > hold / 3:
         passed = False
         lines.append(f"three times the longest, {3 * max(longest):.1f} ns, exceeds {HOLD_PARAM} = {hold:g} ns")
@@ -390,7 +422,7 @@ def judge(drifts, hold):
 # Command line
 # ------------------------------------------------------------------------------------------------
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Keeperless Q drift against the hiz_hold bench's hold time.")
+    parser = argparse.ArgumentParser(description="Keeperless QS drift against the hiz_hold bench's hold time.")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--driver", type=Path, default=DRIVER, help=f"{DRIVER_CELL} on D and CLK")
     parser.add_argument("--bench", type=Path, default=BENCH)

@@ -50,6 +50,12 @@ WINDOW_FROM   = 1.5      # M window: from CLK_FALL - 1.5 ns, the master-hold str
 WINDOW_STEP   = 0.05     #   every 50 ps until the slave closes
 NGSPICE_LIMIT = 900      # seconds an ngspice answer may take; a hang fails the command
 
+# A struck net must move this fraction of the supply in its strike's sense within 1 ns. A strike
+# that lands on no net of the cell, or on a net an ideal source holds, moves it by the solver's
+# tolerance only. The floor is not half the supply, because a net driven as strongly as revision
+# B's DC inverter moves 0.44 V at Qmax.
+LANDING = 0.1
+
 # ------------------------------------------------------------------------------------------------
 # Drivers and senses
 # ------------------------------------------------------------------------------------------------
@@ -480,6 +486,8 @@ class Outcome:
     glitch_ps: float
     peaks: list          # extreme voltage of each struck net
     moved: list          # largest move of each struck net from its value at the strike
+    before: list = None  # each struck net's value at the strike
+    span: list = None    # each struck net's lowest and highest voltage within 1 ns of the strike
 
 
 def judge(bench, mode, wave, struck, strike_at):
@@ -488,7 +496,7 @@ def judge(bench, mode, wave, struck, strike_at):
     q = f"v({bench.node(bench.port('q'))})"
     upset = any((at(wave, q, t) < vdd / 2) == bool(mode.stored) for t in CHECKS[mode.hold])
     glitch = wrong_time(wave, q, mode.stored, vdd, strike_at, CHECKS[mode.hold][-1])
-    peaks, moved = [], []
+    peaks, moved, befores, spans = [], [], [], []
     for net in struck:
         name = f"v({bench.node(net)})"
         before = before_strike(wave, name, strike_at)
@@ -497,7 +505,9 @@ def judge(bench, mode, wave, struck, strike_at):
         far = max(window, key=lambda v: abs(v - before))
         peaks.append(far)
         moved.append(abs(far - before))
-    return Outcome(upset, glitch, peaks, moved)
+        befores.append(before)
+        spans.append((min(window), max(window)))
+    return Outcome(upset, glitch, peaks, moved, befores, spans)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -562,11 +572,14 @@ def parallel(jobs, tasks):
         return [future.result() for future in futures]
 
 
-def check_moved(bench, mode, nets, outcome):
-    for net, moved in zip(nets, outcome.moved):
-        if moved < bench.corner.vdd / 2:
-            raise SeuError(f"{bench.cell} {mode.name}: Qmax on {net} moved it {moved:.3f} V, less than "
-                           "half the supply: the strike lands nowhere")
+def check_moved(bench, mode, nets, signs, outcome):
+    """Each struck net must move at least LANDING of the supply in its strike's sense."""
+    vdd = bench.corner.vdd
+    for net, sign, before, (low, high) in zip(nets, signs, outcome.before, outcome.span):
+        moved = before - low if sign == SIGNS["down"] else high - before
+        if moved < LANDING * vdd:
+            raise SeuError(f"{bench.cell} {mode.name}: Qmax on {net} moved it {moved:.3f} V in its strike's "
+                           f"sense, less than {LANDING:g} of the supply: the strike lands nowhere")
 
 
 def strike_groups(bench, stage, folder, mode, groups):
@@ -583,7 +596,7 @@ def strike_groups(bench, stage, folder, mode, groups):
             amplitudes = [signs[n] * i0 if n in signs else 0.0 for n in nets]
             struck = [s.net for s in group]
             outcome = judge(bench, mode, session.strike(amplitudes), struck, strike_at)
-            check_moved(bench, mode, struck, outcome)
+            check_moved(bench, mode, struck, [s.sign for s in group], outcome)
             outcomes.append(outcome)
     return outcomes
 

@@ -160,11 +160,13 @@ def test_the_hold_studies_drive_d_and_clk_through_inv_x1(tmp_path, extracted, dr
                 text = "\n".join(dynamic_hold.deck(bench, case, tmp_path / "wave.txt"))
                 assert ideal_pins(text, known) == [], case.name
 
-    # keeper drift and keeper charge on the hiz_hold bench's body
+    # keeper drift, keeper charge and its timeline on the hiz_hold bench's body
     hiz_hold = REPO / "benches" / "hiz_hold.sp"
     corner = keeper_drift.read_corner(REPO / "signoff" / "ebret.limits.toml")
     library = tmp_path / "cornerMOSlv.lib"
     text = "\n".join(keeper_drift.drift_deck(hiz_hold, extracted, driver, library, corner, 10))
     assert ideal_pins(text, known) == []
     text = "\n".join(keeper_charge.charge_deck(hiz_hold, extracted, driver, library, corner, 6.4))
+    assert ideal_pins(text, known) == []
+    text = "\n".join(keeper_charge.timeline_deck(hiz_hold, extracted, driver, library, corner))
     assert ideal_pins(text, known) == []

@@ -173,15 +173,16 @@ def test_failed_ngspice_run_fails_the_study(tmp_path):
 # ------------------------------------------------------------------------------------------------
 # Hand calculation
 # ------------------------------------------------------------------------------------------------
-# N1 at ff 1.32 V 125 C, clock high, stored 1, D low from its INV_X1. N1 leaks towards D, and
+# N1 at ff 1.32 V 125 C, clock high, stored 1, D low from its INV_X1. N1 leaks towards DA,
+# which follows D, and
 #   t = C (V_start - VDD/2) / I
 # C    every capacitor on n1 in the extracted netlist, and for each device on n1 an estimate from
 #      the kit's typical figures in sg13g2_moslv_parm.lib. A diffusion on n1 adds its junction at
 #      zero bias (cjorbot A + cjorsti P) and its gate overlap (Cox W lov). A gate on n1 adds
 #      Cox W L for an NMOS, which is on through the swing, and two overlaps for a PMOS, which is
 #      off for most of it.
-# V    N1 SETTLE into the hold, read from the run. The fall of D couples about 0.2 V out of N1
-#      through the D to N1 wiring, so the swing is less than half the supply.
+# V    N1 SETTLE into the hold, read from the run. The fall of DA couples about 0.2 V out of N1
+#      through the DA to N1 wiring, so the swing is less than half the supply.
 # I    the current that sources holding N1..N4 at the middle of the swing feed into N1, from an
 #      .op with CLK high and D low, each an ideal source at the rail where its driver stands.
 def leakage(bench, corner, netlist, volts, folder):
@@ -208,7 +209,8 @@ def test_drift_of_n1_matches_the_hand_calculation(tmp_path, extracted, driver):
     start = result.start["n1"]
     middle = (start + FF.vdd / 2) / 2
     current = leakage(bench, FF, extracted, middle, tmp_path / "leakage")
-    assert current > 0, "N1 does not leak towards D"
+    # revision B's master holds the complement of D, so N1 may start low and leak up
+    assert current * (start - FF.vdd / 2) > 0, "N1 does not leak towards DA"
     by_hand = (wiring + devices) * (start - FF.vdd / 2) / current
     print(f"n1: C {wiring * 1e15:.3f} fF wiring + {devices * 1e15:.3f} fF devices, "
           f"{start:.3f} V to {FF.vdd / 2:.3f} V, I {current * 1e9:.3f} nA at {middle:.3f} V, "

@@ -37,10 +37,18 @@ def decided(stored, critical_fc):
     return charge.Search(stored, critical_fc - QMAX / 4096, critical_fc, halvings=12)
 
 
-def measures(stored, hold, back):
-    """The bench's measures with one flip-flop's pair set and the other's at its rail."""
-    values = {"q1_hold_min": 1.0, "q1_back_min": 1.0, "q0_hold_max": 0.0, "q0_back_max": 0.0}
-    values.update(dict(zip(charge.MEASURES[stored], (hold, back))))
+RAILS = {"qs1_hold_min": 1.0, "q1_hold_max": 0.0, "qs1_back_min": 1.0, "q1_back_max": 0.0,
+         "qs0_hold_max": 0.0, "q0_hold_min": 1.0, "qs0_back_max": 0.0, "q0_back_min": 1.0}
+
+
+def measures(stored, hold, back, port=None):
+    """The bench's measures with one flip-flop's QS and Q set, Q as QS's complement (on a 1 V
+    supply) unless given, and the other flip-flop's at its rail."""
+    port = (1.0 - hold, 1.0 - back) if port is None else port
+    values = dict(RAILS)
+    roles = charge.MEASURES[stored]
+    values.update({roles["hold"][0]: hold, roles["back"][0]: back})
+    values.update({roles["hold"][1]: port[0], roles["back"][1]: port[1]})
     return values
 
 
@@ -81,7 +89,17 @@ def test_held_at_qmax_is_undecided():
 def test_value_lost_before_the_disturbance_fails():
     passed, lines = charge.judge([decided(1, 30.0), charge.Search(0, lost_before=True)], 15.0, QMAX)
     assert not passed
-    assert any(line.startswith("stored 0: Q left its band before the disturbance") for line in lines)
+    assert any(line.startswith("stored 0: QS or Q left its band before the disturbance") for line in lines)
+
+
+def test_least_over_points_names_its_point_in_both_orders():
+    searches = [charge.Search(1, 12.0 - QMAX / 4096, 12.0, halvings=12, point="slow, 125 C"),
+                charge.Search(1, 14.0 - QMAX / 4096, 14.0, halvings=12, point="typ, 25 C")]
+    for order in (searches, searches[::-1]):
+        passed, lines = charge.judge(order, 6.0, QMAX)
+        assert passed, lines
+        assert "least 12.000 fC (slow, 125 C, stored 1)" in lines[-2]
+        assert "typ, 25 C, stored 1: critical charge 13.951 to 14.000 fC after 12 halvings" in lines
 
 
 # ------------------------------------------------------------------------------------------------
@@ -97,9 +115,24 @@ def test_held_needs_hold_and_back_within_the_band():
     assert not charge.held(0, measures(0, 0.1, 0.0), vdd)
 
 
+def test_the_port_must_be_the_storage_nets_complement():
+    vdd = 1.0
+    assert charge.held(1, measures(1, 1.0, 1.0, port=(0.1 - 1e-6, 0.0)), vdd)
+    assert not charge.held(1, measures(1, 1.0, 1.0, port=(0.1, 0.0)), vdd)
+    assert not charge.held(1, measures(1, 1.0, 1.0, port=(0.0, 0.1)), vdd)
+    assert charge.held(0, measures(0, 0.0, 0.0, port=(0.9 + 1e-6, 1.0)), vdd)
+    assert not charge.held(0, measures(0, 0.0, 0.0, port=(0.9, 1.0)), vdd)
+    assert not charge.held(0, measures(0, 0.0, 0.0, port=(1.0, 0.9)), vdd)
+    # a port that follows QS instead of its complement fails
+    assert not charge.held(1, measures(1, 1.0, 1.0, port=(1.0, 1.0)), vdd)
+    assert not charge.held_before(1, measures(1, 1.0, 1.0, port=(0.1, 0.0)), vdd)
+    assert charge.held_before(1, measures(1, 1.0, 0.0, port=(0.0, 1.0)), vdd)
+
+
 def test_the_other_flip_flop_does_not_count():
-    assert charge.held(1, {"q1_hold_min": 1.0, "q1_back_min": 1.0, "q0_hold_max": 1.0, "q0_back_max": 1.0}, 1.0)
-    assert charge.held(0, {"q1_hold_min": 0.0, "q1_back_min": 0.0, "q0_hold_max": 0.0, "q0_back_max": 0.0}, 1.0)
+    other = {name: 1.0 - value for name, value in RAILS.items()}
+    assert charge.held(1, {**other, **{name: RAILS[name] for name in RAILS if name.startswith(("qs1", "q1"))}}, 1.0)
+    assert charge.held(0, {**other, **{name: RAILS[name] for name in RAILS if name.startswith(("qs0", "q0"))}}, 1.0)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -119,8 +152,9 @@ def test_search_on_a_stub_bench_finds_each_stored_value():
     thresholds = {1: 12.84, 0: 31.5}
 
     def run(folder, charge_fc):
-        return {"q1_hold_min": 1.0, "q1_back_min": 1.0 if charge_fc < thresholds[1] else 0.5,
-                "q0_hold_max": 0.0, "q0_back_max": 0.0 if charge_fc < thresholds[0] else 0.5}
+        one = measures(1, 1.0, 1.0 if charge_fc < thresholds[1] else 0.5)
+        zero = measures(0, 0.0, 0.0 if charge_fc < thresholds[0] else 0.5)
+        return {**one, **{name: zero[name] for name in RAILS if name.startswith(("qs0", "q0"))}}
 
     at_qmax = run("qmax", QMAX)
     for stored, threshold in thresholds.items():
@@ -151,9 +185,126 @@ def test_deck_cuts_the_hold_and_sets_the_charge_on_the_bench_itself(tmp_path):
         assert measure in lines
 
 
+def test_timeline_deck_runs_the_bench_as_it_stands(tmp_path):
+    bench = REPO / "benches" / "hiz_hold.sp"
+    corner = charge.drift.Corner("ss", 1.08, 125.0, {"seu_qmax_fc": 200})
+    driver = REPO / "cells" / "INV_X1.cdl"
+    lines = charge.timeline_deck(bench, SCHEMATIC, driver, Path("models.lib"), corner)
+    own = bench.read_text().splitlines()
+    for line in own:
+        if line.startswith((".param hold_ns", ".param q_hit_fc", ".tran")):
+            assert lines.count(line) == 1, line
+    wrdata = next(line for line in lines if line.startswith("wrdata "))
+    for nets in charge.NETS.values():
+        assert all(f"v({net})" in wrdata.split() for net in nets.values())
+
+
+# ------------------------------------------------------------------------------------------------
+# Return and settling
+# ------------------------------------------------------------------------------------------------
+TIMES = [0.0, 1.0, 2.0, 3.0, 4.0]
+
+
+def test_return_is_the_last_entry_into_the_band():
+    # out of the band, back, out again and back between 3 and 4
+    assert charge.returned(TIMES, [1.0, 0.5, 0.95, 0.85, 1.0], 1.0, 1, 0.5) == pytest.approx(3 + 1 / 3)
+    assert charge.returned(TIMES, [0.0, 0.5, 0.05, 0.15, 0.0], 1.0, 0, 0.5) == pytest.approx(3 + 1 / 3)
+
+
+def test_a_net_that_never_left_its_band_returns_at_once():
+    assert charge.returned(TIMES, [1.0] * 5, 1.0, 1, 0.5) == 0.5
+    assert charge.returned(TIMES, [0.0] * 5, 1.0, 0, 0.5) == 0.5
+
+
+def test_a_net_at_the_band_edge_at_the_end_has_not_returned():
+    assert charge.returned(TIMES, [1.0, 0.5, 0.8, 0.85, 0.9], 1.0, 1, 0.5) is None
+    assert charge.returned(TIMES, [1.0, 0.5, 0.8, 0.85, 0.9 + 1e-9], 1.0, 1, 0.5) == pytest.approx(4.0)
+    assert charge.returned(TIMES, [0.0, 0.5, 0.2, 0.15, 0.1], 1.0, 0, 0.5) is None
+
+
+def test_settling_is_judged_at_the_rail_nearest_at_the_stop():
+    rising = [0.0, 0.5, 0.99, 0.985, 0.95]
+    assert charge.settled(TIMES, rising, 1.0, 3.0) == pytest.approx(1 + 0.48 / 0.49)
+    assert charge.settled(TIMES, rising, 1.0, 4.0) is None
+    assert charge.settled(TIMES, [1.0, 0.5, 0.01, 0.015, 0.05], 1.0, 3.0) == pytest.approx(1 + 0.48 / 0.49)
+    assert charge.settled(TIMES, rising, 1.0, -1.0) is None
+
+
+def test_timeline_without_a_net_fails_with_a_message():
+    wave = {"time": TIMES, **{f"v({net})": [0.0] * 5 for nets in charge.NETS.values() for net in nets.values()}}
+    del wave["v(xzero.m)"]
+    with pytest.raises(charge.DriftError, match=r"timeline.txt: no v\(xzero.m\)"):
+        charge.timelines(wave, 2.0, 3.0, 3.5, 1.0, "typ, 25 C", Path("timeline.txt"))
+
+
+def test_garbled_timeline_wave_fails_with_a_message():
+    with pytest.raises(charge.DriftError, match="garbled row '2.0000000e-11"):
+        charge.drift.read_wave(CASES / "garbled_timeline.txt")
+
+
+# ------------------------------------------------------------------------------------------------
+# Verdict on the return and the timeline
+# ------------------------------------------------------------------------------------------------
+# The slowest return is 0.5 ns, so back_ns is 1.25 ns and its band 1.125 to 1.375 ns. D flips at
+# 3 ns and the forcing is at 4.5 ns.
+def timeline(point="slow, 125 C", stored=1, clocks=(2.5, 2.5), inputs=(3.1, 3.5), back=(0.5, 0.0)):
+    return charge.Timeline(point, stored, dict(zip(charge.CLOCKS + charge.INPUTS, clocks + inputs)),
+                           dict(zip(charge.OUTPUTS, back)))
+
+
+def test_back_at_both_ends_of_the_band_passes():
+    for back_ns in (1.125, 1.25, 1.375):
+        passed, lines = charge.judge_timeline([timeline(), timeline(stored=0, back=(0.25, 0.0))], back_ns, 3.0, 4.5)
+        assert passed, lines
+
+
+def test_back_just_past_either_end_of_the_band_fails():
+    for back_ns in (1.125 * (1 - 1e-9), 1.375 * (1 + 1e-9)):
+        passed, lines = charge.judge_timeline([timeline()], back_ns, 3.0, 4.5)
+        assert not passed
+        assert "back_ns = " in lines[-3] and "lies outside the band" in lines[-3]
+
+
+def test_slowest_return_is_taken_with_unequal_returns_in_both_orders():
+    rows = [timeline("typ, 25 C", back=(0.25, 0.0)), timeline("slow, 125 C", 0, back=(0.1, 0.5))]
+    for order in (rows, rows[::-1]):
+        passed, lines = charge.judge_timeline(order, 1.25, 3.0, 4.5)
+        assert passed, lines
+        assert "slowest return 0.500 ns (slow, 125 C, stored 0, Q)" in lines[-4]
+
+
+def test_clocks_settled_at_the_flip_of_d_fail():
+    assert charge.judge_timeline([timeline(clocks=(2.5, 3.0 - 1e-9))], 1.25, 3.0, 4.5)[0]
+    passed, lines = charge.judge_timeline([timeline(clocks=(2.5, 3.0))], 1.25, 3.0, 4.5)
+    assert not passed
+    assert "clocks settled by 3.000 ns (slow, 125 C, stored 1, CKP), not before D flips" in lines[-2]
+
+
+def test_d_and_m_settled_at_the_forcing_fail_in_both_orders():
+    rows = [timeline(inputs=(3.1, 4.5)), timeline("fast, -40 C", inputs=(3.0, 3.2))]
+    for order in (rows, rows[::-1]):
+        passed, lines = charge.judge_timeline(order, 1.25, 3.0, 4.5)
+        assert not passed
+        assert "D and M settled by 4.500 ns (slow, 125 C, stored 1, M), not before the forcing" in lines[-1]
+
+
+def test_a_net_never_settled_or_never_back_fails():
+    passed, lines = charge.judge_timeline([timeline(inputs=(3.1, None))], 1.25, 3.0, 4.5)
+    assert not passed and "slow, 125 C, stored 1: M not settled by the time judged" in lines
+    passed, lines = charge.judge_timeline([timeline(back=(None, 0.0))], 1.25, 3.0, 4.5)
+    assert not passed and "slow, 125 C, stored 1: QS not back in the band at the end of the run" in lines
+
+
 # ------------------------------------------------------------------------------------------------
 # Inputs that stop the check
 # ------------------------------------------------------------------------------------------------
+def test_sweep_of_a_bench_without_its_return_fails_with_a_message(tmp_path):
+    status, output = check("--sweep", "--bench", CASES / "no_back_ns.sp", out=tmp_path / "out")
+    assert status == 2
+    assert "keeper_charge: FAIL" in output and "no_back_ns.sp: 0 lines set back_ns, not one" in output
+    assert not (tmp_path / "out").exists()
+
+
 def test_bench_without_the_disturbance_fails_with_a_message(tmp_path):
     status, output = check("--bench", CASES / "no_hit.sp", out=tmp_path / "out")
     assert status == 2
@@ -184,6 +335,14 @@ def test_missing_netlist_fails_with_a_message(tmp_path):
     assert "absent.spice: netlist missing" in output
 
 
+def test_netlist_without_the_nets_the_bench_names_fails_with_a_message(tmp_path):
+    netlist = REPO / "tests" / "cases" / "keeper" / "port_keeper_tg.spice"
+    for sweep in ((), ("--sweep",)):
+        status, output = check("--netlist", netlist, *sweep, out=tmp_path / "out")
+        assert status == 2
+        assert "port_keeper_tg.spice: HLRFF_X1 has no inner net m qs" in output
+
+
 def test_missing_driver_netlist_fails_with_a_message(tmp_path):
     status, output = check("--netlist", SCHEMATIC, "--driver", tmp_path / "absent.spice", out=tmp_path / "out")
     assert status == 2
@@ -198,5 +357,5 @@ def test_missing_limits_fails_with_a_message(tmp_path):
 
 def test_log_without_a_measure_fails_with_a_message():
     log = (CASES / "no_back.txt").read_text()
-    with pytest.raises(charge.DriftError, match="no q0_back_max line"):
+    with pytest.raises(charge.DriftError, match="no q0_back_min line"):
         charge.read_measures(log, CASES / "no_back.txt")

@@ -265,7 +265,7 @@ def test_rule_file_holds_one_micron():
 # HLRFF_X1 against its sticks
 # ------------------------------------------------------------------------------------------------
 def test_hlrff_spacing_matches_the_sticks(tmp_path):
-    # MNT1 and MNT2 stand alone, sources on the left: N1 | MNT1 | D, Act.b, D | MNT2 | N2
+    # MNT1 and MNT2 stand alone, N1 and N2 outwards: N1 | MNT1 | DA, Act.b, DA | MNT2 | N2
     assert EBRET.is_file(), f"{EBRET} is not built: run make"
     done = subprocess.run([str(EBRET), "build", "cells/HLRFF_X1.sym", "-o", str(tmp_path)],
                           cwd=REPO, capture_output=True, text=True, timeout=300)
@@ -279,7 +279,7 @@ def test_hlrff_spacing_matches_the_sticks(tmp_path):
     with (tmp_path / "HLRFF_X1.csv").open() as handle:
         rows = {(r["pair"], r["type"]): r for r in csv.DictReader(handle)}
 
-    gate = 0.13
+    gate = 0.26    # revision B's master TGs
     end_slot = RULES["Cnt.c"] + RULES["Cnt.a"] + RULES["Cnt.f"]
     expected = gate + end_slot + RULES["Act.b"] + end_slot + gate
     assert float(rows[("N1/N2", "n+")]["spacing_um"]) == pytest.approx(expected, abs=0.0005)

@@ -73,13 +73,44 @@ def test_least_with_unequal_values_in_both_orders():
     assert seu.least([]) is None
 
 
-def test_strike_that_moves_its_net_under_half_the_supply_fails():
+DOWN, UP = seu.SIGNS["down"], seu.SIGNS["up"]
+
+
+def landing(before, low, high):
+    return seu.Outcome(False, 0, [0.0], [0.0], [before], [(low, high)])
+
+
+def test_strike_that_moves_its_net_under_the_landing_floor_fails():
     corner = seu.Corner("typ", "tt", 1.2, 25, 200, 5, 100)
     bench = seu.Bench("X", None, None, corner, {}, None, {})
     mode = seu.MODES[0]
-    seu.check_moved(bench, mode, ["n1"], seu.Outcome(False, 0, [0.0], [0.601]))
+    # the floor is 0.12 V at 1.2 V, in the strike's sense: down for n+, up for p+
+    seu.check_moved(bench, mode, ["n1"], [DOWN], landing(1.2, 1.079, 1.2))
+    seu.check_moved(bench, mode, ["n1"], [UP], landing(0.0, 0.0, 0.121))
     with pytest.raises(seu.SeuError, match="lands nowhere"):
-        seu.check_moved(bench, mode, ["n1"], seu.Outcome(False, 0, [0.0], [0.599]))
+        seu.check_moved(bench, mode, ["n1"], [DOWN], landing(1.2, 1.081, 1.2))
+    with pytest.raises(seu.SeuError, match="lands nowhere"):
+        seu.check_moved(bench, mode, ["n1"], [UP], landing(0.0, 0.0, 0.119))
+
+
+def test_a_move_against_the_strike_does_not_count_as_landing():
+    corner = seu.Corner("typ", "tt", 1.2, 25, 200, 5, 100)
+    bench = seu.Bench("X", None, None, corner, {}, None, {})
+    mode = seu.MODES[0]
+    # a net that rose 0.5 V under an n+ strike (a swapped sense) and one that fell under p+
+    with pytest.raises(seu.SeuError, match="n1 moved it 0.000 V"):
+        seu.check_moved(bench, mode, ["n1"], [DOWN], landing(0.6, 0.6, 1.1))
+    with pytest.raises(seu.SeuError, match="n1 moved it 0.000 V"):
+        seu.check_moved(bench, mode, ["n1"], [UP], landing(0.6, 0.1, 0.6))
+
+
+def test_the_second_net_of_a_pair_is_judged_on_its_own_sense():
+    corner = seu.Corner("typ", "tt", 1.2, 25, 200, 5, 100)
+    bench = seu.Bench("X", None, None, corner, {}, None, {})
+    mode = seu.MODES[0]
+    both = seu.Outcome(False, 0, [0.0, 0.0], [0.0, 0.0], [0.0, 1.2], [(-0.44, 0.0), (1.1, 1.2)])
+    with pytest.raises(seu.SeuError, match="n2 moved it 0.100 V"):
+        seu.check_moved(bench, mode, ["dc", "n2"], [DOWN, DOWN], both)
 
 
 def test_pulse_charge_is_i0_times_tf_less_tr(tmp_path):
@@ -185,15 +216,16 @@ def test_critical_charge_on_ckp_holds_on_both_sides_in_a_hand_deck(tmp_path, ext
                           "--nodes", "ckp", "--holds", "slave", "--jobs", "2", out=tmp_path, driver=driver)
     assert status == 0, out
     found = [r for r in rows(tmp_path, "HLRFF_X1")
-             if (r["kind"], r["hold"], r["stored"], r["d"], r["senses"]) == ("single", "slave", "1", "opposite", "up")]
+             if (r["kind"], r["hold"], r["stored"], r["d"], r["senses"]) == ("single", "slave", "0", "opposite", "up")]
     assert len(found) == 1 and found[0]["upset"] == "1", out
     critical = float(found[0]["critical_fc"])
     step = 200 / 256
 
+    # Q stored 0 holds below mid-supply and upsets above it
     corner = seu.Corner("typ", "tt", 1.2, 25, 200, 5, 100)
     header = seu.own_header(tmp_path, corner)
-    assert hand_run(tmp_path, extracted, driver, header, critical - 2 * step) > 0.6
-    assert hand_run(tmp_path, extracted, driver, header, critical + step) < 0.6
+    assert hand_run(tmp_path, extracted, driver, header, critical - 2 * step) < 0.6
+    assert hand_run(tmp_path, extracted, driver, header, critical + step) > 0.6
 
 
 # ------------------------------------------------------------------------------------------------
@@ -290,13 +322,14 @@ def test_a_net_with_no_source_or_drain_cannot_be_named(tmp_path, driver):
 # Solver step
 # ------------------------------------------------------------------------------------------------
 def test_halving_the_step_moves_a_critical_charge_less_than_the_resolution(tmp_path, extracted, driver):
-    # M struck up in slave hold, Q stored 0, D opposite, bisected 12 times (0.05 fC) at both steps
+    # CKP struck up in slave hold, Q stored 0, D opposite, bisected 12 times (0.05 fC) at both
+    # steps; revision B's M holds Qmax at typ, so the clock net is the strike that upsets
     corner = seu.read_corner("typ", REPO / "signoff" / "ebret.limits.toml")
     netlist = seu.read_netlist(extracted, "HLRFF_X1")
     bench = seu.Bench("HLRFF_X1", netlist, seu.own_header(tmp_path, corner), corner,
                       seu.read_roles(netlist, "HLRFF_X1", []), tmp_path, seu.spice_environment(tmp_path), {}, driver)
     mode = seu.Mode("slave", 0, "opposite")
-    found = seu.parallel(2, [lambda step=step: seu.search(bench, tmp_path / f"step_{step:g}", mode, ["m"], [-1],
+    found = seu.parallel(2, [lambda step=step: seu.search(bench, tmp_path / f"step_{step:g}", mode, ["ckp"], [-1],
                                                           steps=12, max_step=step)
                              for step in (seu.MAX_STEP, seu.MAX_STEP / 2)])
     resolution = corner.qmax_fc / 2 ** seu.BISECT_STEPS
@@ -409,7 +442,7 @@ def test_the_seu_file_holds_every_paper_pair_and_its_mirror():
 
 def test_a_pair_or_a_mirror_dropped_from_the_seu_file_fails(tmp_path):
     text = (REPO / "cells" / "HLRFF_X1.seu").read_text()
-    for line, pair in (("pair N10 Q\n", ("N10", "Q")), ("pair N4 M\n", ("N4", "M"))):
+    for line, pair in (("pair N10 QS\n", ("N10", "QS")), ("pair N4 M\n", ("N4", "M"))):
         path = tmp_path / "HLRFF_X1.seu"
         path.write_text(text.replace(line, ""))
         assert missing_paper_pairs(seu.read_seu(path)) == [pair]

@@ -10,10 +10,10 @@ module HLRFF_X1 (CLK, D, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.397, 0.489);
-    $setuphold(posedge CLK, D, 0.032, 0.113);
-    $width(posedge CLK, 0.301);
-    $width(negedge CLK, 0.258);
+    (posedge CLK => (Q +: D)) = (0.621, 0.559);
+    $setuphold(posedge CLK, D, 0.089, -0.058);
+    $width(posedge CLK, 0.266);
+    $width(negedge CLK, 0.213);
   endspecify
 endmodule
 `endcelldefine

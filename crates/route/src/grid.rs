@@ -3,7 +3,8 @@
 // ------------------------------------------------------------------------------------------------
 //! The routing grid, one for Metal1, Via1 and Metal2: a node every 0.06 um, on every terminal's
 //! centre lines, the site centres and the tracks. Metal keeps half the spacing rule from the
-//! cell's side edges, and Metal2 stays between the first and the last inner track.
+//! cell's side edges, Metal2 stays between the first and the last inner track and out of reach of
+//! a block's rail vias.
 use stick::error::{err, Result};
 use stick::geom::Rect;
 use stick::place::Placed;
@@ -33,6 +34,9 @@ pub struct Grid {
     pub via_m2: (i64, i64),
     pub m1_keep: i64,
     pub m2_keep: i64,
+    /// least distance of cell Metal2 from a rail's centre: a rail via's reach plus Mn.b
+    pub m2_rail_keep: i64,
+    pub height: i64,
     pub use_m2: bool,
 }
 
@@ -96,6 +100,8 @@ impl Grid {
             ),
             m1_keep,
             m2_keep: m2s / 2,
+            m2_rail_keep: tech.t("routing.m2_rail_reach")? + m2s,
+            height: p.height,
             use_m2: layers.m2,
         })
     }
@@ -135,13 +141,15 @@ impl Grid {
         r.x0 >= self.m1_keep && r.x1 <= self.width - self.m1_keep
     }
 
-    /// Metal2 inside the side keep-outs and between the first and last inner track.
+    /// Metal2 inside the side keep-outs, between the first and last inner track, and clear of
+    /// the rail vias' reach.
     pub fn m2_inside(&self, r: &Rect) -> bool {
         let pad = self.via_m2.1 / 2;
         r.x0 >= self.m2_keep
             && r.x1 <= self.width - self.m2_keep
             && r.y0 >= self.m2_y.0 - pad
             && r.y1 <= self.m2_y.1 + pad
+            && clear_of_rail_vias(r, self.m2_rail_keep, self.height)
     }
 
     pub fn via_pads(&self, x: i64, y: i64) -> (Rect, Rect, Rect) {
@@ -163,6 +171,11 @@ impl Grid {
             y0.max(y1) + self.m2w / 2,
         )
     }
+}
+
+/// Metal2 at least `keep` from the VSS rail's centre (y = 0) and from the VDD rail's (y = height).
+pub fn clear_of_rail_vias(r: &Rect, keep: i64, height: i64) -> bool {
+    r.y0 >= keep && r.y1 <= height - keep
 }
 
 /// Grid lines from lo to hi: the fixed lines (terminal centres, site centres, tracks) and the
@@ -187,4 +200,32 @@ fn axis(lo: i64, hi: i64, step: i64, fixed: &[i64]) -> Vec<i64> {
     v.sort();
     v.dedup();
     v
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // the template's keep-out: rail via reach 0.35 plus Mn.b 0.21
+    const KEEP: i64 = 560;
+    const HEIGHT: i64 = 6300;
+
+    #[test]
+    fn metal2_at_the_rail_keepout_passes_and_5_nm_inside_fails() {
+        let at_vss = Rect::new(0, KEEP, 200, KEEP + 400);
+        let in_vss = Rect::new(0, KEEP - 5, 200, KEEP + 400);
+        let at_vdd = Rect::new(0, HEIGHT - KEEP - 400, 200, HEIGHT - KEEP);
+        let in_vdd = Rect::new(0, HEIGHT - KEEP - 400, 200, HEIGHT - KEEP + 5);
+        assert!(clear_of_rail_vias(&at_vss, KEEP, HEIGHT));
+        assert!(!clear_of_rail_vias(&in_vss, KEEP, HEIGHT));
+        assert!(clear_of_rail_vias(&at_vdd, KEEP, HEIGHT));
+        assert!(!clear_of_rail_vias(&in_vdd, KEEP, HEIGHT));
+    }
+
+    #[test]
+    fn the_track_next_to_a_rail_is_inside_the_keepout() {
+        // a Metal2 run on track 14 (5.88 um), 0.20 wide: its edge is 0.32 from the VDD rail
+        let run = Rect::new(0, 5780, 2000, 5980);
+        assert!(!clear_of_rail_vias(&run, KEEP, HEIGHT));
+    }
 }

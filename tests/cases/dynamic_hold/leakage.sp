@@ -1,10 +1,10 @@
 HLRFF_X1 leakage of N1 in clock-high hold
 * ------------------------------------------------------------------------------------------------
-* leakage.sp: current N1 leaks towards D in clock-high hold
+* leakage.sp: current N1 leaks towards DA in clock-high hold
 * ------------------------------------------------------------------------------------------------
-* CLK is high, so the master's TGs are off, and D is low, opposite to the stored 1. Sources hold
-* N1..N4 at the middle of N1's swing, and i(vn1) is the current they feed into N1, which is the
-* current N1 leaks. The test sets the header, the netlist and the held voltage.
+* CLK is high, so the master's TGs are off, and D and DA are low, opposite to the stored 1.
+* Sources hold N1..N4 at the middle of N1's swing, and i(vn1) is the current they feed into N1,
+* which is the current N1 leaks. The test sets the header, the netlist and the held voltage.
 .include HEADER
 .include NETLIST
 .param held = 0

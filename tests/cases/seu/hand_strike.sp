@@ -1,12 +1,12 @@
-HLRFF_X1 hand check: one strike on CKP in slave hold, Q stored 1, D opposite
+HLRFF_X1 hand check: one strike on CKP in slave hold, Q stored 0, D opposite
 * ------------------------------------------------------------------------------------------------
 * hand_strike.sp: a strike on CKP written out by hand
 * ------------------------------------------------------------------------------------------------
 * The test replaces HEADER, NETLIST and DRIVER with the corner's models, the extracted cell and
 * the extracted INV_X1, MAX_STEP with the harness's largest step, and charge_fc with the charge
 * to try. The sources drive CLK and D through INV_X1, so each is written inverted. CLK rises at
-* 0.5 ns and falls at 3 ns, D falls at 0.8 ns, and at 4 ns CKP, which sits at 0 while CLK is
-* low, takes the charge. Q must still be 1 at 5.95 ns.
+* 0.5 ns and falls at 3 ns, D rises at 0.8 ns, and at 4 ns CKP, which sits at 0 while CLK is
+* low, takes the charge. Q must still be 0 at 5.95 ns.
 
 .include HEADER
 .include NETLIST
@@ -19,7 +19,7 @@ Vdd      vdd 0 1.2
 Vss      vss 0 0
 Vclk     clk_in 0 PWL(0 1.2 0.5n 1.2 0.55n 0 3n 0 3.05n 1.2)
 Xclk_inv clk_in clk vdd vss INV_X1
-Vd       d_in 0 PWL(0 0 0.8n 0 0.85n 1.2)
+Vd       d_in 0 PWL(0 1.2 0.8n 1.2 0.85n 0)
 Xd_inv   d_in d vdd vss INV_X1
 
 * flip-flop and its load

@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------------------------
+# HLRFF_X1.sym: sticks of study variant b3
+# ------------------------------------------------------------------------------------------------
+cell HLRFF_X1
+schematic HLRFF_X1.cdl
+nmos MNIA | MNI0 | MNIC1 MNIC2 MNT5 | MNT1 | MNT2 | MNIB | MNT3 | MNT4 | MN1B MN1A MN2A MN2B | MNC1 | MN3A MN3B MN3C | MNT6 | MNT7 | MNT10 | MNT8 | MNT9 | MN4B MN4A MN5A MN5B | MNC2 MN6A MN6B MN6C | MNK3 MNK2 | MNK1 MNO
+pmos MPIA | MPI0 | MPIC1 MPIC2 MPT5 | MPT1 | MPT2 | MPIB | MPT3 | MPT4 | MP1B MP1A MP2A MP2B | MPC1 | MP3A MP3B MP3C | MPT6 | MPT7 | MPT10 | MPT8 | MPT9 | MP4B MP4A MP5A MP5B | MPC2 MP6A MP6B MP6C | MPK3 MPK2 | MPK1 MPO
+pin D input m2 site 4 tracks 6-8
+pin CLK input m2 site 27 tracks 6-8
+pin Q output m2 site 62 tracks 6-8
+label N1
+label N2
+label N3
+label N4
+label N5
+label N6
+label M
+label N7
+label N8
+label N9
+label N10
+label N11
+label N12
+label QS
+label QB
+label QK
+label CKN
+label CKP
+label DN
+label DA
+label DB
+label DC

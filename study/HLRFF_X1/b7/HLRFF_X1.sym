@@ -1,0 +1,34 @@
+# ------------------------------------------------------------------------------------------------
+# HLRFF_X1.sym: sticks of study variant b7
+# ------------------------------------------------------------------------------------------------
+cell HLRFF_X1
+schematic HLRFF_X1.cdl
+nmos MNIA | MNI0 | MNI1 | MNIC1 MNIC2 MNT5 | MNT1 | MNT2 | MNIB | MNT3 | MNT4 | MN1B MN1A MN2A MN2B | MNC1 | MN3A1 MN3B1 MN3C1 MN3C2 MN3B2 MN3A2 | MNT6 | MNT7 | MNT10 | MNT8 | MNT9 | MN4B MN4A MN5A MN5B | MNC2 | MN6A MN6B MN6C | MNK3 MNK2 MNK1 | MNX | MNO
+pmos MPIA | MPI0 | MPI1 | MPIC1 MPIC2 MPT5 | MPT1 | MPT2 | MPIB | MPT3 | MPT4 | MP1B MP1A MP2A MP2B | MPC1 | MP3A1 MP3B1 MP3C1 MP3C2 MP3B2 MP3A2 | MPT6 | MPT7 | MPT10 | MPT8 | MPT9 | MP4B MP4A MP5A MP5B | MPC2 | MP6A MP6B MP6C | MPK3 MPK2 MPK1 | MPX | MPO
+pin D input m2 site 4 tracks 6-8
+pin CLK input m2 site 30 tracks 6-8
+pin Q output m2 site 69 tracks 6-8
+label N1
+label N2
+label N3
+label N4
+label N5
+label N6
+label M
+label N7
+label N8
+label N9
+label N10
+label N11
+label N12
+label QS
+label QB
+label QK
+label QX
+label CKN
+label CKP
+label DN
+label DA
+label DB
+label DC
+label DP

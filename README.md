@@ -15,9 +15,9 @@ the project's Python with pytest and matplotlib (see Tools the project needs bel
     make liberty  # Liberty at typ, slow and fast, and Verilog with specify delays (build/lib, build/verilog)
     make views    # copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/
     make compare  # INV_X1 and HLRFF_X1 against the kit's typ Liberty (build/compare/kit_typ.md)
-    make check    # cargo tests, script tests, the builds, the ring and spacing checks, Liberty, then signoff
+    make check    # fault patches, cargo tests, script tests, the builds, the ring and spacing checks, Liberty, then signoff
 
-`make check` is the test command. `.ci/run` installs make and git where they are missing, checks
+`make check` is the test command. `.ci/run` installs make, git and patch where they are missing, checks
 the other tools and calls it.
 
 ## Tools the project needs
@@ -47,6 +47,7 @@ the other tools and calls it.
 | `tech/sg13g2.toml` | kit layer numbers and every rule the generator obeys, by kit rule name |
 | `tech/template.toml` | the row template: height, site, rails, rings, wells, device bands |
 | `tech/redundant_spacing.toml` | the project's own rule: 1.0 um between diffusions of two nets of one redundant group, with its reason |
+| `study/HLRFF_X1/` | the revision B study's variants, each a schematic, sticks and .seu file (*HLRFF_X1: hardening*, section 3) |
 | `cells/` | per cell: `.sym` sticks, `.cdl` schematic (its own source), `.v` functional model; HLRFF_X1 also `.seu` (its nodes, latches, redundant groups, clock nets, the paper's Q and weak net M, and the reference paper's node pairs) |
 | `benches/` | ngspice decks that signoff runs as [[bench]]: `keeper.sp` (CE6 restores Q after a strike in slave hold), `clk_q.sp` (CLK to Q at the kit flip-flop's table point, its CLK an ideal ramp of the stated slew) and `hiz_hold.sp` (the keeper alone holds Q with N11 and N12 forced apart); the hold benches drive D and CLK through INV_X1 |
 | `lef/` | committed LEF abstracts, generated; signoff's `rebuilt` compares them with build/lef |
@@ -59,8 +60,9 @@ the other tools and calls it.
 | `scripts/redundant_spacing.py` | own check of the redundant-spacing rule on the built GDS |
 | `scripts/seu.py` | the strike harness behind `ebret seu` |
 | `scripts/dynamic_hold.py` | longest clock-high and clock-low time of HLRFF_X1 at ff and ss, 125 C (make check) |
-| `scripts/keeper_drift.py` | keeperless drift of Q against the hiz_hold bench's hold time (make check) |
-| `scripts/keeper_charge.py` | the keeper loop's critical charge on Q at slow, 125 C, against the hiz_hold bench's disturbance (make check) |
+| `scripts/keeper_drift.py` | keeperless drift of QS against the hiz_hold bench's hold time (make check) |
+| `scripts/keeper_charge.py` | the keeper loop's critical charge on QS at slow, 125 C, against the hiz_hold bench's disturbance (make check) |
+| `scripts/study.sh` | one HLRFF_X1 variant of study/HLRFF_X1 through extraction, strikes, CLK to Q and the typ Liberty, in a copy under build/study |
 | `signoff/` | `ebret.toml` (configuration), `ebret.limits.toml` (locked specification), `pending` |
 | `tests/` | `cases/` (inputs the project writes), `faults/` (patches that signoff's [[fault]] entries plant in a copy); Python tests of the scripts |
 | `doc/` | `design_review.rst` (design-review findings, their severity and what covers each), `cells.md` (sizes and spacing), `hardening.md` (strikes, high-impedance hold, dynamic hold, the kit flip-flop) |
@@ -100,13 +102,16 @@ On GatPoly the router joins neighbouring same-net gates of one row with a bar in
 
 Metal1 and Metal2 share one grid: a 0.06 um step that also holds every strip's and pad's centre
 line, the site centres and the tracks. Metal2 runs both ways and stays between the first and the
-last inner track, and Via1 may stand on any node but inside a gate pad. Each net is an A* search
+last inner track, and Via1 may stand on any node but inside a gate pad. Cell Metal2 also keeps
+0.56 um from each rail's centre (tech/template.toml, m2_rail_reach plus Mn.b), because a block's
+power grid drops a Via1 stack on a rail wherever a strap crosses it, and that via's Metal2 reaches
+0.35 um from the rail's centre. Each net is an A* search
 over that grid that grows a tree from one terminal to the next. The nets negotiate congestion as
 in PathFinder: every net routes, other nets' metal within the kit's spacing costs more each round,
 and resources that stay contested grow dearer for good, until no two nets conflict (at most 60
 rounds). The legal routes then get notch fills and grow where a piece is under the area rule;
-a breach that neither mends sends its nets round again, dearer near it. HLRFF_X1, 58 devices in
-49 sites, builds in about 5 s.
+a breach that neither mends sends its nets round again, dearer near it. HLRFF_X1, 84 devices in
+76 sites, builds in about 10 s.
 
 ## Redundant spacing
 
@@ -143,8 +148,11 @@ port included, but the supplies and tied ports. The sense follows the diffusion:
 only is pulled down, one with p+ only is pulled up, and a net with both is struck both ways, so
 that a hit that drives a net past its own rail is tried too. The CSV lists every other net with
 the reason it is not struck (a gate-only net such as CLK, a supply, a net on no device). Every
-name is resolved against the netlist before the first run, and at Qmax a struck net must move by
-half the supply, or the command stops.
+name is resolved against the netlist before the first run, and at Qmax a struck net must move a
+tenth of the supply in its strike's sense within 1 ns, or the command stops. A strike that lands
+on no net of the cell, or on a net an ideal source holds, moves it by the solver's tolerance only.
+The plan asked for half the supply, which revision B's DC inverter does not allow: it holds its
+net within 0.44 V at Qmax.
 
 Each mode runs in one ngspice process in pipe mode, so that the harness chooses every next
 strike itself. ngspice's largest step is 10 ps (`MAX_STEP`); a test shows that halving it moves a

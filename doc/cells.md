@@ -4,7 +4,7 @@
 
 Each cell's size is set against the kit's nearest cell in the table below. The ebret figures
 are signoff's `CELL.area_um2` from `signoff run signoff/ebret.toml` in `make check` on the
-commit that adds HLRFF_X1. The kit figures are the SIZE lines of the kit's LEF
+commit that adds HLRFF_X1, and for HLRFF_X1 the SIZE line of its LEF from revision B. The kit figures are the SIZE lines of the kit's LEF
 (sg13g2_stdcell.lef). The ebret height is 6.30 um (15 tracks) against the kit's 3.78 um.
 
 | cell | sites | size (um) | area (um2) | kit cell | kit area (um2) | ratio |
@@ -12,7 +12,7 @@ commit that adds HLRFF_X1. The kit figures are the SIZE lines of the kit's LEF
 | INV_X1 | 4 | 1.92 x 6.30 | 12.096 | sg13g2_inv_1 | 5.443 | 2.22 |
 | CE2_X1 | 5 | 2.40 x 6.30 | 15.120 | sg13g2_nand2_1 (four devices) | 7.258 | 2.08 |
 | CECG2_X1 | 6 | 2.88 x 6.30 | 18.144 | sg13g2_einvn_2 (nearest three-state) | 16.330 | 1.11 |
-| HLRFF_X1 | 49 | 23.52 x 6.30 | 148.176 | sg13g2_dfrbpq_1 | 48.989 | 3.02 |
+| HLRFF_X1 | 76 | 36.48 x 6.30 | 229.824 | sg13g2_dfrbpq_1 | 48.989 | 4.69 |
 | FILL_X1 | 1 | 0.48 x 6.30 | 3.024 | sg13g2_fill_1 | 1.814 | 1.67 |
 | FILL_X2 | 2 | 0.96 x 6.30 | 6.048 | sg13g2_fill_2 | 3.629 | 1.67 |
 | FILL_X4 | 4 | 1.92 x 6.30 | 12.096 | sg13g2_fill_4 | 7.258 | 1.67 |
@@ -25,18 +25,22 @@ row, because gates do not cross the rings. The kit has no C-element. Its cells i
 the nearest in device count (nand2_1) and in kind (einvn_2, a three-state inverter of twice the
 drive).
 
-HLRFF_X1 misses the goal of 2.0 times sg13g2_dfrbpq_1 by half again. It has 58 devices where
-the kit flip-flop has 32, and each row holds 29 of them in 13 diffusion islands.
+HLRFF_X1 misses the goal of 2.0 times sg13g2_dfrbpq_1 by 2.3 times. Revision B has 84 devices
+where the kit flip-flop has 32, and each row holds 42 of them in 25 diffusion islands.
 
 - The redundant-spacing rule (section 3) keeps two diffusions of one redundant group (N1..N4,
-  N5 and N6, N7..N10, N11 and N12) 1.0 um apart. No two TGs of a group can share their common
-  diffusion (D or M), so each TG of the eight is an island of its own, 0.81 um long with a
-  0.21 um gap, where a shared diffusion would take 0.51 um.
-- The master and slave TGs stand side by side in two groups of five, so that their gates join
-  on GatPoly along the pad rows and CKN and CKP need no Metal1 there.
-- The path from CLK to Q (CE3, the fast slave TG, CE6, the clock inverters) is 0.74 um NMOS and
-  1.12 um PMOS, so it does not share diffusion with the 0.42 um devices.
+  N5 and N6, N7..N10, N11 and N12, DA, DB and DC) 1.0 um apart. No two TGs of a group can share
+  their common diffusion (DA, DB or M), so each TG of the eight is an island of its own, where a
+  shared diffusion would take half the length.
+- The input and output stages (DN, DP, DA, DB, DC, QX, Q) add 16 devices, DC and the master's
+  fast TG among the widest of the row. The second clock pair adds four.
+- Devices of different widths cannot share diffusion, and revision B has seven widths where
+  revision A had two. The TGs are 0.26 um long.
 - The keeper's second inverter is 0.50 um long, to keep it weaker than CE6.
+
+The study of *HLRFF_X1: hardening*, section 3, gives the area of every variant. The rows of the
+paper's pairs and single nodes came first, and none of the variants that met more of them was
+smaller.
 
 Delay and power against the kit are in section 6. CLK to Q of HLRFF_X1 at the kit flip-flop's
 table point is in signoff/pending (`ebret:spec:clk_to_q`).
@@ -50,23 +54,24 @@ GatPoly, Metal1, Via1 and Metal2 in the built GDS, measures every pair within a 
 pair of the nodes and pairs of cells/HLRFF_X1.seu, and writes build/spacing/HLRFF_X1.csv. `make
 spacing` runs it, and `make check` runs `make spacing`.
 
-HLRFF_X1 held the rule as drawn, so no device moved. Its area is 148.176 um2 (49 sites) before
-and after the rule. The table below gives the least spacing in each group, from `make spacing` on
-the commit that adds the rule. The n+ and p+ figures are equal because both rows carry the same
-order.
+Revision A held the rule as drawn, at 148.176 um2 (49 sites) before and after it. Revision B
+adds the group DA, DB and DC, the three input nets that drive the master's TGs. The table below
+gives the least spacing in each group of revision B, from `make spacing` on the commit that adds
+revision B. The n+ and p+ figures are equal because both rows carry the same order.
 
 | group | least n+ (um) | least p+ (um) | nearest pairs |
 |---|---|---|---|
-| N1..N4 | 1.150 | 1.150 | N1/N2, N3/N4 |
+| N1..N4 | 1.230 | 1.230 | N2/N3 |
 | N5, N6 | 1.600 | 1.600 | N5/N6 |
-| N7..N10 | 1.150 | 1.150 | N7/N8, N9/N10 |
+| N7..N10 | 1.230 | 1.230 | N8/N9 |
 | N11, N12 | 1.600 | 1.600 | N11/N12 |
+| DA, DB, DC | 1.280 | 1.280 | DA/DB, DA/DC |
 
-Two TGs that stand alone are 1.150 um apart, the sum of two gate lengths, two contacted end
-diffusions and the Act.b gap between the islands. N5 and N6 sit at the two ends of one
-C-element island, with four gates and three diffusions between them. Joining MNT1 with MNT2 so
-that they share D, as the fault spacing_violation does, leaves N1 0.640 um from N2 and would save
-one site.
+Two TGs that stand alone with their group nets facing outwards are 1.410 um apart, the sum of
+two 0.26 um gates, two contacted end diffusions and the Act.b gap between the islands. N2 and N3
+have the input inverter of DB between them, and N8 and N9 the CKP inverter. N5 and N6 sit at
+the two ends of one C-element island, with four gates and three diffusions between them. The
+fault spacing_violation turns TG2 round, which leaves N1 0.810 um from N2 and DA 0.680 um from DB.
 
 ## 4. Liberty and Verilog views
 
@@ -155,51 +160,47 @@ edge with Y's own C V^2, and A's coupling into VDD makes its falling edge negati
 | energy, rise + fall (fJ) | 18.6 ps, 1 fF | 3.41 | 3.07 | 1.11 |
 | energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 3.68 | 3.46 | 1.06 |
 | **HLRFF_X1 against sg13g2_dfrbpq_1** | | | | |
-| rise delay (ps) | 18.6 ps, 1 fF | 204 | 156 | 1.31 |
-| rise delay (ps) | 96.6 ps, 23.4 fF | 507 | 260 | 1.95 |
-| fall delay (ps) | 18.6 ps, 1 fF | 341 | 154 | 2.21 |
-| fall delay (ps) | 96.6 ps, 23.4 fF | 552 | 247 | 2.24 |
-| rise slew (ps) | 18.6 ps, 1 fF | 351 | 17.2 | 20.45 |
-| rise slew (ps) | 96.6 ps, 23.4 fF | 742 | 103 | 7.20 |
-| fall slew (ps) | 18.6 ps, 1 fF | 357 | 14.6 | 24.50 |
-| fall slew (ps) | 96.6 ps, 23.4 fF | 563 | 78.7 | 7.15 |
-| CLK capacitance (fF) |  | 6.40 | 2.77 | 2.31 |
-| D capacitance (fF) |  | 32.9 | 1.42 | 23.16 |
-| leakage (pW) |  | 957 | 511 | 1.87 |
-| energy, rise + fall (fJ) | 18.6 ps, 1 fF | 129 | 51.1 | 2.53 |
-| energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 128 | 51.2 | 2.51 |
-| CLK energy, rise + fall (fJ) | 18.6 ps | 67.1 | 31.7 | 2.12 |
-| CLK energy, rise + fall (fJ) | 96.6 ps | 66.2 | 31.0 | 2.14 |
-| rise setup (ps) | 18.6 ps, 18.6 ps | -72.3 | 112 | - |
-| fall setup (ps) | 18.6 ps, 18.6 ps | 8.79 | 112 | 0.08 |
-| rise hold (ps) | 18.6 ps, 18.6 ps | 87.9 | -58.7 | - |
-| fall hold (ps) | 18.6 ps, 18.6 ps | 10.7 | -34.2 | - |
+| rise delay (ps) | 18.6 ps, 1 fF | 525 | 156 | 3.36 |
+| rise delay (ps) | 96.6 ps, 23.4 fF | 626 | 260 | 2.41 |
+| fall delay (ps) | 18.6 ps, 1 fF | 469 | 154 | 3.04 |
+| fall delay (ps) | 96.6 ps, 23.4 fF | 559 | 247 | 2.26 |
+| rise slew (ps) | 18.6 ps, 1 fF | 23.1 | 17.2 | 1.35 |
+| rise slew (ps) | 96.6 ps, 23.4 fF | 105 | 103 | 1.02 |
+| fall slew (ps) | 18.6 ps, 1 fF | 20.7 | 14.6 | 1.42 |
+| fall slew (ps) | 96.6 ps, 23.4 fF | 82.0 | 78.7 | 1.04 |
+| CLK capacitance (fF) |  | 4.97 | 2.77 | 1.79 |
+| D capacitance (fF) |  | 2.10 | 1.42 | 1.48 |
+| leakage (pW) |  | 83800 | 511 | 164.15 |
+| energy, rise + fall (fJ) | 18.6 ps, 1 fF | 221 | 51.1 | 4.32 |
+| energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 220 | 51.2 | 4.30 |
+| CLK energy, rise + fall (fJ) | 18.6 ps | 121 | 31.7 | 3.81 |
+| CLK energy, rise + fall (fJ) | 96.6 ps | 120 | 31.0 | 3.87 |
+| rise setup (ps) | 18.6 ps, 18.6 ps | 94.7 | 112 | 0.84 |
+| fall setup (ps) | 18.6 ps, 18.6 ps | 69.3 | 112 | 0.62 |
+| rise hold (ps) | 18.6 ps, 18.6 ps | -94.7 | -58.7 | 1.61 |
+| fall hold (ps) | 18.6 ps, 18.6 ps | -57.6 | -34.2 | 1.68 |
 
 INV_X1 draws the kit's unit devices and stays within 13% of sg13g2_inv_1 in delay, slew, input
 capacitance, leakage and energy. Its delays come out 5% to 12% faster at these points.
 
-HLRFF_X1 pays for hardness in every figure. CLK to Q is 1.3 to 2.2 times the kit's, since Q is
-driven through CE3 (three devices in series) and the fast slave TG where the kit has an output
-inverter. Q's waveform has two parts, a fast swing to about 60% of the supply within 150 ps of
-the clock edge and then a slow approach to the rail that takes about 400 ps more, so its 20% to
-80% slew is 351 ps even at 1 fF, 7 to 25 times the kit's. CLK loads 2.3 times the kit's pin,
-and the clock alone costs 2.1 times its energy, since CKN and CKP switch the gates of all ten
-TGs. D drives the five master TGs straight into N1..N4 and M, with no input inverter, so while
-CLK is low D charges those nodes and the C-element gates on them and loads 32.9 fF, 23 times
-the kit's 1.42 fF. With CLK high D sees 5.7 fF. A driver of D must be sized for the 32.9 fF,
-and a block's timing takes it from the Liberty.
+HLRFF_X1 pays for hardness in every figure but its pins. The rows above are revision B's, from
+`ebret char --corner typ` on its extraction in `scripts/study.sh study/HLRFF_X1/b10 4`, whose
+netlist is the committed cell's. CLK to Q is 2.3 to 3.4 times the kit's, since when the slave
+opens M shares its charge with N7..N10 and QS through five TGs and CE3 recharges all six nets
+before QB, QX and Q follow. Q's slew is within 1.42 times the kit's at these points, since QX
+drives the output inverter with a sharp edge. D reaches one 0.42/0.42 um inverter and loads
+2.10 fF, 1.48 times the kit's 1.42 fF. CLK loads 4.97 fF, 1.79 times the kit's, and the clock
+alone costs 3.8 times its energy, since four clock inverters switch the gates of ten TGs and of
+the clock-gated C-elements.
 
-Setup and hold have the other signs. HLRFF_X1 captures a rising D that arrives up to 72 ps
-after a fast CLK edge, and D must then be held 88 ps. The kit
-flip-flop needs D 112 ps before CLK and lets it go 35 to 59 ps before. A block built of HLRFF_X1
-sees hold times of up to 310 ps at typ (rising D, 640.8 ps CLK slew), which hold repair must
-meet.
+Setup is shorter than the kit's and hold is negative, as the kit's is. D passes three inverters
+before the master's TGs, and the master closes two inverters after the slave opens. The hold
+times at typ are -57.6 ps (falling D) and -94.7 ps (rising D) at 18.6 ps slews, and the largest
+entry of the hold tables is the figure a block's hold repair meets.
 
-The mean leakage (957 pW, 1.9 times the kit's) takes in the four states in which D differs from
-Q. There the master's copy differs from the slave's, the DC operating point loses Q, and the
-figure is the mean power over the last 100 ns of a 500 ns transient, 790 to 1604 pW at typ. It
-falls the longer the state stands, because stack nodes that the clock edges pushed past the
-rails are still settling (5.4 to 17.6 nW over the first 8 ns). With D equal to Q the operating
-point holds and HLRFF_X1 leaks 556 to 1211 pW. The flip-flop is dynamic in hold
-(*HLRFF_X1: hardening*, section 6), so no leakage figure of a state holds for longer than that
-limit.
+The mean leakage, 83.8 nW, is 164 times the kit's. Variant b8 of the study leaked 12.4 nW and b9,
+whose only change was CE1 and CE2 at 1.26/1.80 um, 83.6 nW. The figure takes in the states in
+which D differs from Q, where it is the mean power over the last 100 ns of a 500 ns transient
+(section 4). Which devices carry the current was not isolated. The
+flip-flop is dynamic in hold (*HLRFF_X1: hardening*, section 7), so no leakage figure of a state
+holds for longer than that limit.
