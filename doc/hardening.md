@@ -57,8 +57,8 @@ source at 0.5 ns, turns D to its hold value at 0.8 ns and lets CLK fall at 3 ns,
 A struck net must move a tenth of the supply in its strike's sense within 1 ns, or the run
 stops, so that a strike that lands nowhere is never read as a pass. The plan asked for half the
 supply. Revision B's DC inverter holds its net within 0.44 V at Qmax, which is the point of its
-size, so the floor is a tenth (*ebret: design review*, row F5).
-The table below gives the strike time and the times at which Q is judged in each hold.
+size, so the floor is a tenth (*ebret: design review*, row F5). The table below gives the
+strike time and the times at which Q is judged in each hold.
 
 | hold | CLK | strike | Q judged at |
 |---|---|---|---|
@@ -70,8 +70,9 @@ net down, a p+ diffusion collects holes and pulls its net up, and a net with bot
 both ways. A strike that pushes a net past the rail it sits on is therefore tried too. Any
 strike that drives a net a diode drop past a rail can open an off TG from its source side.
 
-ngspice's largest step is 10 ps. Halving it moved M's critical charge by less than the
-bisection's resolution in the test that checks this (tests/test_seu.py). A scratch study of
+ngspice's largest step is 10 ps. Halving it moved CKP's critical charge by less than the
+bisection's resolution in the test that checks this (tests/test_seu.py). The test bisected M
+until revision B, whose M holds Qmax at typ. A scratch study of
 three strikes, not part of the project, found the harness's former 50 ps step 6.6 to 15.4 fC off
 the 2.5 ps figure, and 10 ps within 0.8 fC of it.
 
@@ -131,9 +132,11 @@ before it gave figures. The study's findings, in the order the rows give them:
   slave behind it, within the 1.45 ns the harness leaves before CLK falls (b7 and b8), and the
   pairs of N5 or N6 with M until CE1 and CE2 restore N5 and N6 first (b9).
 - N10 with QS moved with the layout: it failed in b8 and held in b7, whose circuit is the same.
-  A struck QS coupled into N8 and N9 through the wire beside them, and the keeper then held QS
-  against a weakened CE6. Moving the fast TG (b8) and a stronger CE6 removed the coupling, and the
-  second clock pair (b10) removed the part-way N7..N10 that the master's early opening left.
+  In b4 a struck QS coupled into N8 and N9 through the wire beside them (0.54 fF to N9), CE5 then
+  pulled N12 part-way, and the keeper held QS against the weakened CE6. Moving the fast TG (b8)
+  cut that coupling to 0.04 fF, but the pair still failed there, since N9 began the slave hold at
+  0.92 V. The master's fast TG opened before the slave's NMOS TGs were off and pulled N7..N10
+  part-way towards the new D. The second clock pair (b10) shuts the slave first.
 - The output stage decides Q's slew. Driven straight from QS (b5) Q is 3 to 8 times the kit's,
   since QS comes through a TG. Through QB and QX (b8 on) it is within 1.36 times at 1 fF.
 - The second clock pair (b10) costs hold time. The master now closes two inverters after the
