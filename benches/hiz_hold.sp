@@ -70,6 +70,27 @@ Xd_zero   d0_in  d0   vdd vss INV_X1
 Xone  clk1 d1 q1 vdd vss HLRFF_X1
 Xzero clk0 d0 q0 vdd vss HLRFF_X1
 
+* Start state, CLK low with the slave holding what the open master holds. The slave's N7..N10
+* float behind off TGs in the operating point, and without a start ngspice found none for the
+* keeperless cell of the fault keeper_tg_removed at slow and -40 C, even by its transient
+* fallback. A nodeset only starts the iteration and is then released, so the operating point is
+* still the circuit's. ngspice only warns of a name the cell lacks, and
+* test_the_hold_benches_name_only_inner_nets_of_the_extraction holds each to the extraction.
+.nodeset v(xone.ckn)={vdd}   v(xone.ckp)=0       v(xone.ckn2)={vdd}  v(xone.ckp2)=0
++        v(xone.dn)={vdd}    v(xone.dp)=0        v(xone.da)={vdd}    v(xone.db)={vdd}    v(xone.dc)={vdd}
++        v(xone.n1)={vdd}    v(xone.n2)={vdd}    v(xone.n3)={vdd}    v(xone.n4)={vdd}    v(xone.m)={vdd}
++        v(xone.n5)=0        v(xone.n6)=0
++        v(xone.n7)={vdd}    v(xone.n8)={vdd}    v(xone.n9)={vdd}    v(xone.n10)={vdd}
++        v(xone.n11)=0       v(xone.n12)=0       v(xone.qs)={vdd}    v(xone.qb)=0        v(xone.qk)={vdd}
++        v(xone.qx)={vdd}
+.nodeset v(xzero.ckn)={vdd}  v(xzero.ckp)=0      v(xzero.ckn2)={vdd} v(xzero.ckp2)=0
++        v(xzero.dn)=0       v(xzero.dp)={vdd}   v(xzero.da)=0       v(xzero.db)=0       v(xzero.dc)=0
++        v(xzero.n1)=0       v(xzero.n2)=0       v(xzero.n3)=0       v(xzero.n4)=0       v(xzero.m)=0
++        v(xzero.n5)={vdd}   v(xzero.n6)={vdd}
++        v(xzero.n7)=0       v(xzero.n8)=0       v(xzero.n9)=0       v(xzero.n10)=0
++        v(xzero.n11)={vdd}  v(xzero.n12)={vdd}  v(xzero.qs)=0       v(xzero.qb)={vdd}   v(xzero.qk)=0
++        v(xzero.qx)=0
+
 * Forcing. Each source starts at its net's held value and is switched onto it at force_ns. N11
 * keeps its value and N12 moves to the other rail, because in the extraction N11 couples more
 * onto QS than N12 does. Both stay forced to the end of the run, so that every check comes before

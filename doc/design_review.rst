@@ -171,7 +171,12 @@ F14.
        when three times the keeperless drift exceeds it (*HLRFF_X1: hardening*, section 6).
        Revision B's keeperless QS drifts in 649.3 ns, and the run that found it failed against
        the former 1900 ns before the constant moved.
-       Signoff's fault keeper_tg_removed is caught by spec row hiz_hold in make check.
+       Signoff's fault keeper_tg_removed is caught by spec row hiz_hold in make check. On
+       revision B the faulted cell's operating point failed at slow, -40 C, and signoff counted
+       no catch. The bench now starts every named net of both flip-flops with a nodeset, and
+       ``signoff sim signoff/ebret.toml hiz_hold`` gave q_held = 0 at all nine points on a
+       patched copy and 1 on the committed cell, each operating point without ngspice's
+       fallbacks.
    * - F14
      - Ring labels and merged rings break the kit's LVS of a row. Two abutted cells merge their
        rings into one tap device and fail the kit's LVS, and without labels no tap device is

@@ -229,6 +229,14 @@ the keeper's TG out of a copy of the extracted netlist and runs the bench's netl
 build/keeper_drift/report.txt on the committed cell). The fault keeper_tg_removed removes the TG
 from the schematic and the sticks, and the bench must then give q_held = 0.
 
+The slave's N7..N10 float behind off TGs in the operating point. Without a start, ngspice found
+no operating point for the keeperless cell at slow and -40 C, and signoff could not count the
+fault as caught. The bench therefore starts every named net of both flip-flops with a nodeset at
+the value that CLK low and the open master give, and ngspice releases it after the first
+iterations. `signoff sim signoff/ebret.toml hiz_hold` on a copy with the keeper_tg_removed patch
+gave q_held = 0 at all nine points, and on the committed cell 1 at all nine, each operating point
+found without gmin or source stepping.
+
 The keeper loop's critical charge on QS with N11 and N12 forced, found on the bench's own deck
 with the hold cut to 20 ns by one run at Qmax and 12 halvings, is 14.70 to 14.75 fC at slow,
 125 C with QS storing 1 and 18.99 to 19.04 fC storing 0 (make build/keeper_charge/report.txt on
