@@ -61,7 +61,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR_INPUTS := $(CHARACTERISED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.cdl) \
                $(CELLS:%=cells/%.v) tech/char.toml scripts/char.py scripts/seu.py signoff/ebret.limits.toml $(EBRET)
 
-.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit clean
+.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit block block-sim clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -156,6 +156,54 @@ seu-kit: $(EBRET) build/extracted/sg13g2_dfrbpq_1.spice build/extracted/INV_X1.s
 	$(STAGE) seu-kit $(EBRET) seu sg13g2_dfrbpq_1 --corner typ --no-seu --clock clkneg --clock clkpos \
 	  --tie RESET_B=1 --pairs none --jobs $(JOBS)
 
+# ------------------------------------------------------------------------------------------------
+# Block: the release-1 shift register through OpenROAD-flow-scripts
+# ------------------------------------------------------------------------------------------------
+PLATFORM      := build/platform/ebret
+BLOCK         := build/block/shift8
+BLOCK_SOURCES := block/shift8/config.mk block/shift8/constraint.sdc block/shift8/steps_off.tcl block/shift8/shift8.v
+
+# the kit's flow platform with the library's views
+$(PLATFORM)/config.mk: scripts/platform.sh $(wildcard block/platform/*) $(LEF) $(LIBS) $(GDS)
+	bash scripts/platform.sh $(PLATFORM)
+
+$(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v $(BLOCK)/6_final.spef &: $(PLATFORM)/config.mk $(BLOCK_SOURCES) scripts/block_flow.sh
+	$(STAGE) block-flow bash scripts/block_flow.sh shift8 $(JOBS)
+
+# cell count, area, route and antenna figures of the flow's run
+$(BLOCK)/report.txt: $(BLOCK)/6_final.odb scripts/block_report.py signoff/pending
+	$(STAGE) block-report sh -c '$(PYTHON_EXE) scripts/block_report.py > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
+# the source and the routed netlist in Icarus against the bench's reference model
+build/block_sim/report.txt: $(BLOCK_SOURCES) $(BLOCK)/6_final.v block/shift8/shift8_tb.v $(CELLS:%=verilog/%.v) scripts/block_sim.sh
+	@mkdir -p build/block_sim
+	$(STAGE) block-sim sh -c '{ bash scripts/block_sim.sh build/block_sim/source && \
+	  bash scripts/block_sim.sh --netlist $(BLOCK)/6_final.v build/block_sim/routed; } > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
+# least clock period per corner from OpenSTA, and the longest from HLRFF_X1's dynamic hold
+build/block_timing/report.txt: $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(LIBS) build/dynamic_hold/HLRFF_X1.txt scripts/block_timing.py
+	@mkdir -p build/block_timing
+	$(STAGE) block-timing sh -c '$(PYTHON_EXE) scripts/block_timing.py > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
+# CE2_X1 enable filter on the routed block in ngspice at typ, slow and fast (three cores), and
+# beside it the test that plants a bypassed filter in a copy of the routed netlist (one core)
+build/enable_filter/report.txt: $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(CHARACTERISED:%=build/extracted/%.spice) \
+                                $(CHARACTERISED:%=cells/%.cdl) signoff/ebret.limits.toml scripts/enable_filter.py \
+                                scripts/keeper_drift.py scripts/seu.py tests/test_enable_filter.py
+	@mkdir -p build/enable_filter
+	$(STAGE) enable-filter sh -c '$(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m ngspice tests/test_enable_filter.py \
+	  > build/enable_filter/planted.txt 2>&1 & planted=$$!; \
+	  $(PYTHON_EXE) scripts/enable_filter.py > $@.part; status=$$?; \
+	  wait $$planted || status=1; cat $@.part build/enable_filter/planted.txt; exit $$status'
+	@mv $@.part $@
+
+block: $(BLOCK)/report.txt build/block_sim/report.txt build/block_timing/report.txt build/enable_filter/report.txt
+
+block-sim: build/block_sim/report.txt
+
 # every fault patch must still apply to the sources, since a stale patch plants nothing
 FAULT_PATCHES ?= $(wildcard tests/faults/*.patch)
 fault-patches:
@@ -167,12 +215,12 @@ fault-patches:
 # the script tests build and extract cells of their own from the built GDS
 test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
-	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider tests
+	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not ngspice" tests
 
 # signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
 # counts and core-minutes are in the benches' logs
 check: test all build/taps/report.txt spacing liberty build/extracted/INV_X1.spice build/dynamic_hold/HLRFF_X1.txt \
-       build/keeper_drift/report.txt build/keeper_charge/report.txt
+       build/keeper_drift/report.txt build/keeper_charge/report.txt block
 	$(STAGE) signoff signoff run signoff/ebret.toml
 	@echo "strike benches, runs and core-minutes by stage:"
 	@grep -h " runs, " build/signoff/ebret/spec/seu_*/*/command.log

@@ -314,8 +314,8 @@ the keeper drift check answer R3 to R5, as the table below gives.
 =====================================================
 
 A probe of the measured state and one reviewer's reading of the strike-bench, revision-B and
-block issues gave T1, M and R6 to R14. The rows below are those of the strike-bench issue and of
-revision B (R7). R8 and R12 belong to the block issue and are added with it.
+block issues gave T1, M and R6 to R14. The rows below are those of the strike-bench issue, of
+revision B (R7) and of the block (R8, R12).
 
 .. list-table::
    :header-rows: 1
@@ -374,6 +374,25 @@ revision B (R7). R8 and R12 belong to the block issue and are added with it.
        keeper_tg_removed patch (tests/cases/faults, which must fail), on a missing patch and on
        a stale patch after a good one. The three patches were rebuilt from revision B's
        sources, and signoff plants each in ``make check``.
+   * - R8
+     - The release-1 Johnson counter cannot start or be checked. No release-1 cell has a reset,
+       CE2_X1's model gives z while the enable copies differ and Icarus has no trireg, and a
+       gated clock parks HLRFF_X1 past its dynamic hold.
+     - major
+     - A shift register with a hold enable on D (two CECG2_X1 per stage), the CE2_X1 filter
+       checked in ngspice on the extraction, no clock gating, the clock period bounded in the
+       datasheet.
+     - block/shift8/shift8.v, routed by ``make block`` in make check and judged by signoff's
+       routed check. scripts/block_sim.sh runs block/shift8/shift8_tb.v on the source and on
+       the routed netlist (30 clocks, shifting and holding, both copies together), with
+       tests/test_block_sim.py planting a swapped hold clock and a stage that passes its own
+       value. scripts/enable_filter.py simulates the routed block in ngspice at typ, slow and
+       fast, pulses one enable copy for 200 ps and for 500 ps across a clock edge and needs the
+       word held, with a control on both copies that must get through, and
+       ``test_enable_join_bypassed_is_caught_at_typ`` plants the bypass in a copy of the routed
+       netlist (*ebret shift8: block*, section 5). The clock is never gated, and
+       scripts/block_timing.py prints the least period per corner and the longest from
+       HLRFF_X1's dynamic hold (*ebret shift8: block*, section 4).
    * - R9
      - With an output inverter the pairs naming Q would strike a driven net and let
        dnu_paper_pairs pass untested.
@@ -406,6 +425,18 @@ revision B (R7). R8 and R12 belong to the block issue and are added with it.
      - The driver rule covers strike runs and hold benches. Timing benches keep their pin slews.
      - benches/clk_q.sp keeps its 0.097 ns ramp, the one bench that tests/test_drivers.py
        leaves out, by name.
+   * - R12
+     - Antenna areas with no diode cell (minor). Once the LEF carries antenna areas the flow's
+       repair has no diode to insert.
+     - minor
+     - A violation found is listed in signoff/pending, not hidden.
+     - Every input pin carries ANTENNAGATEAREA and every output ANTENNADIFFAREA from the drawn
+       devices, and ebret build stops on a signal pin with no device (tests/test_lef_antenna.py,
+       whose hand check compares INV_X1's A with W times L). The block's configuration switches
+       the flow's antenna repair off by name, and the flow still checks antennas after routing.
+       scripts/block_report.py fails on a violation that signoff/pending does not list as
+       block:shift8:antenna, and on such a row with no violation
+       (``test_an_antenna_violation_fails_unless_listed``).
    * - R13
      - The strike's sense ignored the diffusion. An n+-only stack node below mid-supply was
        pulled up, and no net was pushed past the rail it sits on, the hit that opens an off TG.
@@ -459,3 +490,32 @@ gives.
        it within 10%.
      - scripts/keeper_charge.py (build/keeper_charge/report.txt in make check), with the tests
        of row R4.
+
+
+6. Findings of the block flow
+=============================
+
+The first run of the block through OpenROAD-flow-scripts gave the finding below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 24 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - The flow's eliminate_dead_logic removed all eight hold C-elements and the inverter that fed
+       the last one, because it takes the second three-state driver of a D net for an unused
+       output. The routed block still passed signoff's routed check, whose LVS compares the
+       layout with the flow's own final netlist.
+     - major
+     - Switch the step off by name in the block's hook, and hold the routed netlist to the
+       source.
+     - block/shift8/steps_off.tcl turns eliminate_dead_logic into a line in the log.
+       scripts/block_report.py fails when an instance of the source is missing from the routed
+       netlist or has changed cell (``test_a_lost_instance_fails``), and the Icarus bench runs on
+       the routed netlist too. The netlist from the run that lost the hold C-elements failed that
+       bench with 114 mismatches.

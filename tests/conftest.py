@@ -32,3 +32,8 @@ def extracted(tmp_path_factory):
 def driver(tmp_path_factory):
     """INV_X1, the strike runs' driver of D and CLK, extracted once for the whole test run."""
     return extract(tmp_path_factory, "INV_X1")
+
+
+def pytest_configure(config):
+    """Marks of tests that need the routed block, which make check runs after the flow."""
+    config.addinivalue_line("markers", "ngspice: runs ngspice on the routed block (make check, after the flow)")

@@ -1,9 +1,6 @@
 // ------------------------------------------------------------------------------------------------
 // main.rs: the ebret command
 // ------------------------------------------------------------------------------------------------
-//! ebret: the cell library's command. `build` turns sticks and a schematic into GDS, LEF and
-//! CDL; `route` prints how each net was routed; `site` writes the row template's site LEF;
-//! `seu` and `char` run scripts/seu.py and scripts/char.py of the project in the current folder.
 mod cdl;
 mod gds;
 mod lef;
@@ -97,7 +94,7 @@ fn build(syms: &[PathBuf], out: &Path, tech: &Tech) -> Result<()> {
         let name = c.placed.cell.clone();
         files.push((
             out.join("lef").join(format!("{name}.lef")),
-            lef::cell(&c.placed, &c.routed.shapes, &site_name, &c.sources).into_bytes(),
+            lef::cell(&c.placed, &c.routed.shapes, &site_name, &c.sources)?.into_bytes(),
         ));
         files.push((
             out.join("cdl").join(format!("{name}.cdl")),

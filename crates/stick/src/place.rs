@@ -42,6 +42,10 @@ pub struct Placed {
     pub pins: Vec<PinOut>,
     pub supply: (String, String),
     pub schematic: Schematic,
+    /// Gate area (nm2) on each net, W x L summed over its GatPoly stems
+    pub gate_area: BTreeMap<String, i64>,
+    /// Drawn source and drain Activ (nm2) on each net, each segment once
+    pub diff_area: BTreeMap<String, i64>,
 }
 
 #[derive(Clone, Copy, PartialEq)]
@@ -65,6 +69,8 @@ struct Row {
     shapes: Vec<Shape>,
     terminals: Vec<Terminal>,
     end: i64, // x of the last Activ edge
+    gate_area: BTreeMap<String, i64>,
+    diff_area: BTreeMap<String, i64>,
 }
 
 struct Ctx<'a> {
@@ -209,6 +215,8 @@ impl<'a> Ctx<'a> {
         let s: i64 = if kind == Kind::N { -1 } else { 1 };
         let mut shapes = vec![];
         let mut terms = vec![];
+        let mut gate_area: BTreeMap<String, i64> = BTreeMap::new();
+        let mut diff_area: BTreeMap<String, i64> = BTreeMap::new();
         let mut x = x0;
         let mut end = x0;
         for (k, isl) in islands.iter().enumerate() {
@@ -283,6 +291,7 @@ impl<'a> Ctx<'a> {
                 &mut shapes,
                 &mut terms,
             )?;
+            *diff_area.entry(first.left.clone()).or_default() += end_slot * w;
             x += end_slot;
             for (i, d) in isl.devs.iter().enumerate() {
                 let l = d.mos.l;
@@ -299,6 +308,7 @@ impl<'a> Ctx<'a> {
                     Rect::new(x, pad_hi, x + l, far + gat_c)
                 };
                 shapes.push(Shape::new("GatPoly", stem, Some(&d.mos.g)));
+                *gate_area.entry(d.mos.g.clone()).or_default() += l * w;
                 let pw = pad.max(l);
                 let poly_pad = Rect::new(gx - pw / 2, pad_lo, gx - pw / 2 + pw, pad_hi);
                 shapes.push(Shape::new("GatPoly", poly_pad, Some(&d.mos.g)));
@@ -341,11 +351,13 @@ impl<'a> Ctx<'a> {
                             &mut shapes,
                             &mut terms,
                         )?;
+                        *diff_area.entry(d.right.clone()).or_default() += mid_slot * w;
                         x += mid_slot;
                     } else {
                         // uncontacted: gate pads at least one pad and Gat.b apart
                         let pitch = (pw + gat_b).max(pad + gat_b);
                         let slot = (pitch - l / 2 - next_l / 2).max(gat_b);
+                        *diff_area.entry(d.right.clone()).or_default() += slot * w;
                         x += slot;
                     }
                 }
@@ -358,6 +370,7 @@ impl<'a> Ctx<'a> {
                 &mut shapes,
                 &mut terms,
             )?;
+            *diff_area.entry(last.right.clone()).or_default() += end_slot * w;
             x += end_slot;
             shapes.push(Shape::new("Activ", Rect::new(act_x0, a_lo, x, a_hi), None));
             end = x;
@@ -366,6 +379,8 @@ impl<'a> Ctx<'a> {
             shapes,
             terminals: terms,
             end,
+            gate_area,
+            diff_area,
         })
     }
 }
@@ -713,6 +728,16 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
     terminals.extend(nrow.terminals);
     terminals.extend(prow.terminals);
 
+    // antenna areas of both rows, summed by net
+    let mut gate_area = nrow.gate_area;
+    let mut diff_area = nrow.diff_area;
+    for (net, a) in prow.gate_area {
+        *gate_area.entry(net).or_default() += a;
+    }
+    for (net, a) in prow.diff_area {
+        *diff_area.entry(net).or_default() += a;
+    }
+
     // pins: bars on the template's tracks and site centres
     let m1w = tech.rule("M1.a")?;
     let m2w = tech.rule("Mn.a")?;
@@ -815,5 +840,78 @@ pub fn place(sym: &Sym, sch: &Schematic, tech: &Tech) -> Result<Placed> {
         pins,
         supply: sym.supply.clone(),
         schematic: sch.clone(),
+        gate_area,
+        diff_area,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn placed(sym: &str) -> Placed {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let tech = Tech::load(&root.join("tech")).unwrap();
+        let sym = Sym::parse(&root.join(sym)).unwrap();
+        let sch = Schematic::parse(&sym.schematic).unwrap();
+        place(&sym, &sch, &tech).unwrap()
+    }
+
+    #[test]
+    fn an_inverters_gate_area_is_w_by_l_of_both_devices() {
+        // INV_T's NMOS is 0.74 by 0.13 um, its PMOS 1.12 by 0.13 um
+        let p = placed("tests/cases/sym/good.sym");
+        assert_eq!(p.gate_area.get("A"), Some(&(96_200 + 145_600)));
+        assert_eq!(p.gate_area.len(), 1);
+    }
+
+    #[test]
+    fn a_diffusion_shared_by_two_devices_counts_once() {
+        // INV2F_T lays out both rows as Y, gate, rail, gate, Y. An end slot is Cnt.c + Cnt.a +
+        // Cnt.f long (0.34 um), a contacted mid slot Cnt.f + Cnt.a + Cnt.f (0.38 um).
+        let p = placed("tests/cases/sym/fingers.sym");
+        let y = 2 * 340 * 740 + 2 * 340 * 1120; // 1.2648 um2
+        assert_eq!(p.diff_area.get("Y"), Some(&y));
+        assert_eq!(p.diff_area.get("VSS"), Some(&(380 * 740))); // 0.2812 um2, not 0.5624
+        assert_eq!(p.diff_area.get("VDD"), Some(&(380 * 1120))); // 0.4256 um2
+        assert_eq!(p.gate_area.get("A"), Some(&(2 * 130 * (740 + 1120))));
+    }
+
+    #[test]
+    fn an_uncontacted_stack_node_counts_once() {
+        // NOR2_T's PMOS row runs VDD, MP1, NP, MP2, Y. NP spans the gate pad pitch (a 0.30 um
+        // pad plus Gat.b) less two half gates, 0.35 um. The NMOS row is two islands.
+        let p = placed("tests/cases/sym/nmos_longer.sym");
+        assert_eq!(p.diff_area.get("NP"), Some(&(350 * 1120))); // 0.392 um2
+        assert_eq!(p.diff_area.get("Y"), Some(&(2 * 340 * 740 + 340 * 1120))); // 0.884 um2
+        assert_eq!(p.diff_area.get("VSS"), Some(&(2 * 340 * 740)));
+        assert_eq!(p.diff_area.get("VDD"), Some(&(340 * 1120)));
+    }
+
+    #[test]
+    fn every_cells_gate_and_diffusion_areas_tile_its_device_activ() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+        let mut cells = 0;
+        for e in std::fs::read_dir(root.join("cells")).unwrap().flatten() {
+            let path = e.path();
+            if path.extension().and_then(|x| x.to_str()) != Some("sym") {
+                continue;
+            }
+            let p = placed(path.strip_prefix(&root).unwrap().to_str().unwrap());
+            // device Activ carries no net; the rings' Activ carries its rail
+            let activ: i64 = p
+                .shapes
+                .iter()
+                .filter(|s| s.layer == "Activ" && s.net.is_none())
+                .map(|s| s.rect.area())
+                .sum();
+            let drawn: i64 = p.gate_area.values().chain(p.diff_area.values()).sum();
+            assert_eq!(drawn, activ, "{}", p.cell);
+            let wl: i64 = p.schematic.mos.iter().map(|m| m.w * m.l).sum();
+            assert_eq!(p.gate_area.values().sum::<i64>(), wl, "{}", p.cell);
+            cells += 1;
+        }
+        assert!(cells >= 7, "only {cells} cells in cells/");
+    }
 }

@@ -15,7 +15,8 @@ the project's Python with pytest and matplotlib (see Tools the project needs bel
     make liberty  # Liberty at typ, slow and fast, and Verilog with specify delays (build/lib, build/verilog)
     make views    # copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/
     make compare  # INV_X1 and HLRFF_X1 against the kit's typ Liberty (build/compare/kit_typ.md)
-    make check    # fault patches, cargo tests, script tests, the builds, the ring and spacing checks, Liberty, then signoff
+    make block    # the release-1 shift register through OpenROAD-flow-scripts, its Icarus bench and timing
+    make check    # fault patches, cargo tests, script tests, the builds, the ring and spacing checks, Liberty, the block, then signoff
 
 `make check` is the test command. `.ci/run` installs make, git and patch where they are missing, checks
 the other tools and calls it.
@@ -36,6 +37,9 @@ the other tools and calls it.
   `PYTHON_EXE` by its absolute path, because signoff's bench commands run `ebret seu` under it
   from other folders. Run a script by hand with that python as `$PYTHON_EXE`.
 - ngspice with the kit's OSDI models, for the strike harness, the characteriser and the benches.
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform, at `$FLOW_HOME` (default /opt/orfs/flow),
+  and openroad, OpenSTA (`sta`) and Icarus Verilog (`iverilog`, `vvp`) on PATH, for the block.
+  `.ci/run` stops with a message when any of them is missing.
 
 ## Repository
 
@@ -63,9 +67,17 @@ the other tools and calls it.
 | `scripts/keeper_drift.py` | keeperless drift of QS against the hiz_hold bench's hold time (make check) |
 | `scripts/keeper_charge.py` | the keeper loop's critical charge on QS at slow, 125 C, against the hiz_hold bench's disturbance (make check) |
 | `scripts/study.sh` | one HLRFF_X1 variant of study/HLRFF_X1 through extraction, strikes, CLK to Q and the typ Liberty, in a copy under build/study |
+| `block/platform/` | the flow platform's own files for the ebret template: config.mk, tracks, power grid, no tap cells |
+| `block/shift8/` | the release-1 block: structural netlist, Icarus bench, flow configuration, constraints and the hook that switches steps off |
+| `scripts/platform.sh` | assembles build/platform/ebret from the flow's ihp-sg13g2 platform and the built views |
+| `scripts/block_flow.sh` | runs the flow on a block into build/block/NAME |
+| `scripts/block_report.py` | the block's cells, area, route and antenna figures, and every source instance kept |
+| `scripts/block_sim.sh` | the Icarus bench on the source or the routed netlist |
+| `scripts/block_timing.py` | least clock period per corner from OpenSTA, held to hand bounds from the Liberty, and the longest from the dynamic hold |
+| `scripts/enable_filter.py` | the CE2_X1 enable filter on the routed block in ngspice, one copy pulsed, with a control on both |
 | `signoff/` | `ebret.toml` (configuration), `ebret.limits.toml` (locked specification), `pending` |
 | `tests/` | `cases/` (inputs the project writes), `faults/` (patches that signoff's [[fault]] entries plant in a copy); Python tests of the scripts |
-| `doc/` | `design_review.rst` (design-review findings, their severity and what covers each), `cells.md` (sizes and spacing), `hardening.md` (strikes, high-impedance hold, dynamic hold, the kit flip-flop) |
+| `doc/` | `design_review.rst` (design-review findings, their severity and what covers each), `cells.md` (sizes and spacing), `hardening.md` (strikes, high-impedance hold, dynamic hold, the kit flip-flop), `block.md` (the release-1 shift register) |
 
 ## Commands
 
@@ -215,6 +227,20 @@ are 20% to 80% times of a straight ramp. Delays are 50% to 50%.
 A failed ngspice run, an error line, a missing or garbled waveform, an output that does not
 settle before the run ends and a search whose ends do not bracket the capture stop the command,
 with the cell, arc and point named, exit status 2.
+
+## Block
+
+    make block    # build/block/shift8: the routed block, its report, bench, timing and enable filter
+
+`make block` takes block/shift8, the eight-stage shift register of *ebret shift8: block*, through
+OpenROAD-flow-scripts on a platform that scripts/platform.sh assembles in build/platform/ebret
+from the flow's ihp-sg13g2 platform and the built views. scripts/block_flow.sh runs the flow in
+build/block/shift8/work and copies 6_final.{odb,gds,v,spef,def,sdc} to build/block/shift8, which
+signoff's routed check reads. Then scripts/block_report.py holds the routed netlist to the source
+and reads the route and antenna counts, scripts/block_sim.sh runs the Icarus bench on the source
+and on the routed netlist, scripts/block_timing.py times the routed netlist in OpenSTA at each
+corner, and scripts/enable_filter.py simulates the routed block in ngspice with one enable copy
+pulsed. Each writes a report.txt in its folder under build and fails the make on a fault.
 
 ## Template
 
