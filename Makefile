@@ -189,12 +189,13 @@ build/block_timing/report.txt: $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(LIBS) 
 	@mv $@.part $@
 
 # CE2_X1 enable filter on the routed block in ngspice at typ, slow and fast (three cores), and
-# beside it the test that plants a bypassed filter in a copy of the routed netlist (one core)
+# beside it the tests that need the routed block, one of which plants a bypassed filter in a copy
+# of the routed netlist (one core)
 build/enable_filter/report.txt: $(BLOCK)/6_final.v $(BLOCK)/6_final.spef $(CHARACTERISED:%=build/extracted/%.spice) \
                                 $(CHARACTERISED:%=cells/%.cdl) signoff/ebret.limits.toml scripts/enable_filter.py \
                                 scripts/keeper_drift.py scripts/seu.py tests/test_enable_filter.py
 	@mkdir -p build/enable_filter
-	$(STAGE) enable-filter sh -c '$(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m ngspice tests/test_enable_filter.py \
+	$(STAGE) enable-filter sh -c '$(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m routed tests/test_enable_filter.py \
 	  > build/enable_filter/planted.txt 2>&1 & planted=$$!; \
 	  $(PYTHON_EXE) scripts/enable_filter.py > $@.part; status=$$?; \
 	  wait $$planted || status=1; cat $@.part build/enable_filter/planted.txt; exit $$status'
@@ -215,7 +216,7 @@ fault-patches:
 # the script tests build and extract cells of their own from the built GDS
 test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
-	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not ngspice" tests
+	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not routed" tests
 
 # signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
 # counts and core-minutes are in the benches' logs

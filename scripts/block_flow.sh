@@ -8,7 +8,7 @@ root=$PWD
 
 design=${1:?block_flow.sh DESIGN [CORES]}
 cores=${2:-$(nproc)}
-flow=${FLOW_HOME:-/opt/orfs/flow}
+flow=${FLOW_HOME:-}
 platform=$root/build/platform/ebret
 out=$root/build/block/$design
 work=$out/work
@@ -16,6 +16,7 @@ work=$out/work
 fail() { echo "block_flow: $*" >&2; exit 1; }
 
 # inputs
+[ -n "$flow" ] || fail "FLOW_HOME is not set: it names the flow folder of OpenROAD-flow-scripts"
 [ -f "$flow/Makefile" ] || fail "no OpenROAD-flow-scripts at $flow (set FLOW_HOME)"
 command -v openroad > /dev/null || fail "openroad is not on PATH"
 [ -f "block/$design/config.mk" ] || fail "block/$design/config.mk missing"

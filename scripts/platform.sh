@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 
 out=${1:-build/platform/ebret}
 views=${2:-build}
-flow=${FLOW_HOME:-/opt/orfs/flow}
+flow=${FLOW_HOME:-}
 kit=$flow/platforms/ihp-sg13g2
 cells=(INV_X1 CE2_X1 CECG2_X1 HLRFF_X1 FILL_X1 FILL_X2 FILL_X4)
 libs=(ebret_typ_1p20V_25C ebret_slow_1p08V_125C ebret_fast_1p32V_m40C)
@@ -15,6 +15,7 @@ libs=(ebret_typ_1p20V_25C ebret_slow_1p08V_125C ebret_fast_1p32V_m40C)
 fail() { echo "platform: $*" >&2; exit 1; }
 
 # inputs
+[ -n "$flow" ] || fail "FLOW_HOME is not set: it names the flow folder of OpenROAD-flow-scripts"
 [ -d "$flow" ] || fail "no OpenROAD-flow-scripts at $flow (set FLOW_HOME)"
 for file in lef/sg13g2_tech.lef sg13g2.lyt sg13g2.lyp sg13g2.map rcx_patterns.rules setRC.tcl; do
   [ -f "$kit/$file" ] || fail "the flow's ihp-sg13g2 platform lacks $file"

@@ -36,4 +36,4 @@ def driver(tmp_path_factory):
 
 def pytest_configure(config):
     """Marks of tests that need the routed block, which make check runs after the flow."""
-    config.addinivalue_line("markers", "ngspice: runs ngspice on the routed block (make check, after the flow)")
+    config.addinivalue_line("markers", "routed: needs the routed block and the extracted cells (make check, after the flow)")

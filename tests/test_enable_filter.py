@@ -170,6 +170,8 @@ def test_deck_puts_the_spef_total_once_on_each_net():
     assert "xq_inverter_1 q_0 q_1 vdd vss INV_X1" in lines
 
 
+# The routed block exists only after the flow, so make check runs the tests marked routed after it.
+@pytest.mark.routed
 def test_routed_deck_has_the_spef_figure_on_shift_n():
     """SHIFT_N's lumped capacitance in the routed deck against its *D_NET line, read here by hand."""
     netlist, spef = ROUTED / "6_final.v", ROUTED / "6_final.spef"
@@ -346,10 +348,9 @@ def test_ngspice_error_in_the_log_fails_the_corner(tmp_path):
                                                                   ".tran 1n 2n", ".end"])
 
 
-# Runs ngspice on the whole routed block at typ, about 3 minutes of one core. The routed block
-# exists only after the flow, so make check runs this test beside scripts/enable_filter.py, and
-# make test leaves it out.
-@pytest.mark.ngspice
+# Runs ngspice on the whole routed block at typ, about 3 minutes of one core, beside
+# scripts/enable_filter.py in make check.
+@pytest.mark.routed
 def test_enable_join_bypassed_is_caught_at_typ(tmp_path):
     netlist = ROUTED / "6_final.v"
     assert netlist.is_file(), "build/block/shift8/6_final.v missing"

@@ -12,7 +12,7 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 CELLS = ("INV_X1", "CE2_X1", "CECG2_X1", "HLRFF_X1", "FILL_X1", "FILL_X2", "FILL_X4")
 LIBS = ("ebret_typ_1p20V_25C", "ebret_slow_1p08V_125C", "ebret_fast_1p32V_m40C")
-FLOW = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+FLOW = Path(os.environ.get("FLOW_HOME", "FLOW_HOME is not set"))
 
 
 def views(tmp_path):
@@ -51,6 +51,13 @@ def test_a_missing_liberty_file_stops_the_assembly(tmp_path):
     (root / "lib" / "ebret_slow_1p08V_125C.lib").unlink()
     done = assemble(tmp_path / "platform", root)
     assert done.returncode != 0 and "ebret_slow_1p08V_125C.lib missing" in done.stderr
+
+
+def test_an_unset_flow_home_stops_the_assembly(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    done = subprocess.run(["bash", str(REPO / "scripts" / "platform.sh"), str(tmp_path / "platform"),
+                           str(views(tmp_path))], env=env, capture_output=True, text=True)
+    assert done.returncode != 0 and "FLOW_HOME is not set" in done.stderr
 
 
 def test_a_missing_flow_stops_the_assembly_and_the_flow(tmp_path):

@@ -37,8 +37,8 @@ the other tools and calls it.
   `PYTHON_EXE` by its absolute path, because signoff's bench commands run `ebret seu` under it
   from other folders. Run a script by hand with that python as `$PYTHON_EXE`.
 - ngspice with the kit's OSDI models, for the strike harness, the characteriser and the benches.
-- OpenROAD-flow-scripts with its ihp-sg13g2 platform, at `$FLOW_HOME` (default /opt/orfs/flow),
-  and openroad, OpenSTA (`sta`) and Icarus Verilog (`iverilog`, `vvp`) on PATH, for the block.
+- OpenROAD-flow-scripts with its ihp-sg13g2 platform, whose flow folder `$FLOW_HOME` names
+  (`.ci/run` takes this machine's /opt/orfs/flow when it is unset), and openroad, OpenSTA (`sta`) and Icarus Verilog (`iverilog`, `vvp`) on PATH, for the block.
   `.ci/run` stops with a message when any of them is missing.
 
 ## Repository
