@@ -61,7 +61,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR_INPUTS := $(CHARACTERISED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.cdl) \
                $(CELLS:%=cells/%.v) tech/char.toml scripts/char.py scripts/seu.py signoff/ebret.limits.toml $(EBRET)
 
-.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit block block-sim clean
+.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit block block-sim measured clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -83,7 +83,7 @@ views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-# one corner at a time, each with every worker
+# each corner with every worker; make check runs the three side by side
 $(LIB_typ): $(CHAR_INPUTS)
 	$(STAGE) char-typ $(EBRET) char --corner typ --jobs $(JOBS)
 
@@ -218,10 +218,17 @@ test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not routed" tests
 
+# After the tests and the extractions, one make runs the three Liberty corners, the hold reports
+# and the block side by side, since none of them keeps every core busy alone. The script tests
+# run before it, because their tools' time-outs are in seconds.
+MEASURED := liberty build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt build/keeper_charge/report.txt block
+
+measured:
+	$(MAKE) --no-print-directory -j4 --output-sync=target $(MEASURED)
+
 # signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
 # counts and core-minutes are in the benches' logs
-check: test all build/taps/report.txt spacing liberty build/extracted/INV_X1.spice build/dynamic_hold/HLRFF_X1.txt \
-       build/keeper_drift/report.txt build/keeper_charge/report.txt block
+check: test all build/taps/report.txt spacing $(CHARACTERISED:%=build/extracted/%.spice) measured
 	$(STAGE) signoff signoff run signoff/ebret.toml
 	@echo "strike benches, runs and core-minutes by stage:"
 	@grep -h " runs, " build/signoff/ebret/spec/seu_*/*/command.log
