@@ -119,7 +119,7 @@ below gives the run (build/enable_filter/report.txt).
 | fast, 1.32 V, -40 C | held | held | 0.0170 V of 0.132 V | 8 of 8 stages changed, SHIFT_N down to -0.085 V |
 
 Each corner took 171 to 183 s of one core. The pulse widths are the nominal ones, and the run
-measures them at the pins 2 to 9 ps narrower.
+measures them at the pins 2 to 8 ps narrower.
 
 tests/test_enable_filter.py plants the bypass in a copy of the routed netlist, with enable_join's
 B on EN_A, and the run at typ must then fail with the register changed by the 500 ps pulse.
