@@ -61,7 +61,7 @@ VERILOG  := $(CELLS:%=build/verilog/%.v)
 CHAR_INPUTS := $(CHARACTERISED:%=build/extracted/%.spice) $(CELLS:%=build/lef/%.lef) $(CELLS:%=cells/%.cdl) \
                $(CELLS:%=cells/%.v) tech/char.toml scripts/char.py scripts/seu.py signoff/ebret.limits.toml $(EBRET)
 
-.PHONY: all check test fault-patches views liberty compare spacing seu-all seu-kit block block-sim measured clean
+.PHONY: all check test fault-patches views liberty compare spacing energy seu-all seu-kit block block-sim measured clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF)
@@ -148,6 +148,24 @@ build/keeper_charge/report.txt: build/extracted/HLRFF_X1.spice build/extracted/I
 	$(STAGE) keeper-charge sh -c '$(PYTHON_EXE) scripts/keeper_charge.py --jobs $(JOBS) > $@.part; status=$$?; cat $@.part; exit $$status'
 	@mv $@.part $@
 
+# HLRFF_X1's Liberty leakage in every state at typ, slow and fast against gear transients of its own
+build/leakage_check/HLRFF_X1.txt: $(LIBS) build/extracted/HLRFF_X1.spice tech/char.toml scripts/leakage_check.py scripts/char.py
+	$(STAGE) leakage-check $(PYTHON_EXE) scripts/leakage_check.py HLRFF_X1 --jobs $(JOBS)
+
+# energy per cycle beside the kit flip-flop at typ, as signoff's energy bench runs it, and its
+# idle figure against a hand sum of C V^2 over the clock nets
+build/energy/report.txt: build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice build/extracted/sg13g2_dfrbpq_1.spice \
+                         scripts/energy.py scripts/seu.py signoff/ebret.limits.toml
+	@mkdir -p build/energy
+	$(STAGE) energy sh -c '$(PYTHON_EXE) scripts/energy.py --jobs 3 > $@.part'
+	@mv $@.part $@; cat $@
+
+build/energy/hand.txt: build/energy/report.txt build/extracted/HLRFF_X1.spice cells/HLRFF_X1.seu scripts/energy_hand.py scripts/hand.py
+	$(STAGE) energy-hand sh -c '$(PYTHON_EXE) scripts/energy_hand.py > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
+energy: build/energy/hand.txt
+
 # strikes outside CI: every pair of HLRFF_X1's nodes, and the kit flip-flop's single nodes
 seu-all: $(EBRET) build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice build/spacing/HLRFF_X1.csv
 	$(STAGE) seu-all $(EBRET) seu HLRFF_X1 --corner typ --pairs all --no-singles --jobs $(JOBS)
@@ -218,17 +236,19 @@ test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not routed" tests
 
-# After the tests and the extractions, one make runs the three Liberty corners, the hold reports
-# and the block side by side, since none of them keeps every core busy alone. The script tests
-# run before it, because their tools' time-outs are in seconds.
-MEASURED := liberty build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt build/keeper_charge/report.txt block
+# After the tests and the extractions, one make runs the three Liberty corners and their leakage
+# check, the hold reports, the energy bench and the block side by side, since none of them keeps
+# every core busy alone. The script tests run before it, because their tools' time-outs are in
+# seconds.
+MEASURED := liberty build/leakage_check/HLRFF_X1.txt build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt \
+            build/keeper_charge/report.txt build/energy/hand.txt block
 
 measured:
 	$(MAKE) --no-print-directory -j4 --output-sync=target $(MEASURED)
 
 # signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
 # counts and core-minutes are in the benches' logs
-check: test all build/taps/report.txt spacing $(CHARACTERISED:%=build/extracted/%.spice) measured
+check: test all build/taps/report.txt spacing $(CHARACTERISED:%=build/extracted/%.spice) build/extracted/sg13g2_dfrbpq_1.spice measured
 	$(STAGE) signoff signoff run signoff/ebret.toml
 	@echo "strike benches, runs and core-minutes by stage:"
 	@grep -h " runs, " build/signoff/ebret/spec/seu_*/*/command.log

@@ -231,11 +231,11 @@ table below gives.
      - Not built: ``plan:cell:HEADER_X4``, ``plan:bench:header_drop``.
 
 
-3. Review of the next three issues
-==================================
+3. Review of the flip-flop, hardening and Liberty plans
+======================================================
 
-One reviewer read the HLRFF_X1, hardening-proof and Liberty issues with the plan and the
-locked rows. The spacing check answers R1 and R2, and the strike harness, the hiz_hold bench and
+One reviewer read the plans for HLRFF_X1, the hardening proof and the Liberty with the plan and
+the locked rows. The spacing check answers R1 and R2, and the strike harness, the hiz_hold bench and
 the keeper drift check answer R3 to R5, as the table below gives.
 
 .. list-table::
@@ -310,12 +310,12 @@ the keeper drift check answer R3 to R5, as the table below gives.
        (*HLRFF_X1: hardening*, section 9).
 
 
-4. Review of the revision-B and block issues (turn 3)
-=====================================================
+4. Review of revision B and the release-1 block (third review)
+==============================================================
 
-A probe of the measured state and one reviewer's reading of the strike-bench, revision-B and
-block issues gave T1, M and R6 to R14. The rows below are those of the strike-bench issue, of
-revision B (R7) and of the block (R8, R12).
+A probe of the measured state and one reviewer's reading of the plans for the strike benches,
+revision B and the block gave T1, M and R6 to R14. The rows below are those of the strike
+benches, of revision B (R7) and of the block (R8, R12).
 
 .. list-table::
    :header-rows: 1
@@ -519,3 +519,128 @@ The first run of the block through OpenROAD-flow-scripts gave the finding below.
        netlist or has changed cell (``test_a_lost_instance_fails``), and the Icarus bench runs on
        the routed netlist too. The netlist from the run that lost the hold C-elements failed that
        bench with 114 mismatches.
+
+
+7. Review of the energy and revision-C plans (fourth review)
+============================================================
+
+Before the energy bench and revision C, the landed state was measured on a fresh clone and with
+decks of the review (energy per cycle, a leakage transient, a strike harness of its own and a
+schematic study of CLK to Q), and one reviewer read both plans. The table below gives C1 to C6,
+D4 and R15 to R18. The rows of revision C are open, and their figures stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 24 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The cell was re-sized for hardness with no energy figure beside the hardening rows.
+       Revision B takes 5.6 times sg13g2_dfrbpq_1's energy per cycle at 0% data activity, its
+       own supply alone, and 4.69 times its area.
+     - major
+     - An energy bench beside the kit flip-flop, the locked stretch rows energy_idle_ratio and
+       energy_half_ratio, and energy columns in the study table.
+     - signoff's command bench energy (scripts/energy.py) at typ in make check prints both
+       cells' energy per cycle at 0% and 50% with the pins' share and both ratios: 4.80 and
+       4.65 (*ebret energy*, section 2, from ``make energy``). The goal stands in
+       ``signoff/pending`` as plan:goal:HLRFF_X1_energy. The study table's energy columns come
+       with revision C.
+   * - C2
+     - CLK to Q misses its row by a factor of 2, and no single change fixes it: 135 ps until CKP
+       switches, 186 ps through the 0.42/0.26 um fast slave TG and 305 ps in the three-stage
+       output.
+     - major
+     - Revision C: one output inverter on QS, the slave's NMOS gates and the clocked PMOS of CE6
+       and the keeper TG on the CLK pin, and a 1.26/1.26 um fast slave TG at L 0.13.
+     - Open. ``ebret:spec:clk_to_q`` in ``signoff/pending``.
+   * - C3
+     - The Liberty took leakage from an operating point that a floating net can settle anywhere,
+       611,644 pW in HLRFF_X1's CLK&!D&!Q where a gear transient gives about 1.5 nW, and
+       signoff's arcs check does not compare such states.
+     - major
+     - Leakage read in states written through the inputs, averaged over a fixed window of a gear
+       transient, and no operating point for a cell with floating nets.
+     - scripts/char.py takes the mean power from 400 to 500 ns of the state's gear transient for
+       a flop or three-state cell
+       (``test_floating_cells_take_the_transients_window_and_no_operating_point`` in
+       tests/test_char.py). The typ Liberty now gives 1488.3 pW in that state (*ebret energy*,
+       section 4). The committed Liberty of each corner was written again.
+   * - C4
+     - With the slave's NMOS gates on the CLK pin, a strike on the clock driver's output opens
+       the slave directly, and the harness strikes only nets with the cell's own diffusions.
+     - major
+     - The datasheet says what a strike on the pin or its driver does, and the clock stretch row
+       covers it.
+     - Open with revision C.
+   * - C5
+     - A 0.13 um fast TG sits beside QS's pairs, and a shorter, wider TG carries more from a
+       neighbour struck past its rail.
+     - major
+     - The pairs naming QS and M run at every corner on the extraction, and the spacing rule
+       holds for the new diffusions.
+     - Open with revision C.
+   * - C6
+     - A slow CLK edge opens the slave before the master closes once the slave's NMOS gates are
+       on the pin, and D can race through to Q. The study tried 0.097 to 0.16 ns only, where
+       the Liberty's CLK slews reach 1.263 ns.
+     - major
+     - Capture, hold and setup over the whole CLK slew range at three corners on the
+       extraction, the largest hold entry being the figure.
+     - Open with revision C.
+   * - D4
+     - A tenfold lighter Q load in benches/clk_q.sp (23 fF to 2.3 fF) left CI green. CLK to Q fell
+       from 0.626 to 0.565 ns, which still failed the open clk_to_q row, so its pending entry
+       hid the change.
+     - major
+     - A test holds the deck's load and slew to the row's stated point.
+     - tests/test_bench_point.py reads the point from the clk_to_q row's text (0.097 ns and
+       23 fF) and the load and every CLK edge from benches/clk_q.sp, and fails on copies
+       planted with a 2.3 fF load and with a 0.157 ns edge
+       (tests/cases/bench_point/clk_q_light_load.patch and clk_q_slow_edge.patch).
+   * - R15
+     - Both energy ratio rows are stretch rows, and signoff only prints a stretch row, so a
+       failed bench or a wrong read-back of Q passed.
+     - major
+     - The binding locked row energy_capture, 1 only when both cells capture right.
+     - The bench prints ``captured = 1`` only when both cells' Q reads back right in all 18
+       cycles of its three decks, and stops with exit status 2 on a missing netlist or figure.
+       ``test_without_the_kit_extraction_the_bench_fails`` runs it without the kit flip-flop's
+       extraction, and ``test_a_deck_whose_q_is_read_back_wrong_prints_captured_0`` runs a copy
+       planted with D not inverted at the drivers (tests/cases/energy/d_not_inverted.patch),
+       both in tests/test_energy.py.
+   * - R16
+     - Counting the cell's own supply alone hides load moved onto a pin. On the study's deck
+       revision C's own energy falls while the total with the clock driver's extra charge rises.
+     - major
+     - Each cell's drivers on a supply of their own, their charge beyond that of unloaded drivers
+       counted with the cell, and the hand check sums the CLK pin too.
+     - The bench's five supplies and its pins' share
+       (``test_pins_share_is_the_drivers_charge_beyond_the_baseline`` in tests/test_energy.py).
+       scripts/energy_hand.py in make check holds the idle figure within a factor of 1.5 of
+       C V^2 over the CLK pin and the four internal clock nets: 128.6 fJ against 161.7 fJ
+       (*ebret energy*, section 3), with tests just past the bound on each side and on missing
+       or garbled inputs (tests/test_energy_hand.py).
+   * - R17
+     - The study judged Q after the slave closes, under which revision B's two slow pairs pass
+       too, so it cannot tell revision C from revision B at slow.
+     - major
+     - Each candidate runs ``ebret seu --pairs paper`` at slow first with revision B as the
+       control, and Q's recovery time is a study column.
+     - Open with revision C. ``ebret:spec:dnu_paper_pairs`` in ``signoff/pending``.
+   * - R18
+     - A test of one leakage state leaves the others unguarded: !CLK&!D&!Q stood at 43,597 pW,
+       and slow and fast were unchecked.
+     - major
+     - No operating point for a cell with floating nets, and all eight states at three corners
+       against a gear transient of their own within 30%.
+     - scripts/leakage_check.py in make check runs 24 gear transients of its own and holds every
+       state of the built Liberty within 30%, with tests just past 30% on each side and on a
+       missing, duplicated or garbled state, a wrong unit, a clipped window and a missing
+       measure (tests/test_leakage_check.py). All 24 lie within 0.8% (*ebret energy*,
+       section 4).

@@ -37,8 +37,8 @@ CHECK_AFTER   = 2.5      # flop: Q is judged this long after the constrained edg
 SEARCH_LOW    = -1.0     # every constraint lies within these bounds
 SEARCH_HIGH   = 1.0
 SEARCH_STEPS  = 11       # 2 ns / 2048: 1 ps
-LEAK_HOLD     = 500.0    # leakage: a state set by a transient this long, about one period of a slow
-LEAK_WINDOW   = 100.0    #   controller clock; a state lost at DC takes its mean over the last window
+LEAK_HOLD     = 500.0    # leakage: a state written through the inputs and held this long, about one
+LEAK_WINDOW   = 100.0    #   period of a slow controller clock; the mean over the last window
 LEAK_STEP     = 1.0      #   with this largest step, since nothing moves but the settling nodes
 PULL_OHMS     = 10e3     # three-state disable: pull to the other rail
 DISABLE_PCT   = 10       # disable delay: the output has moved this share of the swing
@@ -782,19 +782,34 @@ def read_nodes(path, where):
     return found
 
 
+def floating(cell):
+    """True for a cell with nets that only off devices hold: a flop's TG-fed latch nets and a
+    three-state output"""
+    return bool(cell.flop or cell.three_state)
+
+
 def leakage_of(fixture, runs, states):
-    """Each state set by a transient, then solved at its DC operating point from there. A state
-    whose operating point loses the output's value keeps the transient's mean power instead."""
+    """Each state's mean power over the window of a transient that wrote it through the inputs.
+    A cell without floating nets is then solved at its DC operating point from there, and keeps
+    the transient's figure where the operating point loses the output's value."""
     cell, vdd = fixture.cell, fixture.corner.vdd
-    waves = fixture.simulate("leakage", runs, nodes=True)
+    static = not floating(cell)
+    waves = fixture.simulate("leakage", runs, nodes=static)
+    transients = [mean_power(wave, vdd, cell.inputs, (LEAK_HOLD - LEAK_WINDOW) * 1e-9, LEAK_HOLD * 1e-9,
+                             f"{cell.name} leakage {run.label}") for run, wave in zip(runs, waves)]
+
+    # An operating point can settle a floating net where no clocked use ever puts it: HLRFF_X1's
+    # CLK&!D&!Q came out at 611,644 pW that way, where the transient gives 1.5 nW.
+    if not static:
+        return [dict(state=state, power=power, operating_point=False) for state, power in zip(states, transients)]
+
+    # operating points from the transients' last node voltages
     starts = [read_nodes(fixture.folder / "leakage" / f"run{k}.nodes", f"{cell.name} leakage {run.label}")
               for k, run in enumerate(runs)]
     powers, outputs = fixture.operating_points("leakage_op", states, starts)
     found = []
-    for state, run, wave, power, level in zip(states, runs, waves, powers, outputs):
-        where = f"{cell.name} leakage {run.label}"
-        transient = mean_power(wave, vdd, cell.inputs, (LEAK_HOLD - LEAK_WINDOW) * 1e-9, LEAK_HOLD * 1e-9, where)
-        out = column(wave, f"v({fixture.output.lower()})", where)[-1]
+    for state, run, wave, power, level, transient in zip(states, runs, waves, powers, outputs, transients):
+        out = column(wave, f"v({fixture.output.lower()})", f"{cell.name} leakage {run.label}")[-1]
         found.append(dict(state=state, **state_power(power, level, transient, out, vdd)))
     return found
 

@@ -10,12 +10,15 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO / "tests"))
+sys.path.insert(0, str(REPO / "scripts"))
 
 
-def extract(tmp_path_factory, cell):
-    """A cell extracted from build/gds by signoff into a folder of the test run."""
+def extract(tmp_path_factory, cell, kit=False):
+    """A cell extracted by signoff into a folder of the test run, from build/gds or, for a kit
+    cell, from the kit's layout."""
     work = tmp_path_factory.mktemp(f"extracted_{cell}")
-    assert (REPO / "build" / "gds" / f"{cell}.gds").is_file(), f"build/gds/{cell}.gds is missing: run make"
+    if not kit:
+        assert (REPO / "build" / "gds" / f"{cell}.gds").is_file(), f"build/gds/{cell}.gds is missing: run make"
     done = subprocess.run(["signoff", "extract", "signoff/ebret.toml", cell, "--to", str(work),
                            "--out", str(work / "log")], cwd=REPO, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -32,6 +35,12 @@ def extracted(tmp_path_factory):
 def driver(tmp_path_factory):
     """INV_X1, the strike runs' driver of D and CLK, extracted once for the whole test run."""
     return extract(tmp_path_factory, "INV_X1")
+
+
+@pytest.fixture(scope="session")
+def kit_flop(tmp_path_factory):
+    """sg13g2_dfrbpq_1, the kit flip-flop of the energy bench, extracted once for the whole test run."""
+    return extract(tmp_path_factory, "sg13g2_dfrbpq_1", kit=True)
 
 
 def pytest_configure(config):

@@ -186,6 +186,34 @@ def test_leakage_takes_the_operating_point_only_where_it_keeps_the_output():
     assert char.state_power(1.0e-9, 0.119, 5.0e-9, 0.0, 1.2)["operating_point"]
 
 
+class LeakageStub:
+    """Each run's supply current is its own constant; an operating point is an error."""
+
+    def __init__(self, cell, amperes):
+        self.cell, self.corner, self.output, self.amperes = cell, CORNER, "Q" if cell.flop else "Y", amperes
+
+    def simulate(self, name, runs, nodes=False):
+        assert not nodes, "a cell with floating nets asked for node voltages"
+        stop = char.LEAK_HOLD * 1e-9
+        return [{"time": [0.0, stop], "i(vvdd)": [-a, -a], "v(clk)": [0.0] * 2, "i(vclk)": [0.0] * 2,
+                 "v(d)": [0.0] * 2, "i(vd)": [0.0] * 2, "v(a)": [0.0] * 2, "i(va)": [0.0] * 2,
+                 "v(b)": [0.0] * 2, "i(vb)": [0.0] * 2, "v(q)": [0.0] * 2} for a in self.amperes]
+
+    def operating_points(self, name, states, starts):
+        raise AssertionError("an operating point was solved for a cell with floating nets")
+
+
+@pytest.mark.parametrize("cell", [
+    char.Cell("FF", ["CLK", "D", "Q"], ["CLK", "D"], ["Q"], 1.0, flop={"clock": "CLK", "data": "D", "output": "Q"}),
+    char.Cell("CE", ["A", "B", "Y"], ["A", "B"], ["Y"], 1.0, function="!A", three_state="A^B")])
+def test_floating_cells_take_the_transients_window_and_no_operating_point(cell):
+    stub = LeakageStub(cell, [1.5e-9, 2.5e-9])
+    runs = [char.Run(f"state {k}", {}, 0.001, char.LEAK_HOLD, char.LEAK_STEP) for k in range(2)]
+    found = char.leakage_of(stub, runs, [{"CLK": 0}, {"CLK": 1}])
+    assert [f["power"] for f in found] == pytest.approx([1.5e-9 * 1.2, 2.5e-9 * 1.2], rel=1e-9)
+    assert not any(f["operating_point"] for f in found)
+
+
 def test_energy_of_a_constant_current_less_its_leakage():
     times = [k * 1e-10 for k in range(101)]
     current = [-1e-9 if t < 2e-9 or t > 3e-9 else -101e-9 for t in times]

@@ -55,8 +55,8 @@ its D net and removed all eight. Antenna repair is off too, since there is no di
 flow still checks antennas after routing on the gate and diffusion areas that every pin's LEF
 carries.
 
-The table below gives the block's figures from `make block`, run on the sources of this issue
-with the Liberty of the previous `make liberty` (build/block/shift8/report.txt).
+The table below gives the block's figures from `make block`, run on the release-1 block's
+sources with the Liberty of the previous `make liberty` (build/block/shift8/report.txt).
 
 | figure | value |
 |---|---|

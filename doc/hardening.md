@@ -95,8 +95,8 @@ through the same harness and benches as the cell, by
 which copies the project into build/study/VARIANT and runs `ebret seu HLRFF_X1 --corner CORNER
 --pairs paper --window M` at typ, slow and fast, `signoff sim signoff/ebret.toml clk_q --corner
 typ` and `ebret char --corner typ` with scripts/compare_kit.py. Each row changes the row above
-it as its second column says. Revision A's figures are those of the strike-bench issue's runs on
-its commit, a2e9817, whose router had no rail-via keep-out yet.
+it as its second column says. Revision A's figures are those of the strike benches' runs on
+their commit, a2e9817, whose router had no rail-via keep-out yet.
 
 The table below gives, for each variant, the failing paper pairs and counted nets at typ, slow
 and fast, M's least critical charge in slave hold, CLK to Q at the kit's table point (0.097 ns,
