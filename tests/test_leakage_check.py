@@ -181,14 +181,14 @@ def test_ports_other_than_the_flops_stop():
 
 
 def test_measures_of_an_ngspice_output_sample():
-    found = leakage.read_measures((CASES / "run.log").read_text(), PINS, "case")
+    found = leakage.read_measures((CASES / "run.txt").read_text(), PINS, "case")
     assert found == {"p_vdd": 1.459503e-09, "p_clk": 4.022762e-11, "p_d": 0.0, "q_end": 5.370762e-08}
 
 
 @pytest.mark.parametrize("name, says", [
-    ("missing_measure.log", "0 lines of the measure p_clk"),
-    ("garbled_measure.log", "garbled measure p_d"),
-    ("clipped_window.log", "spans 400 to 461.2 ns"),
+    ("missing_measure.txt", "0 lines of the measure p_clk"),
+    ("garbled_measure.txt", "garbled measure p_d"),
+    ("clipped_window.txt", "spans 400 to 461.2 ns"),
 ])
 def test_missing_garbled_or_clipped_measures_stop(name, says):
     with pytest.raises(leakage.CheckError, match=re.escape(says)):
@@ -197,7 +197,7 @@ def test_missing_garbled_or_clipped_measures_stop(name, says):
 
 @pytest.mark.parametrize("body, says", [
     ("echo 'Error: unknown model sg13_lv_nmos'", "ngspice: Error: unknown model"),
-    (f"cat {CASES / 'run.log'}; echo 'doAnalyses: TRAN:  Timestep too small'", "Timestep too small"),
+    (f"cat {CASES / 'run.txt'}; echo 'doAnalyses: TRAN:  Timestep too small'", "Timestep too small"),
     ("exit 3", "exit 3"),
     ("exec sleep 30", "no answer for 1 s"),
 ])
@@ -216,7 +216,7 @@ def test_no_ngspice_on_path_stops(tmp_path):
 
 def test_a_missing_measure_exits_2_naming_corner_and_state(tmp_path):
     lib = typ_library(tmp_path / "lib", CASES / "good.lib")
-    env = stub_ngspice(tmp_path / "bin", f"cat {CASES / 'missing_measure.log'}")
+    env = stub_ngspice(tmp_path / "bin", f"cat {CASES / 'missing_measure.txt'}")
     status, out = check("--corner", "typ", "--lib-dir", lib, "--netlist", CASES / "HLRFF_X1_ports.spice",
                         "--jobs", "2", out=tmp_path / "out", env=env)
     assert status == 2 and re.search(r"HLRFF_X1 typ \S+: 0 lines of the measure p_clk", out), out
