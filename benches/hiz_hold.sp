@@ -4,8 +4,8 @@ HLRFF_X1 hiz_hold: the keeper alone holds QS in slave hold, both stored values
 * ------------------------------------------------------------------------------------------------
 
 * The hold is at least three times the time that a keeperless QS storing 0 takes to drift past
-* mid-supply at ff, 1.32 V and 125 C, 649.3 ns. Storing 1, such a QS settles above mid-supply
-* and leaves the 10% band after 119.6 ns. scripts/keeper_drift.py measures both drifts and reads
+* mid-supply at ff, 1.32 V and 125 C, 593.9 ns. Storing 1, such a QS settles above mid-supply
+* and leaves the 10% band after 198.1 ns. scripts/keeper_drift.py measures both drifts and reads
 * this line. Both figures are from make build/keeper_drift/report.txt on the current extraction.
 .param hold_ns     = 2000
 
@@ -16,14 +16,14 @@ HLRFF_X1 hiz_hold: the keeper alone holds QS in slave hold, both stored values
 * points signoff's hiz_hold row judges against this constant in make check.
 .param back_ns     = 2
 
-* The disturbance is one half of 14.75 fC. The keeper loop's least critical charge on QS with N11
-* and N12 forced lies between 14.70 and 14.75 fC at slow and 125 C with a stored 1, from make
+* The disturbance is one half of 17.92 fC. The keeper loop's least critical charge on QS with N11
+* and N12 forced lies between 17.87 and 17.92 fC at slow and 125 C with a stored 1, from make
 * build/keeper_charge/report.txt on the committed cell, by one run at seu_qmax_fc and 12 halvings
 * from there to 0 on this deck with the hold cut to 20 ns.
 * scripts/keeper_charge.py --sweep, which finds the least over typ, slow and fast at -40, 25 and
 * 125 C and both stored values, last ran on the study's variant b2 and found it at slow, 125 C
 * with a stored 1. It was not run again on the committed cell.
-.param q_hit_fc    = 7.37
+.param q_hit_fc    = 8.96
 
 * Timeline, in ns. Through the drivers CKN and CKP were within 2% of their rails by 2.585 ns,
 * and D and M by 3.563 ns, at the latest of the nine points (slow, 125 C), in the same sweep on
@@ -82,14 +82,12 @@ Xzero clk0 d0 q0 vdd vss HLRFF_X1
 +        v(xone.n5)=0        v(xone.n6)=0
 +        v(xone.n7)={vdd}    v(xone.n8)={vdd}    v(xone.n9)={vdd}    v(xone.n10)={vdd}
 +        v(xone.n11)=0       v(xone.n12)=0       v(xone.qs)={vdd}    v(xone.qb)=0        v(xone.qk)={vdd}
-+        v(xone.qx)={vdd}
 .nodeset v(xzero.ckn)={vdd}  v(xzero.ckp)=0      v(xzero.ckn2)={vdd} v(xzero.ckp2)=0
 +        v(xzero.dn)=0       v(xzero.dp)={vdd}   v(xzero.da)=0       v(xzero.db)=0       v(xzero.dc)=0
 +        v(xzero.n1)=0       v(xzero.n2)=0       v(xzero.n3)=0       v(xzero.n4)=0       v(xzero.m)=0
 +        v(xzero.n5)={vdd}   v(xzero.n6)={vdd}
 +        v(xzero.n7)=0       v(xzero.n8)=0       v(xzero.n9)=0       v(xzero.n10)=0
 +        v(xzero.n11)={vdd}  v(xzero.n12)={vdd}  v(xzero.qs)=0       v(xzero.qb)={vdd}   v(xzero.qk)=0
-+        v(xzero.qx)=0
 
 * Forcing. Each source starts at its net's held value and is switched onto it at force_ns. N11
 * keeps its value and N12 moves to the other rail, because in the extraction N11 couples more

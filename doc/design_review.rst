@@ -527,8 +527,7 @@ The first run of the block through OpenROAD-flow-scripts gave the finding below.
 Before the energy bench and revision C, the landed state was measured on a fresh clone and with
 decks of the review (energy per cycle, a leakage transient, a strike harness of its own and a
 schematic study of CLK to Q), and one reviewer read both plans. The table below gives C1 to C6,
-D4 and R15 to R18. The rows of revision C are open, and their figures stand in
-``signoff/pending``.
+D4 and R15 to R18.
 
 .. list-table::
    :header-rows: 1
@@ -548,9 +547,10 @@ D4 and R15 to R18. The rows of revision C are open, and their figures stand in
        energy_half_ratio, and energy columns in the study table.
      - signoff's command bench energy (scripts/energy.py) at typ in make check prints both
        cells' energy per cycle at 0% and 50% with the pins' share and both ratios: 4.80 and
-       4.65 (*ebret energy*, section 2, from ``make energy``). The goal stands in
-       ``signoff/pending`` as plan:goal:HLRFF_X1_energy. The study table's energy columns come
-       with revision C.
+       4.65 on revision B, 5.10 and 4.94 on revision C (*ebret energy*, section 2, from
+       ``make energy``). The goal stands in ``signoff/pending`` as plan:goal:HLRFF_X1_energy. The
+       revision C study table carries the energy with its pins' share (*HLRFF_X1: hardening*,
+       section 3).
    * - C2
      - CLK to Q misses its row by a factor of 2, and no single change fixes it: 135 ps until CKP
        switches, 186 ps through the 0.42/0.26 um fast slave TG and 305 ps in the three-stage
@@ -558,7 +558,10 @@ D4 and R15 to R18. The rows of revision C are open, and their figures stand in
      - major
      - Revision C: one output inverter on QS, the slave's NMOS gates and the clocked PMOS of CE6
        and the keeper TG on the CLK pin, and a 1.26/1.26 um fast slave TG at L 0.13.
-     - Open. ``ebret:spec:clk_to_q`` in ``signoff/pending``.
+     - Revision C (study variant c1, *HLRFF_X1: hardening*, sections 1 and 3): CLK to Q 0.271 ns
+       at typ in ``scripts/study.sh study/HLRFF_X1/c1 4``, against the row's 0.312 ns. signoff's
+       clk_q bench judges the committed cell in make check, and tests/test_bench_point.py holds
+       the bench to the row's point (row D4).
    * - C3
      - The Liberty took leakage from an operating point that a floating net can settle anywhere,
        611,644 pW in HLRFF_X1's CLK&!D&!Q where a gear transient gives about 1.5 nW, and
@@ -570,21 +573,33 @@ D4 and R15 to R18. The rows of revision C are open, and their figures stand in
        a flop or three-state cell
        (``test_floating_cells_take_the_transients_window_and_no_operating_point`` in
        tests/test_char.py). The typ Liberty now gives 1488.3 pW in that state (*ebret energy*,
-       section 4). The committed Liberty of each corner was written again.
+       section 4). The committed Liberty of each corner was written again. signoff's arcs check
+       compares three states from its own DC operating point, which gives 2072 pW in typ
+       !CLK&D&Q and 49 and 57 uW in two fast states, so those items stand in ``signoff/pending``
+       as ``tool:`` rows, and scripts/leakage_check.py stands in for them (row R18).
    * - C4
      - With the slave's NMOS gates on the CLK pin, a strike on the clock driver's output opens
        the slave directly, and the harness strikes only nets with the cell's own diffusions.
      - major
      - The datasheet says what a strike on the pin or its driver does, and the clock stretch row
        covers it.
-     - Open with revision C.
+     - ``ebret seu --pins`` strikes CLK and D on their INV_X1 drivers' n+ and p+ drains, CLK
+       counted as a clock net (``test_pins_strike_clk_on_its_drivers_drains_in_both_senses`` in
+       tests/test_seu.py). The pin upsets with D opposite at 46.1 fC at slow to 82.8 fC at fast,
+       above revision B's pin struck the same way, 35.2 to 68.8 fC (*HLRFF_X1: hardening*,
+       section 7). clock_nodes_qcrit stays the row, in ``signoff/pending`` as
+       plan:goal:clock_nodes_qcrit.
    * - C5
      - A 0.13 um fast TG sits beside QS's pairs, and a shorter, wider TG carries more from a
        neighbour struck past its rail.
      - major
      - The pairs naming QS and M run at every corner on the extraction, and the spacing rule
        holds for the new diffusions.
-     - Open with revision C.
+     - signoff's seu_pairs bench runs the paper's pairs, those naming QS and M among them, at
+       every corner in make check, and the study gave none failing (*HLRFF_X1: hardening*,
+       section 5). The spacing check passes every group of revision C. The fast TG's QS lies
+       0.21 um from N7, as in revision B, in no group with it (*ebret cells: sizes*,
+       section 3).
    * - C6
      - A slow CLK edge opens the slave before the master closes once the slave's NMOS gates are
        on the pin, and D can race through to Q. The study tried 0.097 to 0.16 ns only, where
@@ -592,7 +607,14 @@ D4 and R15 to R18. The rows of revision C are open, and their figures stand in
      - major
      - Capture, hold and setup over the whole CLK slew range at three corners on the
        extraction, the largest hold entry being the figure.
-     - Open with revision C.
+     - scripts/slow_clock.py runs setup and hold of both D edges against all seven CLK slews to
+       1.263 ns at typ, slow and fast. Every search captured at its easy end and missed at its
+       hard end, so D does not race through. The largest hold is 175.8 ps at slow and 1.263 ns,
+       against the kit flip-flop's 134.7 ps at typ there, and misses the goal of 100 ps
+       (plan:goal:HLRFF_X1_hold in ``signoff/pending``). At fast a CLK pulse that only
+       reaches mid-supply on a 0.6408 ns edge already loads a 0 into Q, so that width search
+       gives 0, and the Liberty's entry, the greater over both stored values, is 285 ps
+       (``test_a_width_that_captures_at_zero_is_zero_and_a_constraint_there_stops``).
    * - D4
      - A tenfold lighter Q load in benches/clk_q.sp (23 fF to 2.3 fF) left CI green. CLK to Q fell
        from 0.626 to 0.565 ns, which still failed the open clk_to_q row, so its pending entry
@@ -623,16 +645,21 @@ D4 and R15 to R18. The rows of revision C are open, and their figures stand in
      - The bench's five supplies and its pins' share
        (``test_pins_share_is_the_drivers_charge_beyond_the_baseline`` in tests/test_energy.py).
        scripts/energy_hand.py in make check holds the idle figure within a factor of 1.5 of
-       C V^2 over the CLK pin and the four internal clock nets: 128.6 fJ against 161.7 fJ
-       (*ebret energy*, section 3), with tests just past the bound on each side and on missing
-       or garbled inputs (tests/test_energy_hand.py).
+       C V^2 over the CLK pin and the four internal clock nets: 137.8 fJ against 169.3 fJ on
+       revision C, whose pins' share rose from 7.2 to 26.5 fJ while its own share fell
+       (*ebret energy*, sections 2 and 3), with tests just past the bound on each side and on
+       missing or garbled inputs (tests/test_energy_hand.py).
    * - R17
      - The study judged Q after the slave closes, under which revision B's two slow pairs pass
        too, so it cannot tell revision C from revision B at slow.
      - major
      - Each candidate runs ``ebret seu --pairs paper`` at slow first with revision B as the
        control, and Q's recovery time is a study column.
-     - Open with revision C. ``ebret:spec:dnu_paper_pairs`` in ``signoff/pending``.
+     - ``scripts/study.sh VARIANT JOBS pairs`` runs the slow pairs first and writes Q's longest
+       wrong time after a master-hold pair strike. Revision B, run the same way on its own
+       extraction, gave its two failing pairs again (Q wrong for 1.23 ns and still wrong at the
+       hold's end), and c1 none (1.15 ns, right again before the end). The tied cell of the
+       fault n7_n8_tied gave two failing pairs at slow the same way.
    * - R18
      - A test of one leakage state leaves the others unguarded: !CLK&!D&!Q stood at 43,597 pW,
        and slow and fast were unchecked.

@@ -871,6 +871,7 @@ class Search:
     low: float
     high: float
     result: float = None
+    floor: bool = False   # a capture at the low end is the figure: a pulse width, which cannot be below 0
 
 
 def run_searches(fixture, name, searches, jobs):
@@ -894,13 +895,16 @@ def run_searches(fixture, name, searches, jobs):
                 raise CharError(f"{fixture.cell.name} {search.label}: no capture at {search.high} ns, the search's "
                                 f"easy end")
             if passes(search.low, waves[len(group) + k], search):
-                raise CharError(f"{fixture.cell.name} {search.label}: captures at {search.low} ns, the search's "
-                                f"hard end")
-        for step in range(SEARCH_STEPS):
-            middles = [(s.low + s.high) / 2 for s in group]
-            waves = fixture.simulate(f"{name}_{index}_step{step}", [s.make(m) for s, m in zip(group, middles)],
+                if not search.floor:
+                    raise CharError(f"{fixture.cell.name} {search.label}: captures at {search.low} ns, the search's "
+                                    f"hard end")
+                search.high = search.low
+        active = [s for s in group if s.high > s.low]
+        for step in range(SEARCH_STEPS if active else 0):
+            middles = [(s.low + s.high) / 2 for s in active]
+            waves = fixture.simulate(f"{name}_{index}_step{step}", [s.make(m) for s, m in zip(active, middles)],
                                      rough=True)
-            for search, middle, wave in zip(group, middles, waves):
+            for search, middle, wave in zip(active, middles, waves):
                 if passes(middle, wave, search):
                     search.high = middle
                 else:
@@ -910,6 +914,38 @@ def run_searches(fixture, name, searches, jobs):
 
     with ThreadPoolExecutor(len(groups)) as pool:
         list(pool.map(work, range(len(groups))))
+    return searches
+
+
+def constraint_searches(fixture, tables, d_slews, clk_slews):
+    """Setup and hold of both D edges at every pair of D and CLK slews. D's edge lies `value`
+    before (setup) or after (hold) CLK's 50% point, and Q starts opposite to what the flop must
+    take."""
+    cell, vdd = fixture.cell, fixture.corner.vdd
+    clock, data, q = cell.flop["clock"], cell.flop["data"], cell.flop["output"]
+
+    def constraint_run(kind, d_rising, d_slew, clk_slew):
+        before = 0 if d_rising else 1
+        setup = kind == "setup"
+        full_d, full_c = d_slew / tables.ramp_share, clk_slew / tables.ramp_share
+
+        def make(value):
+            at = CONSTRAINT_AT - value if setup else CONSTRAINT_AT + value
+            return Run(f"{kind} D {'rise' if d_rising else 'fall'}", {
+                clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
+                data: data_wave(vdd, before if setup else 1 - before, before,
+                                ramp(at - full_d / 2, full_d, d_rising, vdd))},
+                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
+        return make, vdd * (1 - before if setup else before)
+
+    searches = []
+    for kind in ("setup", "hold"):
+        for d_rising in (True, False):
+            for d_slew, clk_slew in itertools.product(d_slews, clk_slews):
+                make, expect = constraint_run(kind, d_rising, d_slew, clk_slew)
+                label = f"{kind} D {'rise' if d_rising else 'fall'} slews D {d_slew:g} CLK {clk_slew:g} ns"
+                searches.append(Search(label, make, q.lower(), expect, CONSTRAINT_AT + CHECK_AFTER,
+                                       SEARCH_LOW, SEARCH_HIGH))
     return searches
 
 
@@ -976,23 +1012,7 @@ def measure_flop(fixture, tables, jobs):
             fall.append(sum(p[1] for p in pair) / 2)
         return {"rise": rise, "fall": fall}
 
-    # setup, hold and pulse widths
-    def constraint_run(kind, d_rising, d_slew, clk_slew):
-        """D's edge lies `value` before (setup) or after (hold) CLK's 50% point; Q starts
-        opposite to what the flop must take"""
-        before = 0 if d_rising else 1
-        setup = kind == "setup"
-        full_d, full_c = d_slew / tables.ramp_share, clk_slew / tables.ramp_share
-
-        def make(value):
-            at = CONSTRAINT_AT - value if setup else CONSTRAINT_AT + value
-            return Run(f"{kind} D {'rise' if d_rising else 'fall'}", {
-                clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
-                data: data_wave(vdd, before if setup else 1 - before, before,
-                                ramp(at - full_d / 2, full_d, d_rising, vdd))},
-                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
-        return make, vdd * (1 - before if setup else before)
-
+    # pulse widths
     def width_run(high, clk_slew, stored):
         full = clk_slew / tables.ramp_share
 
@@ -1006,20 +1026,14 @@ def measure_flop(fixture, tables, jobs):
                        tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
         return make, vdd * (1 - stored)
 
-    searches = []
+    searches = constraint_searches(fixture, tables, tables.constraint_slews, tables.constraint_slews)
     check = CONSTRAINT_AT + CHECK_AFTER
-    for kind in ("setup", "hold"):
-        for d_rising in (True, False):
-            for d_slew, clk_slew in itertools.product(tables.constraint_slews, tables.constraint_slews):
-                make, expect = constraint_run(kind, d_rising, d_slew, clk_slew)
-                label = f"{kind} D {'rise' if d_rising else 'fall'} slews D {d_slew:g} CLK {clk_slew:g} ns"
-                searches.append(Search(label, make, qnode, expect, check, SEARCH_LOW, SEARCH_HIGH))
     for high in (True, False):
         for clk_slew in tables.constraint_slews:
             for stored in (0, 1):
                 make, expect = width_run(high, clk_slew, stored)
                 label = f"width CLK {'high' if high else 'low'} slew {clk_slew:g} ns Q from {stored}"
-                searches.append(Search(label, make, qnode, expect, check, 0.0, SEARCH_HIGH))
+                searches.append(Search(label, make, qnode, expect, check, 0.0, SEARCH_HIGH, floor=True))
     run_searches(fixture, "constraints", searches, jobs)
     n = len(tables.constraint_slews)
     found = iter(searches)

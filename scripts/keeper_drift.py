@@ -35,7 +35,7 @@ NGSPICE_GUARD = 900          # seconds, only to turn a hung ngspice into a failu
 STORAGE       = "qs"         # the storage net that CE6 drives, as extracted
 FLIP_FLOPS    = {1: f"xone.{STORAGE}", 0: f"xzero.{STORAGE}"}
 TG_CHANNEL    = {STORAGE, "qk"}
-TG_GATES      = {"nmos": "ckn", "pmos": "ckp"}
+TG_GATES      = {"nmos": "ckn", "pmos": "clk"}   # revision C: the keeper TG's PMOS on the CLK pin
 
 
 class DriftError(Exception):
@@ -174,7 +174,7 @@ def statements(text):
 
 
 def keeper_tg(groups, path):
-    """Indices and names of the keeper TG's two devices, channel between qs and qk, gate ckn or ckp."""
+    """Indices and names of the keeper TG's two devices, channel between qs and qk, gate ckn or clk."""
     inside, found = False, []
     for index, group in enumerate(groups):
         words = " ".join(line.lstrip("+") for line in group).split()
@@ -193,8 +193,8 @@ def keeper_tg(groups, path):
     if kinds != sorted(TG_GATES.items()):
         names = ", ".join(f"{name} ({model}, gate {gate})" for _, name, model, gate in found) or "none"
         channel = " and ".join(sorted(TG_CHANNEL))
-        raise DriftError(f"{path}: no keeper TG in {CELL}. Wanted one nmos gated by ckn and one pmos gated "
-                         f"by ckp between {channel}, found {names}")
+        raise DriftError(f"{path}: no keeper TG in {CELL}. Wanted one nmos gated by {TG_GATES['nmos']} and one "
+                         f"pmos gated by {TG_GATES['pmos']} between {channel}, found {names}")
     return [index for index, *_ in found], [name for _, name, *_ in found]
 
 

@@ -647,6 +647,13 @@ def singles(bench, nodes, modes, jobs):
     return rows
 
 
+def pair_senses(netlist, a, b):
+    """Every combination of the two nets' senses. A pair that names one net twice (a tie fault)
+    takes its senses together only, since two opposite pulses on one net cancel and land nowhere."""
+    combos = itertools.product(senses(netlist, a), senses(netlist, b))
+    return [(x, y) for x, y in combos if a != b or x == y]
+
+
 def pairs(bench, chosen, spacing, jobs):
     """Each pair struck together at Qmax, D opposite, both stored values, in every combination
     of the two nets' senses."""
@@ -654,7 +661,7 @@ def pairs(bench, chosen, spacing, jobs):
     classes = {}
     for hold, a, b in chosen:
         for stored in (1, 0):
-            for sense_a, sense_b in itertools.product(senses(bench.netlist, a), senses(bench.netlist, b)):
+            for sense_a, sense_b in pair_senses(bench.netlist, a, b):
                 group = (Strike(a, sense_a), Strike(b, sense_b))
                 classes.setdefault(Mode(hold, stored, "opposite"), []).append(group)
 
@@ -915,6 +922,8 @@ def main(argv=None):
     parser.add_argument("--tie", action="append", default=[], metavar="PORT=0|1")
     parser.add_argument("--nodes", help="strike only these nets alone, comma-separated")
     parser.add_argument("--holds", choices=("both", "slave", "master"), default="both")
+    parser.add_argument("--pins", action="store_true",
+                        help="strike CLK and D too, on their drivers' drains; CLK counts as a clock net")
     parser.add_argument("--force", action="append", default=[], metavar="NET=0|1",
                         help="hold NET at a rail from 0.2 ns into the slave hold (with --holds slave)")
     parser.add_argument("--netlist")
@@ -983,6 +992,14 @@ def seu(args):
             raise SeuError(f"{cell}: the .seu file's q {seu_file.q} is not one of its nodes")
         resolve(netlist, seu_file.q, cell)
 
+    # A driven pin's diffusions are its driver's n+ and p+ drains, and a struck CLK acts as a clock
+    # net of the cell, since it gates the slave's TGs directly.
+    if args.pins:
+        for port, role in roles.items():
+            if role in DRIVEN:
+                netlist.diffusions.setdefault(port, set()).update(("n+", "p+"))
+        clocks.append(next(port for port, role in roles.items() if role == "clk"))
+
     # struck nets: every one with a source or drain but the supplies and the ties
     rails = {p for p, r in roles.items() if r in ("vdd", "vss", "0", "1")}
     nodes = [n for n in sorted(netlist.diffusions, key=str.lower) if n not in rails]
@@ -1050,7 +1067,9 @@ def seu(args):
 
     # node pairs
     if chosen:
-        pair_rows = pairs(bench, [(h, resolved[a], resolved[b]) for h, a, b in chosen], spacing, args.jobs)
+        # A tie fault makes two pairs one, and one pair's runs share a folder, so each runs once.
+        distinct = list(dict.fromkeys((h, resolved[a], resolved[b]) for h, a, b in chosen))
+        pair_rows = pairs(bench, distinct, spacing, args.jobs)
         rows += pair_rows
         failed = {frozenset(r.nets) if r.nets[0] != r.nets[1] else r.nets for r in pair_rows if r.upset}
         figures.append(("paper_pairs_failed" if args.pairs == "paper" else "all_pairs_failed", len(failed)))

@@ -260,6 +260,16 @@ def test_boundary_just_past_the_search_range_stops(boundary):
         char.run_searches(stub, "stub", [search], 1)
 
 
+def test_a_width_that_captures_at_zero_is_zero_and_a_constraint_there_stops():
+    stub = StubFixture(-0.5)
+    width = char.Search("width", stub.make, "q", 1.2, 4.0, 0.0, char.SEARCH_HIGH, floor=True)
+    char.run_searches(stub, "stub", [width], 1)
+    assert width.result == 0.0 and stub.runs == 2
+    hold = char.Search("hold", StubFixture(-0.5).make, "q", 1.2, 4.0, 0.0, char.SEARCH_HIGH)
+    with pytest.raises(char.CharError, match="hard end"):
+        char.run_searches(StubFixture(-0.5), "stub", [hold], 1)
+
+
 # ------------------------------------------------------------------------------------------------
 # Inputs that must stop the command
 # ------------------------------------------------------------------------------------------------
@@ -342,18 +352,30 @@ def test_garbled_node_voltages_stop(tmp_path, text):
 # Against decks of their own and hand calculations
 # ------------------------------------------------------------------------------------------------
 # The committed typ Liberty must equal the one just built (signoff's rebuilt), so these read it.
+def middle_ramp():
+    """the 0 to 100% ramp of the constraint tables' middle slew, both D's and CLK's, for a deck"""
+    tables, _ = char.read_config(REPO / "tech" / "char.toml")
+    return f"{tables.constraint_slews[1] / tables.ramp_share:.5f}n"
+
+
 def test_setup_entry_holds_on_both_sides_in_a_own_deck(tmp_path, extracted):
     setup = liberty_table(COMMITTED.read_text(), "HLRFF_X1", "D", "timing_type : setup_rising;", "rise_constraint")[1][1]
-    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup + 0.005:.4f}n"}, extracted), "q_end")
-    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup - 0.005:.4f}n"}, extracted), "q_end")
+    full = middle_ramp()
+    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup + 0.005:.4f}n", "full": full},
+                              extracted), "q_end")
+    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_setup.sp", {"setup": f"{setup - 0.005:.4f}n", "full": full},
+                             extracted), "q_end")
     # captured means Q within 10% of the new value; 5 ps past the entry Q is still resolving
     assert early > 0.9 * CORNER.vdd and late < 0.9 * CORNER.vdd, (setup, early, late)
 
 
 def test_hold_entry_holds_on_both_sides_in_a_own_deck(tmp_path, extracted):
     hold = liberty_table(COMMITTED.read_text(), "HLRFF_X1", "D", "timing_type : hold_rising;", "rise_constraint")[1][1]
-    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold + 0.005:.4f}n"}, extracted), "q_end")
-    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold - 0.005:.4f}n"}, extracted), "q_end")
+    full = middle_ramp()
+    late = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold + 0.005:.4f}n", "full": full},
+                             extracted), "q_end")
+    early = measured(own_deck(tmp_path, CASES / "HLRFF_X1_hold.sp", {"hold": f"{hold - 0.005:.4f}n", "full": full},
+                              extracted), "q_end")
     assert late < 0.1 * CORNER.vdd and early > 0.1 * CORNER.vdd, (hold, late, early)
 
 

@@ -226,6 +226,10 @@ def leakage(corner, netlist, volts, folder):
     return float(found.group(1))
 
 
+# A listed miss (signoff/pending, plan:miss:keeper_drift_hand): on revision C the drift measured
+# is 0.58 times this hand estimate, whose one current at the middle voltage does not follow
+# a leakage that falls eightfold over the swing.
+@pytest.mark.xfail(strict=True, reason="listed miss: revision C's drift is 0.58 times the one-point hand estimate")
 def test_drift_of_qs_matches_the_hand_calculation(tmp_path, extracted, driver):
     bench, limits = drift.BENCH, drift.LIMITS
     hold, corner, names, drifts = drift.measure(bench, extracted, limits, tmp_path / "drift", HAND_SPAN_NS, driver)

@@ -211,21 +211,21 @@ def hand_run(tmp_path, netlist, driver, header, charge_fc):
     return float(found.group(1))
 
 
-def test_critical_charge_on_ckp_holds_on_both_sides_in_a_hand_deck(tmp_path, extracted, driver):
+def test_critical_charge_on_ckn_holds_on_both_sides_in_a_hand_deck(tmp_path, extracted, driver):
     status, out = harness("HLRFF_X1", "--corner", "typ", "--netlist", extracted, "--pairs", "none",
-                          "--nodes", "ckp", "--holds", "slave", "--jobs", "2", out=tmp_path, driver=driver)
+                          "--nodes", "ckn", "--holds", "slave", "--jobs", "2", out=tmp_path, driver=driver)
     assert status == 0, out
     found = [r for r in rows(tmp_path, "HLRFF_X1")
-             if (r["kind"], r["hold"], r["stored"], r["d"], r["senses"]) == ("single", "slave", "0", "opposite", "up")]
+             if (r["kind"], r["hold"], r["stored"], r["d"], r["senses"]) == ("single", "slave", "1", "opposite", "down")]
     assert len(found) == 1 and found[0]["upset"] == "1", out
     critical = float(found[0]["critical_fc"])
     step = 200 / 256
 
-    # Q stored 0 holds below mid-supply and upsets above it
+    # Q stored 1 holds above mid-supply and upsets below it
     corner = seu.Corner("typ", "tt", 1.2, 25, 200, 5, 100)
     header = seu.own_header(tmp_path, corner)
-    assert hand_run(tmp_path, extracted, driver, header, critical - 2 * step) < 0.6
-    assert hand_run(tmp_path, extracted, driver, header, critical + step) > 0.6
+    assert hand_run(tmp_path, extracted, driver, header, critical - 2 * step) > 0.6
+    assert hand_run(tmp_path, extracted, driver, header, critical + step) < 0.6
 
 
 # ------------------------------------------------------------------------------------------------
@@ -280,6 +280,31 @@ def test_a_strike_on_d_that_an_ideal_source_absorbs_upsets_through_the_driver(tm
     assert "Xd_driver" not in (tmp_path / "ideal" / "run.sp").read_text()
 
 
+def test_a_tie_faults_pairs_run_once_and_a_net_named_twice_in_one_sense(tmp_path, driver):
+    status, out = harness("FF_T", "--corner", "typ", "--netlist", CASES / "FF_T.spice", "--seu", CASES / "FF_T_tied.seu",
+                          "--spacing", CASES / "FF_T_tied_spacing.csv", "--pairs", "paper", "--no-singles",
+                          out=tmp_path, driver=driver)
+    assert status == 0, out
+    found = [r for r in rows(tmp_path, "FF_T") if r["kind"] == "pair"]
+    netlist = seu.read_netlist(CASES / "FF_T.spice", "FF_T")
+    both = len(seu.senses(netlist, "sn")) * len(seu.senses(netlist, "Q"))
+    assert sum(r["nets"] == "sn/Q" for r in found) == 2 * both
+    tied = [r["senses"] for r in found if r["nets"] == "sn/sn"]
+    assert tied and all(r.split("/")[0] == r.split("/")[1] for r in tied)
+
+
+def test_pins_strike_clk_on_its_drivers_drains_in_both_senses(tmp_path, driver):
+    status, out = harness("FF_T", "--corner", "typ", "--netlist", CASES / "FF_T.spice", "--seu", CASES / "FF_T.seu",
+                          "--pairs", "none", "--holds", "slave", "--nodes", "CLK", "--pins", out=tmp_path, driver=driver)
+    assert status == 0, out
+    struck = [r for r in rows(tmp_path, "FF_T") if r["kind"] == "single"]
+    assert {r["senses"] for r in struck} == {"down", "up"} and {r["nets"] for r in struck} == {"CLK"}
+    assert "clock_qcrit_min_fc" in figures(out)
+    status, out = harness("FF_T", "--corner", "typ", "--netlist", CASES / "FF_T.spice", "--seu", CASES / "FF_T.seu",
+                          "--pairs", "none", "--holds", "slave", "--nodes", "CLK", out=tmp_path / "without", driver=driver)
+    assert status == 2 and "touches no source or drain" in out, out
+
+
 # ------------------------------------------------------------------------------------------------
 # Senses
 # ------------------------------------------------------------------------------------------------
@@ -289,6 +314,13 @@ def test_each_diffusion_sets_its_sense():
     assert seu.senses(netlist, "fp") == ("up",)
     assert seu.senses(netlist, "mn") == ("down", "up")
     assert seu.senses(netlist, "CLK") == ()
+
+
+def test_a_pair_that_names_one_net_twice_takes_its_senses_together():
+    netlist = seu.Netlist(Path("case"), [], {}, set(), {"n7": {"n+", "p+"}, "n9": {"n+", "p+"}, "n5": {"n+"}})
+    assert seu.pair_senses(netlist, "n7", "n7") == [("down", "down"), ("up", "up")]
+    assert len(seu.pair_senses(netlist, "n7", "n9")) == 4
+    assert seu.pair_senses(netlist, "n5", "n7") == [("down", "down"), ("down", "up")]
 
 
 def test_n_plus_pulls_down_and_p_plus_pulls_up_in_simulation(tmp_path, driver):
@@ -322,14 +354,14 @@ def test_a_net_with_no_source_or_drain_cannot_be_named(tmp_path, driver):
 # Solver step
 # ------------------------------------------------------------------------------------------------
 def test_halving_the_step_moves_a_critical_charge_less_than_the_resolution(tmp_path, extracted, driver):
-    # CKP struck up in slave hold, Q stored 0, D opposite, bisected 12 times (0.05 fC) at both
-    # steps; revision B's M holds Qmax at typ, so the clock net is the strike that upsets
+    # CKN struck down in slave hold, Q stored 1, D opposite, bisected 12 times (0.05 fC) at both
+    # steps; M holds Qmax at typ, so the clock net is the strike that upsets
     corner = seu.read_corner("typ", REPO / "signoff" / "ebret.limits.toml")
     netlist = seu.read_netlist(extracted, "HLRFF_X1")
     bench = seu.Bench("HLRFF_X1", netlist, seu.own_header(tmp_path, corner), corner,
                       seu.read_roles(netlist, "HLRFF_X1", []), tmp_path, seu.spice_environment(tmp_path), {}, driver)
-    mode = seu.Mode("slave", 0, "opposite")
-    found = seu.parallel(2, [lambda step=step: seu.search(bench, tmp_path / f"step_{step:g}", mode, ["ckp"], [-1],
+    mode = seu.Mode("slave", 1, "opposite")
+    found = seu.parallel(2, [lambda step=step: seu.search(bench, tmp_path / f"step_{step:g}", mode, ["ckn"], [1],
                                                           steps=12, max_step=step)
                              for step in (seu.MAX_STEP, seu.MAX_STEP / 2)])
     resolution = corner.qmax_fc / 2 ** seu.BISECT_STEPS
@@ -502,8 +534,10 @@ def c_element_output(path, cell, inputs, clocks):
 
 
 def test_the_seu_q_is_the_net_ce6_drives():
+    # revision C clocks CE6's PMOS from the CLK pin itself
     found = seu.read_seu(REPO / "cells" / "HLRFF_X1.seu")
-    assert found.q == c_element_output(REPO / "cells" / "HLRFF_X1.cdl", "HLRFF_X1", ("N11", "N12"), found.clocks)
+    clocks = found.clocks + ["CLK"]
+    assert found.q == c_element_output(REPO / "cells" / "HLRFF_X1.cdl", "HLRFF_X1", ("N11", "N12"), clocks)
 
 
 def test_a_seu_q_that_ce6_does_not_drive_is_found():

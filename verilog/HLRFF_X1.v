@@ -10,10 +10,10 @@ module HLRFF_X1 (CLK, D, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.621, 0.559);
-    $setuphold(posedge CLK, D, 0.089, -0.058);
-    $width(posedge CLK, 0.266);
-    $width(negedge CLK, 0.213);
+    (posedge CLK => (Q +: D)) = (0.202, 0.278);
+    $setuphold(posedge CLK, D, 0.128, -0.095);
+    $width(posedge CLK, 0.232);
+    $width(negedge CLK, 0.195);
   endspecify
 endmodule
 `endcelldefine

@@ -11,5 +11,5 @@ X5 qb Q VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 X6 VDD qb qk VDD sg13_lv_pmos w=0.42u l=0.5u
 X7 VSS qb qk VSS sg13_lv_nmos w=0.42u l=0.5u
 X8 qk ckn Q VSS sg13_lv_nmos w=0.42u l=0.13u
-X9 qk ckp Q VDD sg13_lv_pmos w=0.42u l=0.13u
+X9 qk CLK Q VDD sg13_lv_pmos w=0.42u l=0.13u
 .ends HLRFF_X1

@@ -1,12 +1,14 @@
-HLRFF_X1 hand check: one strike on CKP in slave hold, Q stored 0, D opposite
+HLRFF_X1 hand check: one strike on CKN in slave hold, Q stored 1, D opposite
 * ------------------------------------------------------------------------------------------------
-* hand_strike.sp: a strike on CKP written out by hand
+* hand_strike.sp: a strike on CKN written out by hand
 * ------------------------------------------------------------------------------------------------
 * The test replaces HEADER, NETLIST and DRIVER with the corner's models, the extracted cell and
 * the extracted INV_X1, MAX_STEP with the harness's largest step, and charge_fc with the charge
 * to try. The sources drive CLK and D through INV_X1, so each is written inverted. CLK rises at
-* 0.5 ns and falls at 3 ns, D rises at 0.8 ns, and at 4 ns CKP, which sits at 0 while CLK is
-* low, takes the charge. Q must still be 0 at 5.95 ns.
+* 0.5 ns with D high and falls at 3 ns, D falls at 0.8 ns, and at 4 ns CKN, which sits at the
+* supply while CLK is low, is pulled down by the charge. Revision C's slave takes its NMOS gates
+* from the pin, so CKN, on the slave's PMOS gates, is the clock net that opens it in slave hold.
+* Q must still be 1 at 5.95 ns.
 
 .include HEADER
 .include NETLIST
@@ -19,15 +21,15 @@ Vdd      vdd 0 1.2
 Vss      vss 0 0
 Vclk     clk_in 0 PWL(0 1.2 0.5n 1.2 0.55n 0 3n 0 3.05n 1.2)
 Xclk_inv clk_in clk vdd vss INV_X1
-Vd       d_in 0 PWL(0 1.2 0.8n 1.2 0.85n 0)
+Vd       d_in 0 PWL(0 0 0.8n 0 0.85n 1.2)
 Xd_inv   d_in d vdd vss INV_X1
 
 * flip-flop and its load
 Xdut  clk d q vdd vss HLRFF_X1
 Cload q 0 5f
 
-* charge into CKP: 5 ps rise, 100 ps fall
-Istrike 0 xdut.ckp EXP(0 {peak} 4n 5p 4n 100p)
+* charge out of CKN: 5 ps rise, 100 ps fall
+Istrike xdut.ckn 0 EXP(0 {peak} 4n 5p 4n 100p)
 
 .tran 50p 6n 0 MAX_STEP
 .control

@@ -53,7 +53,7 @@ the other tools and calls it.
 | `tech/sg13g2.toml` | kit layer numbers and every rule the generator obeys, by kit rule name |
 | `tech/template.toml` | the row template: height, site, rails, rings, wells, device bands |
 | `tech/redundant_spacing.toml` | the project's own rule: 1.0 um between diffusions of two nets of one redundant group, with its reason |
-| `study/HLRFF_X1/` | the revision B study's variants, each a schematic, sticks and .seu file (*HLRFF_X1: hardening*, section 3) |
+| `study/HLRFF_X1/` | the revision B and C studies' variants, each a schematic, sticks and .seu file (*HLRFF_X1: hardening*, section 3) |
 | `cells/` | per cell: `.sym` sticks, `.cdl` schematic (its own source), `.v` functional model; HLRFF_X1 also `.seu` (its nodes, latches, redundant groups, clock nets, the paper's Q and weak net M, and the reference paper's node pairs) |
 | `benches/` | ngspice decks that signoff runs as [[bench]]: `keeper.sp` (CE6 restores Q after a strike in slave hold), `clk_q.sp` (CLK to Q at the kit flip-flop's table point, its CLK an ideal ramp of the stated slew) and `hiz_hold.sp` (the keeper alone holds Q with N11 and N12 forced apart); the hold benches drive D and CLK through INV_X1 |
 | `lef/` | committed LEF abstracts, generated; signoff's `rebuilt` compares them with build/lef |
@@ -72,7 +72,8 @@ the other tools and calls it.
 | `scripts/dynamic_hold.py` | longest clock-high and clock-low time of HLRFF_X1 at ff and ss, 125 C (make check) |
 | `scripts/keeper_drift.py` | keeperless drift of QS against the hiz_hold bench's hold time (make check) |
 | `scripts/keeper_charge.py` | the keeper loop's critical charge on QS at slow, 125 C, against the hiz_hold bench's disturbance (make check) |
-| `scripts/study.sh` | one HLRFF_X1 variant of study/HLRFF_X1 through extraction, strikes, CLK to Q and the typ Liberty, in a copy under build/study |
+| `scripts/study.sh` | one HLRFF_X1 variant of study/HLRFF_X1 through extraction, the paper's pairs at slow first (alone with `pairs`), strikes, CLK to Q, the typ Liberty and the energy bench, in a copy under build/study |
+| `scripts/slow_clock.py` | HLRFF_X1's setup and hold against every CLK slew of the delay tables, to 1.263 ns, at typ, slow and fast |
 | `block/platform/` | the flow platform's own files for the ebret template: config.mk, tracks, power grid, no tap cells |
 | `block/shift8/` | the release-1 block: structural netlist, Icarus bench, flow configuration, constraints and the hook that switches steps off |
 | `scripts/platform.sh` | assembles build/platform/ebret from the flow's ihp-sg13g2 platform and the built views |
@@ -129,7 +130,7 @@ in PathFinder: every net routes, other nets' metal within the kit's spacing cost
 and resources that stay contested grow dearer for good, until no two nets conflict (at most 60
 rounds). The legal routes then get notch fills and grow where a piece is under the area rule;
 a breach that neither mends sends its nets round again, dearer near it. HLRFF_X1, 84 devices in
-76 sites, builds in about 10 s.
+75 sites, builds in about 20 s.
 
 ## Redundant spacing
 
@@ -162,7 +163,9 @@ Q stored 1 and 0, and D equal to and opposite to Q. An upset is Q on the wrong s
 mid-supply at the end of the hold struck (2.95 ns into master hold, 5.95 ns for both).
 
 Every net that touches a source or drain of the cell's own devices is struck, D and the output
-port included, but the supplies and tied ports. The sense follows the diffusion: a net with n+
+port included, but the supplies and tied ports. `--pins` strikes CLK and D as well, on their
+INV_X1 drivers' n+ and p+ drains, and counts CLK as a clock net, since revision C's slave TGs
+take the pin itself. The benches do not use it. The sense follows the diffusion: a net with n+
 only is pulled down, one with p+ only is pulled up, and a net with both is struck both ways, so
 that a hit that drives a net past its own rail is tried too. The CSV lists every other net with
 the reason it is not struck (a gate-only net such as CLK, a supply, a net on no device). Every
@@ -177,7 +180,8 @@ strike itself. ngspice's largest step is 10 ps (`MAX_STEP`); a test shows that h
 bisected critical charge by less than the bisection's resolution. Every single node takes Qmax
 first, and only the strikes that upset are bisected, in 8 steps over [0, Qmax] in one process
 each. Pairs strike both nets at Qmax with D opposite, in every combination of the two nets'
-senses, while the latch that holds both (the .seu file's `latch` lines) holds, and each carries
+senses (a pair that names one net twice, as a tie fault leaves it, in one sense at a time, and a
+pair listed twice once), while the latch that holds both (the .seu file's `latch` lines) holds, and each carries
 its n+ and p+ spacing from build/spacing/CELL.csv. `--window M` sweeps Qmax on M in each of its
 senses every 50 ps from 1.5 ns before CLK falls until the slave closes, which is when the last
 of the .seu file's clock nets crosses mid-supply in the run without a strike. The command writes
@@ -232,7 +236,8 @@ are 20% to 80% times of a straight ramp. Delays are 50% to 50%.
 - HLRFF_X1: CLK to Q 7 x 7 for both edges of Q, setup and hold of D against the rising CLK for
   both D edges as 3 x 3 tables over D and CLK slew, and the least CLK high and low pulse widths,
   each found by bisection on capture in 11 steps (1 ps or finer), after both ends are shown to
-  capture and to miss. Internal energy of CLK alone (D equal to Q) and of D with CLK low and high.
+  capture and to miss. A CLK pulse that captures even at zero width, a triangle that just
+  reaches mid-supply on a slow edge, gives a width of 0. Internal energy of CLK alone (D equal to Q) and of D with CLK low and high.
 
 A failed ngspice run, an error line, a missing or garbled waveform, an output that does not
 settle before the run ends and a search whose ends do not bracket the capture stop the command,

@@ -55,24 +55,24 @@ its D net and removed all eight. Antenna repair is off too, since there is no di
 flow still checks antennas after routing on the gate and diffusion areas that every pin's LEF
 carries.
 
-The table below gives the block's figures from `make block`, run on the release-1 block's
-sources with the Liberty of the previous `make liberty` (build/block/shift8/report.txt).
+The table below gives the block's figures from `make block` with HLRFF_X1 revision C and the
+Liberty of the `make liberty` before it (build/block/shift8/report.txt).
 
 | figure | value |
 |---|---|
 | cells | 35: HLRFF_X1 8, CECG2_X1 16, INV_X1 10, CE2_X1 1 |
-| fillers | 156 |
-| cell area | 2264.98 um2 |
+| fillers | 165 |
+| cell area | 2240.78 um2 |
 | core, die | 4052.16 um2, 7789.82 um2 |
-| utilization | 0.559 |
+| utilization | 0.553 |
 | detailed route violations | 0 |
 | antenna violations | 0 nets, 0 pins |
-| flow steps | 146 s in all (stage block-flow 187.3 s wall, 6.59 core-minutes) |
+| flow steps | 347 s in all (stage block-flow 366.8 s wall, 11.94 core-minutes, while other runs shared the machine) |
 
 signoff's routed check passes on the block. It finds every row cell used as now drawn, no kit
 DRC violation and an LVS match of 742 devices (`signoff run signoff/ebret.toml --only routed`).
 
-The eight HLRFF_X1 take 1838.59 um2 of the 2264.98 um2. Eight of the kit's sg13g2_dfrbpq_1 would
+The eight HLRFF_X1 take 1814.40 um2 of the 2240.78 um2. Eight of the kit's sg13g2_dfrbpq_1 would
 take 391.9 um2 (48.989 um2 each, *ebret cells: sizes*, section 1).
 
 ## 4. Timing
@@ -86,19 +86,23 @@ ideal drive. The table below gives them (build/block_timing/report.txt, from the
 
 | corner | least period, register paths | least period, input paths | least hold slack |
 |---|---|---|---|
-| typ, 1.20 V, 25 C | 1.020 ns | 1.127 ns | 0.182 ns |
-| slow, 1.08 V, 125 C | 1.617 ns | 1.604 ns | 0.274 ns |
-| fast, 1.32 V, -40 C | 0.671 ns | 0.814 ns | 0.125 ns |
+| typ, 1.20 V, 25 C | 0.739 ns | 1.191 ns | 0.217 ns |
+| slow, 1.08 V, 125 C | 1.151 ns | 1.704 ns | 0.329 ns |
+| fast, 1.32 V, -40 C | 0.474 ns | 0.851 ns | 0.149 ns |
 
 The script checks each register period against a hand sum of the Liberty's table entries for the
 three stages and D's setup, at the least slew and load of the index from below and at 174 ps and
-23.4 fF from above (typ 0.672 to 1.126 ns, slow 1.091 to 1.716 ns, fast 0.437 to 0.765 ns), and
-fails outside it.
+23.4 fF from above (typ 0.354 to 0.805 ns, slow 0.560 to 1.190 ns, fast 0.229 to 0.556 ns), and
+fails outside it. With revision C the two sums lie 2.27 times apart at typ, so a period halved
+by a fault would still pass (signoff/pending, plan:miss:block_timing_bound). Revision C's faster
+CLK to Q cut the register periods by 28% to 29% from
+revision B's 1.020, 1.617 and 0.671 ns, and the input paths, which the enable's CE2_X1 and
+53 fF of SHIFT_N set, now decide the block's period.
 
 The longest clock period comes from HLRFF_X1's dynamic hold at ff, 1.32 V, 125 C, the leakiest
 corner (build/dynamic_hold/HLRFF_X1.txt, *HLRFF_X1: hardening*, section 7). CLK may stay high
-for at most 0.4448 us and low for at most 0.3522 us, so at half duty the period is at most
-0.704 us.
+for at most 0.4305 us and low for at most 0.3567 us, so at half duty the period is at most
+0.713 us.
 
 ## 5. Enable filter
 
@@ -114,11 +118,11 @@ below gives the run (build/enable_filter/report.txt).
 
 | corner | EN_A 200 ps | EN_A 500 ps | SHIFT_N worst excursion, one copy | both copies 500 ps |
 |---|---|---|---|---|
-| typ, 1.20 V, 25 C | held | held | 0.0150 V of 0.120 V | 4 of 8 stages changed, SHIFT_N down to 0.064 V |
-| slow, 1.08 V, 125 C | held | held | 0.0131 V of 0.108 V | no stage changed, SHIFT_N down to 0.321 V |
-| fast, 1.32 V, -40 C | held | held | 0.0170 V of 0.132 V | 8 of 8 stages changed, SHIFT_N down to -0.085 V |
+| typ, 1.20 V, 25 C | held | held | 0.0143 V of 0.120 V | 7 of 8 stages changed, SHIFT_N down to 0.094 V |
+| slow, 1.08 V, 125 C | held | held | 0.0125 V of 0.108 V | no stage changed, SHIFT_N down to 0.346 V |
+| fast, 1.32 V, -40 C | held | held | 0.0163 V of 0.132 V | 8 of 8 stages changed, SHIFT_N down to -0.088 V |
 
-Each corner took 171 to 183 s of one core. The pulse widths are the nominal ones, and the run
+Each corner took 90 to 91 s of one core. The pulse widths are the nominal ones, and the run
 measures them at the pins 2 to 8 ps narrower.
 
 tests/test_enable_filter.py plants the bypass in a copy of the routed netlist, with enable_join's

@@ -4,15 +4,15 @@
 
 Each cell's size is set against the kit's nearest cell in the table below. The ebret figures
 are signoff's `CELL.area_um2` from `signoff run signoff/ebret.toml` in `make check` on the
-commit that adds HLRFF_X1, and for HLRFF_X1 the SIZE line of its LEF from revision B. The kit figures are the SIZE lines of the kit's LEF
-(sg13g2_stdcell.lef). The ebret height is 6.30 um (15 tracks) against the kit's 3.78 um.
+commit that adds HLRFF_X1, and for HLRFF_X1 the SIZE line of its LEF from revision C. The kit
+figures are the SIZE lines of the kit's LEF (sg13g2_stdcell.lef). The ebret height is 6.30 um (15 tracks) against the kit's 3.78 um.
 
 | cell | sites | size (um) | area (um2) | kit cell | kit area (um2) | ratio |
 |---|---|---|---|---|---|---|
 | INV_X1 | 4 | 1.92 x 6.30 | 12.096 | sg13g2_inv_1 | 5.443 | 2.22 |
 | CE2_X1 | 5 | 2.40 x 6.30 | 15.120 | sg13g2_nand2_1 (four devices) | 7.258 | 2.08 |
 | CECG2_X1 | 6 | 2.88 x 6.30 | 18.144 | sg13g2_einvn_2 (nearest three-state) | 16.330 | 1.11 |
-| HLRFF_X1 | 76 | 36.48 x 6.30 | 229.824 | sg13g2_dfrbpq_1 | 48.989 | 4.69 |
+| HLRFF_X1 | 75 | 36.00 x 6.30 | 226.800 | sg13g2_dfrbpq_1 | 48.989 | 4.63 |
 | FILL_X1 | 1 | 0.48 x 6.30 | 3.024 | sg13g2_fill_1 | 1.814 | 1.67 |
 | FILL_X2 | 2 | 0.96 x 6.30 | 6.048 | sg13g2_fill_2 | 3.629 | 1.67 |
 | FILL_X4 | 4 | 1.92 x 6.30 | 12.096 | sg13g2_fill_4 | 7.258 | 1.67 |
@@ -25,25 +25,26 @@ row, because gates do not cross the rings. The kit has no C-element. Its cells i
 the nearest in device count (nand2_1) and in kind (einvn_2, a three-state inverter of twice the
 drive).
 
-HLRFF_X1 misses the goal of 2.0 times sg13g2_dfrbpq_1 by 2.3 times. Revision B has 84 devices
-where the kit flip-flop has 32, and each row holds 42 of them in 25 diffusion islands.
+HLRFF_X1 misses the goal of 2.0 times sg13g2_dfrbpq_1 by 2.3 times. Revision C has 84 devices
+where the kit flip-flop has 32, and each row holds 42 of them in 24 diffusion islands.
 
 - The redundant-spacing rule (section 3) keeps two diffusions of one redundant group (N1..N4,
   N5 and N6, N7..N10, N11 and N12, DA, DB and DC) 1.0 um apart. No two TGs of a group can share
   their common diffusion (DA, DB or M), so each TG of the eight is an island of its own, where a
   shared diffusion would take half the length.
-- The input and output stages (DN, DP, DA, DB, DC, QX, Q) add 16 devices, DC and the master's
-  fast TG among the widest of the row. The second clock pair adds four.
-- Devices of different widths cannot share diffusion, and revision B has seven widths where
-  revision A had two. The TGs are 0.26 um long.
+- The input and output stages (DN, DP, DA, DB, DC and the Q inverter's two fingers) add 16
+  devices, DC and the master's fast TG among the widest of the row. The second clock pair adds
+  four.
+- Devices of different widths cannot share diffusion, and revision C has nine widths where
+  revision A had two. The TGs to N1..N4 and N7..N10 are 0.26 um long.
 - The keeper's second inverter is 0.50 um long, to keep it weaker than CE6.
 
 The study of *HLRFF_X1: hardening*, section 3, gives the area of every variant. The rows of the
 paper's pairs and single nodes came first, and none of the variants that met more of them was
 smaller.
 
-Delay and power against the kit are in section 6. CLK to Q of HLRFF_X1 at the kit flip-flop's
-table point is in signoff/pending (`ebret:spec:clk_to_q`).
+Delay and power against the kit are in section 6. Revision C is one site narrower than
+revision B, since one output inverter replaces the two that drove QX and Q.
 
 ## 3. Redundant spacing
 
@@ -56,8 +57,9 @@ spacing` runs it, and `make check` runs `make spacing`.
 
 Revision A held the rule as drawn, at 148.176 um2 (49 sites) before and after it. Revision B
 adds the group DA, DB and DC, the three input nets that drive the master's TGs. The table below
-gives the least spacing in each group of revision B, from `make spacing` on the commit that adds
-revision B. The n+ and p+ figures are equal because both rows carry the same order.
+gives the least spacing in each group of revision C, from `make spacing` on the commit that adds
+revision C, the same as revision B's. The n+ and p+ figures are equal because both rows carry the
+same order.
 
 | group | least n+ (um) | least p+ (um) | nearest pairs |
 |---|---|---|---|
@@ -69,9 +71,15 @@ revision B. The n+ and p+ figures are equal because both rows carry the same ord
 
 Two TGs that stand alone with their group nets facing outwards are 1.410 um apart, the sum of
 two 0.26 um gates, two contacted end diffusions and the Act.b gap between the islands. N2 and N3
-have the input inverter of DB between them, and N8 and N9 the CKP inverter. N5 and N6 sit at
-the two ends of one C-element island, with four gates and three diffusions between them. The
-fault spacing_violation turns TG2 round, which leaves N1 0.810 um from N2 and DA 0.680 um from DB.
+have the input inverter of DB between them, and N8 and N9 the CLK inverter, which revision C put
+where revision B had the CKP inverter. N5 and N6 sit at the two ends of one C-element island,
+with four gates and three diffusions between them. The fault spacing_violation drops the break
+between TG1 and TG2, so that they share DA and N1 stands two gates from N2.
+
+Revision C's fast slave TG, 1.26/1.26 um at L 0.13 um, stands beside TG6 as revision B's did, so
+its QS diffusion lies 0.21 um from N7's in n+ and in p+. QS and N7 are in no redundant group
+together, so the rule does not judge them, and the paper's pairs that name QS hold at every
+corner (*HLRFF_X1: hardening*, section 5).
 
 ## 4. Liberty and Verilog views
 
@@ -160,47 +168,46 @@ edge with Y's own C V^2, and A's coupling into VDD makes its falling edge negati
 | energy, rise + fall (fJ) | 18.6 ps, 1 fF | 3.41 | 3.07 | 1.11 |
 | energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 3.68 | 3.46 | 1.06 |
 | **HLRFF_X1 against sg13g2_dfrbpq_1** | | | | |
-| rise delay (ps) | 18.6 ps, 1 fF | 525 | 156 | 3.36 |
-| rise delay (ps) | 96.6 ps, 23.4 fF | 626 | 260 | 2.41 |
-| fall delay (ps) | 18.6 ps, 1 fF | 469 | 154 | 3.04 |
-| fall delay (ps) | 96.6 ps, 23.4 fF | 559 | 247 | 2.26 |
-| rise slew (ps) | 18.6 ps, 1 fF | 23.1 | 17.2 | 1.35 |
-| rise slew (ps) | 96.6 ps, 23.4 fF | 105 | 103 | 1.02 |
-| fall slew (ps) | 18.6 ps, 1 fF | 20.7 | 14.6 | 1.42 |
-| fall slew (ps) | 96.6 ps, 23.4 fF | 82.0 | 78.7 | 1.04 |
-| CLK capacitance (fF) |  | 4.97 | 2.77 | 1.79 |
+| rise delay (ps) | 18.6 ps, 1 fF | 125 | 156 | 0.80 |
+| rise delay (ps) | 96.6 ps, 23.4 fF | 212 | 260 | 0.82 |
+| fall delay (ps) | 18.6 ps, 1 fF | 188 | 154 | 1.22 |
+| fall delay (ps) | 96.6 ps, 23.4 fF | 273 | 247 | 1.11 |
+| rise slew (ps) | 18.6 ps, 1 fF | 37.8 | 17.2 | 2.20 |
+| rise slew (ps) | 96.6 ps, 23.4 fF | 118 | 103 | 1.15 |
+| fall slew (ps) | 18.6 ps, 1 fF | 46.3 | 14.6 | 3.18 |
+| fall slew (ps) | 96.6 ps, 23.4 fF | 79.1 | 78.7 | 1.00 |
+| CLK capacitance (fF) |  | 24.6 | 2.77 | 8.87 |
 | D capacitance (fF) |  | 2.10 | 1.42 | 1.48 |
-| leakage (pW) |  | 83800 | 511 | 164.15 |
-| energy, rise + fall (fJ) | 18.6 ps, 1 fF | 221 | 51.1 | 4.32 |
-| energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 220 | 51.2 | 4.30 |
-| CLK energy, rise + fall (fJ) | 18.6 ps | 121 | 31.7 | 3.81 |
-| CLK energy, rise + fall (fJ) | 96.6 ps | 120 | 31.0 | 3.87 |
-| rise setup (ps) | 18.6 ps, 18.6 ps | 94.7 | 112 | 0.84 |
-| fall setup (ps) | 18.6 ps, 18.6 ps | 69.3 | 112 | 0.62 |
-| rise hold (ps) | 18.6 ps, 18.6 ps | -94.7 | -58.7 | 1.61 |
-| fall hold (ps) | 18.6 ps, 18.6 ps | -57.6 | -34.2 | 1.68 |
+| leakage (pW) |  | 2170 | 511 | 4.24 |
+| energy, rise + fall (fJ) | 18.6 ps, 1 fF | 207 | 51.1 | 4.06 |
+| energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 205 | 51.2 | 4.01 |
+| CLK energy, rise + fall (fJ) | 18.6 ps | 112 | 31.7 | 3.53 |
+| CLK energy, rise + fall (fJ) | 96.6 ps | 110 | 31.0 | 3.56 |
+| rise setup (ps) | 18.6 ps, 18.6 ps | 128 | 112 | 1.14 |
+| fall setup (ps) | 18.6 ps, 18.6 ps | 88.9 | 112 | 0.79 |
+| rise hold (ps) | 18.6 ps, 18.6 ps | -126 | -58.7 | 2.15 |
+| fall hold (ps) | 18.6 ps, 18.6 ps | -89.8 | -34.2 | 2.62 |
 
 INV_X1 draws the kit's unit devices and stays within 13% of sg13g2_inv_1 in delay, slew, input
 capacitance, leakage and energy. Its delays come out 5% to 12% faster at these points.
 
-HLRFF_X1 pays for hardness in every figure but its pins. The rows above are revision B's, from
-`ebret char --corner typ` on its extraction in `scripts/study.sh study/HLRFF_X1/b10 4`, whose
-netlist is the committed cell's. CLK to Q is 2.3 to 3.4 times the kit's, since when the slave
-opens M shares its charge with N7..N10 and QS through five TGs and CE3 recharges all six nets
-before QB, QX and Q follow. Q's slew is within 1.42 times the kit's at these points, since QX
-drives the output inverter with a sharp edge. D reaches one 0.42/0.42 um inverter and loads
-2.10 fF, 1.48 times the kit's 1.42 fF. CLK loads 4.97 fF, 1.79 times the kit's, and the clock
-alone costs 3.8 times its energy, since four clock inverters switch the gates of ten TGs and of
-the clock-gated C-elements.
+HLRFF_X1 pays for hardness in every figure but its delay. The rows above are revision C's, from
+`make compare` on the Liberty of `make liberty` on the commit that adds revision C. CLK to Q is
+0.80 to 1.22 times the kit's, since the slave's NMOS TGs open on the CLK pin itself, the
+1.26/1.26 um fast TG carries M straight to QS, and one inverter on QS drives Q. Q's slew is up to
+3.18 times the kit's at 1 fF, since QS comes through a TG, and within 1.15 times at 23.4 fF. D
+reaches one 0.42/0.42 um inverter and loads 2.10 fF, 1.48 times the kit's 1.42 fF. CLK loads
+24.6 fF, 8.87 times the kit's, since it carries the five slave NMOS TG gates and two clocked PMOS
+besides its inverter, and the clock alone costs 3.5 times the kit's energy. Revision B's CLK
+loaded 4.97 fF and its CLK to Q was 2.3 to 3.4 times the kit's.
 
-Setup is shorter than the kit's and hold is negative, as the kit's is. D passes three inverters
-before the master's TGs, and the master closes two inverters after the slave opens. The hold
-times at typ are -57.6 ps (falling D) and -94.7 ps (rising D) at 18.6 ps slews, and the largest
-entry of the hold tables is the figure a block's hold repair meets.
+Setup is about the kit's and hold is negative, as the kit's is. D passes three inverters before
+the master's TGs, and the master closes two inverter pairs after the slave opens. The hold times
+at typ are -89.8 ps (falling D) and -126 ps (rising D) at 18.6 ps slews, and the largest entry of
+the hold tables is the figure a block's hold repair meets. Over the whole CLK slew range to
+1.263 ns it is 175.8 ps at slow (*HLRFF_X1: hardening*, section 3).
 
-The mean leakage, 83.8 nW, is 164 times the kit's. Variant b8 of the study leaked 12.4 nW and b9,
-whose only change was CE1 and CE2 at 1.26/1.80 um, 83.6 nW. The figure takes in the states in
-which D differs from Q, where it is the mean power over the last 100 ns of a 500 ns transient
-(section 4). Which devices carry the current was not isolated. The
-flip-flop is dynamic in hold (*HLRFF_X1: hardening*, section 7), so no leakage figure of a state
-holds for longer than that limit.
+The mean leakage, 2.17 nW, is 4.24 times the kit's. Each state is the mean power from 400 to
+500 ns after the state was written through D and CLK, with no operating point (*ebret energy*,
+section 4). The flip-flop is dynamic in hold (*HLRFF_X1: hardening*, section 7),
+so no leakage figure of a state holds for longer than that limit.

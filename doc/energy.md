@@ -43,23 +43,28 @@ then fails energy_capture for want of its figure.
 
 ## 2. Energy per cycle
 
-The table below gives both cells' energy per cycle from `make energy` (build/energy/report.txt),
-which runs the bench at typ as signoff's energy bench does. `signoff sim signoff/ebret.toml
-energy --corner typ` gave the same figures. Each cell's total is its own share and its pins'
-share.
+The table below gives both cells' energy per cycle from `make energy` (build/energy/report.txt)
+on revision C, which runs the bench at typ as signoff's energy bench does. Each cell's total is
+its own share and its pins' share.
 
 | cell | 0%, own | 0%, pins | 0%, total | 50%, own | 50%, pins | 50%, total |
 |---|---|---|---|---|---|---|
-| HLRFF_X1 | 121.4 fJ | 7.2 fJ | 128.6 fJ | 198.6 fJ | 7.9 fJ | 206.5 fJ |
-| sg13g2_dfrbpq_1 | 22.0 fJ | 4.8 fJ | 26.8 fJ | 38.9 fJ | 5.5 fJ | 44.4 fJ |
-| ratio | 5.51 | 1.51 | 4.80 | 5.11 | 1.45 | 4.65 |
+| HLRFF_X1 | 111.3 fJ | 26.5 fJ | 137.8 fJ | 193.1 fJ | 27.1 fJ | 220.3 fJ |
+| sg13g2_dfrbpq_1 | 22.3 fJ | 4.8 fJ | 27.0 fJ | 39.1 fJ | 5.5 fJ | 44.5 fJ |
+| ratio | 5.00 | 5.56 | 5.10 | 4.94 | 4.96 | 4.94 |
 
-Both cells read back right in every cycle (`captured = 1`). HLRFF_X1 takes 4.80 times the kit
-flip-flop's energy at 0% and 4.65 times at 50%, against the goal of 1.0 of the stretch rows
+Both cells read back right in every cycle (`captured = 1`). HLRFF_X1 takes 5.10 times the kit
+flip-flop's energy at 0% and 4.94 times at 50%, against the goal of 1.0 of the stretch rows
 energy_idle_ratio and energy_half_ratio (signoff/pending, plan:goal:HLRFF_X1_energy). Most of it
-is the clock. Four internal clock inverters drive ten TGs and the clocked stacks of CE3 and CE6
-in every cycle, whatever D does, so the cell's 0% figure is 62% of its 50% figure, against the
-kit flip-flop's 60%.
+is the clock. The clock inverters and the CLK pin drive ten TGs and the clocked stacks of CE3 and
+CE6 in every cycle, whatever D does, so the cell's 0% figure is 63% of its 50% figure, against
+the kit flip-flop's 61%.
+
+Revision B, run on the same bench before revision C replaced it, took 121.4 fJ of its own and
+7.2 fJ at its pins at 0% (128.6 fJ, 4.80 times the kit's) and 206.5 fJ at 50% (4.65 times).
+Revision C moved the slave's NMOS TG gates and two clocked PMOS from CKP onto the CLK pin. Its
+own share fell by 8.3%, its pins' share rose from 7.2 to 26.5 fJ, and its total rose by 7.2% at
+0% and 6.7% at 50%. This is the shift the pins' share was built to show.
 
 ## 3. Hand check
 
@@ -72,21 +77,22 @@ drains and sources on it, the gate overlaps, and each gate's channel over the pa
 above its threshold (0.50 V NMOS, 0.47 V PMOS, SG13G2 Process Specification, sections 2.1
 and 2.2), since below it the channel holds no inversion charge.
 
-The table below gives the sum from `make energy` (build/energy/hand.txt).
+The table below gives the sum from `make energy` on revision C (build/energy/hand.txt).
 
 | net | wiring | devices | C V^2 at 1.20 V |
 |---|---|---|---|
-| CLK | 0.91 fF | 5.29 fF | 8.93 fJ |
-| CKN | 9.13 fF | 17.24 fF | 37.96 fJ |
-| CKP | 10.08 fF | 17.77 fF | 40.11 fJ |
-| CKN2 | 7.76 fF | 21.50 fF | 42.13 fJ |
-| CKP2 | 7.26 fF | 15.34 fF | 32.55 fJ |
-| sum | | | 161.7 fJ |
+| CLK | 6.87 fF | 16.89 fF | 34.23 fJ |
+| CKN | 7.77 fF | 18.30 fF | 37.54 fJ |
+| CKP | 2.26 fF | 7.19 fF | 13.61 fJ |
+| CKN2 | 11.67 fF | 21.50 fF | 47.76 fJ |
+| CKP2 | 9.76 fF | 15.34 fF | 36.15 fJ |
+| sum | | | 169.3 fJ |
 
-The bench's 128.6 fJ is 0.795 times the sum. The sum leaves out short-circuit current and the
+The bench's 137.8 fJ is 0.814 times the sum. The sum leaves out short-circuit current and the
 clocked stacks' inner nodes, which add to the bench, and it counts the coupling between two nets
 of one phase twice and takes the junctions at zero bias, which add to the sum. The CLK pin's
-8.93 fJ sits beside the bench's pins' share of 7.18 fJ, in which D does not move.
+34.23 fJ sits beside the bench's pins' share of 26.5 fJ, in which D does not move. On revision B
+the same check gave 128.6 fJ against 161.7 fJ (0.795), with the CLK pin at 8.93 fJ.
 
 ## 4. Leakage
 
@@ -101,8 +107,8 @@ where no clocked use puts it, and revision B's Liberty took 611,644 pW in CLK&!D
 in !CLK&!D&!Q that way.
 
 The figure holds only while the clock stays parked within the dynamic hold limit, and in use a
-state lasts half a clock period. The limit is 8.98 us at ss, 1.08 V, 125 C, the Liberty's slow
-corner, and 0.35 us at ff, 1.32 V, 125 C, which is no Liberty corner. A state held past the
+state lasts half a clock period. The limit is 8.95 us at ss, 1.08 V, 125 C, the Liberty's slow
+corner, and 0.36 us at ff, 1.32 V, 125 C, which is no Liberty corner. A state held past the
 limit is lost, and so is its figure. The check of this section finds Q held at 500 ns in all 24
 states, so the window lies within the hold at every Liberty corner. Stack nodes that the clock
 edges pushed past the rails are still settling in the window, so the figure falls the longer a
@@ -112,22 +118,23 @@ scripts/leakage_check.py holds every state at typ, slow and fast within 30% of a
 of its own, a deck apart from the characteriser's with half its largest step and ngspice's own
 averaging, and fails on a state that is missing, duplicated or garbled in the Liberty, a window
 that ngspice clipped, or a Q that did not hold. `make check` runs it on the built Liberty. The
-table below gives HLRFF_X1's typ leakage per state from `make liberty` and the check's transient
-(build/leakage_check/HLRFF_X1.txt), beside sg13g2_dfrbpq_1's from the kit's typ Liberty with
-RESET_B high.
+table below gives revision C's typ leakage per state from `make liberty` and the check's
+transient (build/leakage_check/HLRFF_X1.txt), beside sg13g2_dfrbpq_1's from the kit's typ Liberty
+with RESET_B high.
 
 | state | HLRFF_X1 Liberty | HLRFF_X1 check | ratio | sg13g2_dfrbpq_1 |
 |---|---|---|---|---|
-| !CLK&!D&!Q | 1619.4 pW | 1619.3 pW | 1.000 | 474.0 pW |
-| !CLK&!D&Q | 2479.5 pW | 2482.6 pW | 0.999 | 569.7 pW |
-| !CLK&D&!Q | 2903.1 pW | 2903.0 pW | 1.000 | 593.7 pW |
-| !CLK&D&Q | 1342.5 pW | 1338.8 pW | 1.003 | 548.1 pW |
-| CLK&!D&!Q | 1488.3 pW | 1499.7 pW | 0.992 | 478.5 pW |
-| CLK&!D&Q | 2204.6 pW | 2204.6 pW | 1.000 | 556.2 pW |
-| CLK&D&!Q | 2227.6 pW | 2222.5 pW | 1.002 | 559.5 pW |
-| CLK&D&Q | 2263.8 pW | 2262.8 pW | 1.000 | 566.7 pW |
-| mean | 2066.1 pW | | | 543.3 pW |
+| !CLK&!D&!Q | 1573.4 pW | 1576.0 pW | 0.998 | 474.0 pW |
+| !CLK&!D&Q | 2421.1 pW | 2425.0 pW | 0.998 | 569.7 pW |
+| !CLK&D&!Q | 2897.5 pW | 2897.8 pW | 1.000 | 593.7 pW |
+| !CLK&D&Q | 1885.2 pW | 1864.0 pW | 1.011 | 548.1 pW |
+| CLK&!D&!Q | 1624.1 pW | 1625.5 pW | 0.999 | 478.5 pW |
+| CLK&!D&Q | 2332.0 pW | 2333.3 pW | 0.999 | 556.2 pW |
+| CLK&D&!Q | 2375.5 pW | 2375.1 pW | 1.000 | 559.5 pW |
+| CLK&D&Q | 2217.9 pW | 2222.0 pW | 0.998 | 566.7 pW |
+| mean | 2165.9 pW | | | 543.3 pW |
 
-HLRFF_X1 leaks 3.8 times the kit flip-flop's mean at typ, against 164 times in revision B's
-earlier Liberty. The check's 24 states lie within 0.8% of the Liberty at all three corners, the
-furthest typ CLK&!D&!Q. The mean at slow is 8546 pW and at fast 5221 pW.
+HLRFF_X1 leaks 3.99 times the kit flip-flop's mean at typ, against 164 times in revision B's
+Liberty of the operating point, whose CLK&!D&!Q read 611,644 pW. Revision B's settled states gave
+a mean of 2066.1 pW. The check's 24 states lie within 1.1% of the Liberty at all three corners,
+the furthest typ !CLK&D&Q. The mean at slow is 8793 pW and at fast 5420 pW.

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-HLRFF_X1 is the reference paper's flip-flop (section II), made rising-edge, in its revision B.
+HLRFF_X1 is the reference paper's flip-flop (section II), made rising-edge, in its revision C.
 The master holds its value on four nodes, N1..N4, through two C-elements (N5, N6) and a
 clock-gated C-element, CE3, that drives M. The slave repeats this with N7..N10, N11 and N12, and
 a clock-gated C-element, CE6, that drives the storage net QS, the paper's Q. A keeper holds QS
@@ -12,26 +12,31 @@ N1..N4, N5 and N6, N7..N10, N11 and N12, and the three input nets DA, DB and DC,
 project's spacing rule keeps two diffusions of one group 1.0 um apart (*ebret cells: sizes*,
 section 3).
 
-Revision B keeps that structure and changes sizes, clocking and the stages outside the latches.
-The table below lists what it changes and why. Section 3 gives the study behind each choice.
+Revision B kept that structure and changed sizes, clocking and the stages outside the latches,
+and revision C changes the slave's clocking, its fast TG and the output stage so that CLK to Q
+meets its row. The table below lists what the cell has and why. Section 3 gives the studies
+behind each choice.
 
-| part | revision B | reason |
+| part | revision C | reason |
 |---|---|---|
 | input | D to DN to DP, then three inverters: DA drives the TGs to N1 and N2, DB those to N3 and N4, DC the fast TG to M | D touches gates only, and a struck input net reaches one redundant half or M, never all of them |
 | DC and the master's fast TG | DC two fingers, 2.52/3.36 um, the fast TG 1.26/1.68 um | in slave hold DC holds M, so M takes far more charge before its overshoot opens the slave TGs |
-| TGs to N1..N4, N7..N10 and QS | 0.42 um wide, 0.26 um long | an off TG carries half as much from a neighbour struck past its rail |
+| TGs to N1..N4 and N7..N10 | 0.42 um wide, 0.26 um long | an off TG carries half as much from a neighbour struck past its rail |
+| the slave's fast TG, M to QS | 1.26/1.26 um at L 0.13 um (revision C) | QS follows M when the slave opens, without waiting for M to share its charge with N7..N10 |
 | CE1, CE2 | 1.26/1.80 um | N5 and N6 are back before CE3 has carried a pair's error through M into the open slave |
 | CE3 | two stacks of 1.26/1.80 um in parallel | restores M, and the transparent slave with it, before CLK falls at slow |
 | CE4, CE5 | 0.74/1.12 um | restore N11 and N12 sooner and load the dynamic nodes N7..N10 against coupling |
 | CE6 | 1.26/1.80 um | overpowers the keeper on QS when a pair strike leaves N12 part-way |
-| clocks | CKN and CKP (1.11/1.68 um) clock the slave, and CKN2 and CKP2, two inverters later, the master and CE3 | the slave closes before the master opens when CLK falls |
-| output | QB, the keeper's first inverter, drives QX, and QX drives Q (0.74/1.12 um) | a sharp edge drives the load, and QS sees one small gate |
+| clocks | the slave's NMOS TG gates, CE6's clocked PMOS and the keeper TG's PMOS on the CLK pin, their complements on CKN (1.11/1.68 um), and CKN2 and CKP2, after CKP, for the master and CE3 (revision C) | the slave opens one inverter pair sooner when CLK rises, and it closes before the master opens when CLK falls |
+| output | one inverter on QS drives Q, 2.2/2.6 um in two fingers each (revision C) | one stage where revision B had three, and QB feeds the keeper alone |
 
 The latches store the complement of D, and Q equals D. With one clock pair, the master's fast TG
 opened while the slave's NMOS TGs were still on, and a D opposite to the stored value pulled
 N7..N10 part-way (N9 to 0.92 V at typ) before the slave hold began. The pairs on N7..N10 then
 failed at lower charges. With the master on the later pair, the slave is shut first. When CLK
 rises, the slave opens while DC still drives M through the fast TG, which also helps CLK to Q.
+In revision C the slave's NMOS TGs take the pin itself, so the slave opens as soon as CLK
+passes their threshold, and the CLK pin carries seven more gates (24.6 fF against 5.0 fF).
 The slave's fast TG stands first among the slave TGs in the sticks, since QS's wire beside N8
 and N9 coupled a struck QS into both (0.54 fF to N9 in variant b4, 0.04 fF after the move).
 
@@ -70,7 +75,7 @@ net down, a p+ diffusion collects holes and pulls its net up, and a net with bot
 both ways. A strike that pushes a net past the rail it sits on is therefore tried too. Any
 strike that drives a net a diode drop past a rail can open an off TG from its source side.
 
-ngspice's largest step is 10 ps. Halving it moved CKP's critical charge by less than the
+ngspice's largest step is 10 ps. Halving it moved CKN's critical charge by less than the
 bisection's resolution in the test that checks this (tests/test_seu.py). The test bisected M
 until revision B, whose M holds Qmax at typ. A scratch study of
 three strikes, not part of the project, found the harness's former 50 ps step 6.6 to 15.4 fC off
@@ -81,7 +86,7 @@ written to the CSV with its width and the struck net's peak voltage. The critica
 least charge found to upset by bisection over [0, Qmax] in 8 runs, so it is known to within
 0.8 fC. The harness and its options are in the README (Strikes).
 
-## 3. The revision B study
+## 3. The revision B and C studies
 
 Revision A missed dnu_paper_pairs and snu_nodes at every corner (7, 8 and 12 failing pairs and
 1, 7 and 1 failing nets at typ, slow and fast), with CLK to Q 2.05 times the kit's and a D that
@@ -115,7 +120,7 @@ tables at typ and the area.
 | b7 | CE3 two stacks, CE6 1.26/1.80, front inverter 0.42/0.42, output QB to QX to Q | 80 | 217.7 | 1 / - / - | 0 / - / - | 178.9 / - / - | - | - | - | - |
 | b8 | the slave's fast TG first among the slave TGs (sticks only) | 80 | 217.7 | 1 / 3 / 1 | 0 / 0 / 0 | 179.7 / 160.2 / 196.9 | 0.610 | 1.36 / 1.03 | 2.16 | 41.0 |
 | b9 | CE1, CE2 1.26/1.80 | 80 | 217.7 | 0 / 2 / 1 | 0 / 0 / 0 | 185.9 / 164.8 / 200 | 0.614 | 1.36 / 1.03 | 1.86 | 41.0 |
-| b10 | the master and CE3 on a second clock pair, two inverters after the slave's (chosen) | 84 | 229.8 | 0 / 2 / 0 | 0 / 0 / 0 | 200 / 179.7 / 200 | 0.626 | 1.42 / 1.04 | 2.10 | 127.0 |
+| b10 | the master and CE3 on a second clock pair, two inverters after the slave's (revision B) | 84 | 229.8 | 0 / 2 / 0 | 0 / 0 / 0 | 200 / 179.7 / 200 | 0.626 | 1.42 / 1.04 | 2.10 | 127.0 |
 
 Each figure triple is typ / slow / fast. Variant b7 ran at typ only, since the study moved on to
 b8 before its other corners, and a variant b6 (b5 with CE3's two stacks alone) was stopped
@@ -141,19 +146,84 @@ before it gave figures. The study's findings, in the order the rows give them:
   since QS comes through a TG. Through QB and QX (b8 on) it is within 1.36 times at 1 fF.
 - The second clock pair (b10) costs hold time. The master now closes two inverters after the
   slave opens, and the largest hold entry went from 41.0 ps (b9) to 127.0 ps, against the goal
-  of 100 ps. b10 is chosen for the rows of the specification, which it meets at typ and fast
+  of 100 ps. b10 was chosen as revision B for the rows of the specification, which it meets at typ and fast
   with one fewer failing pair at fast and higher critical charges at slow.
 - CLK to Q stays at 0.58 to 0.67 ns in every variant. It is set by M sharing its charge with
   N7..N10 and QS through five TGs when the slave opens, and CE3 then recharging all six nets.
+
+### Revision C
+
+Revision B met snu_nodes at every corner and dnu_paper_pairs at typ and fast, but its CLK to Q
+was 0.626 ns, 2.4 times the kit's, and two master-mirror pairs left Q wrong at the end of the
+master hold at slow. On the extracted cell at the kit's point, with Q rising, CKN switched 70 ps
+after CLK's mid-supply crossing and CKP 135 ps after it. QS then took 186 ps through the
+0.42/0.26 um fast slave TG, while M shared its charge with N7..N10 and QS, and the three-stage
+output took 305 ps more. Revision C makes three changes together, taken from a schematic study
+of the plan (*ebret: design review*, row C2). The slave's NMOS TG gates, CE6's clocked PMOS and
+the keeper TG's PMOS move from CKP to the CLK pin, the fast slave TG becomes 1.26/1.26 um at
+L 0.13 um, and Q comes from one 2.2/2.6 um inverter on QS. The sticks move the CLK inverter
+between the slave TGs to N8 and N9, where it keeps them 1.0 um apart, and the rest of the clock
+chain beside CE3.
+
+Each candidate runs the paper's pairs at slow first, `scripts/study.sh study/HLRFF_X1/VARIANT 4
+pairs`, and revision B, run the same way on its own extraction, is the control. Revision B gave
+its two failing pairs at slow again (N5 and N6, each with M, in master hold), so the harness
+tells the two revisions apart there. The recovery column is the longest time that Q spends wrong
+after a master-hold pair strike at slow, and whether Q is right again at the end of the master
+hold, 1.45 ns after the strike. The table below gives revision B beside the chosen variant c1. Energy is the energy bench's
+figure per cycle with the pins' share (*ebret energy*, section 2), leakage is the typ Liberty's
+mean over its eight states, and CLK and D are the pins' capacitances.
+
+| variant | sites | pairs failed | nets failed | m_hold_qcrit (fC) | CLK to Q (ns) | Q slew ratio | D (fF) | CLK (fF) | hold (ps) | energy 0% / 50% (fJ) | pins' share (fJ) | leakage (pW) | Q wrong at slow |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| b10, revision B | 76 | 0 / 2 / 0 | 0 / 0 / 0 | 200 / 179.7 / 200 | 0.626 | 1.42 / 1.04 | 2.10 | 4.97 | 127.0 | 128.6 / 206.5 | 7.2 / 7.9 | 2066 | 1.23 ns, still wrong at 1.45 ns |
+| c1, revision C (chosen) | 75 | 0 / 0 / 0 | 0 / 0 / 0 | 200 / 200 / 200 | 0.271 | 3.18 / 1.15 | 2.10 | 24.6 | 68.4 | 137.8 / 220.3 | 26.5 / 27.1 | 2166 | 1.15 ns, right again by 1.45 ns |
+
+Revision C meets clk_to_q with 0.271 ns, 1.04 times the kit's 0.26 ns, and upsets no paper pair
+and no counted net at any corner. After the worst master-hold pair strike at slow (N5 pulled
+down and M up, Q stored 1) Q is wrong for 1.15 ns and right again before the master hold ends,
+where revision B's Q was still wrong. M holds Qmax in
+slave hold at every corner, upsetting at slow only at Qmax itself, which meets the stretch row
+m_hold_qcrit. What the revision costs:
+
+- Energy per cycle rises by 7.2% at 0% and 6.7% at 50% over revision B, against the goal of no
+  rise. The cell's own share falls by 8.3% at 0%, and the pins' share rises from 7.2 to 26.5 fJ,
+  since the CLK pin now carries seven more gates and the clock driver pays for them. The
+  pins' share is what the bench was built to show (*ebret: design review*, row R16).
+- The CLK pin's capacitance rises from 4.97 to 24.6 fF, 8.9 times the kit flip-flop's 2.77 fF.
+- Q's slew at 1 fF is 3.18 times the kit's, since one inverter on QS drives it and QS comes
+  through a TG. At 23.4 fF it is 1.15 times.
+- The internal clock nets and now the CLK pin itself are the weakest nets (section 7).
+
+The hold column is the largest entry of the typ Liberty's hold tables, whose CLK slews reach
+0.6408 ns. Revision C's slave opens on the pin's NMOS gates while its master closes two inverter
+pairs later, so a slow CLK edge keeps both latches open for longer. scripts/slow_clock.py runs
+setup and hold of both D edges against every CLK slew of the delay tables, up to 1.263 ns, with
+D's fastest edge, at typ, slow and fast on the extraction. The table below gives the largest
+hold at each corner and CLK slew (`build/venv/bin/python3 scripts/slow_clock.py --jobs 6` on the
+committed cell), beside sg13g2_dfrbpq_1's from the kit's typ Liberty at a D slew of 18.6 ps.
+
+| CLK slew | 0.0186 ns | 0.0966 ns | 0.3294 ns | 0.6408 ns | 1.263 ns |
+|---|---|---|---|---|---|
+| typ | -89.8 ps | -58.6 ps | 13.7 ps | 68.4 ps | 149.4 ps |
+| slow | -143.6 ps | -110.4 ps | -15.6 ps | 65.4 ps | 175.8 ps |
+| fast | -56.6 ps | -27.3 ps | 20.5 ps | 61.5 ps | 112.3 ps |
+| kit, typ | -34.2 ps | | | | 134.7 ps |
+
+Every run captured at the search's easy end and missed at its hard end, so D does not race
+through at any of these slews. The hold grows with the CLK slew as the kit flip-flop's does, and
+the largest, 175.8 ps at slow and 1.263 ns with D falling, misses the goal of 100 ps, as the
+kit's own 134.7 ps at typ would (signoff/pending, plan:goal:HLRFF_X1_hold). Up to the Liberty's
+0.6408 ns the largest at typ is 68.4 ps, within the goal.
 
 ## 4. Single nodes
 
 Every net that touches a source or drain of the cell's own devices takes Qmax alone in each of
 its senses and each of the eight modes (two holds, Q stored 1 and 0, D equal to and opposite to
-Q). That is 47 nets and 74 strikes a mode. D and CLK reach gates only and are not struck, and
-neither are the supplies and the extraction's substrate net, untied_substrate, which touches no
-device. The CSV lists each of these with its reason. The figures below come from
-`scripts/study.sh study/HLRFF_X1/b10 4`, whose extraction is the committed cell's, and signoff's
+Q). That is 46 nets and 72 strikes a mode in revision C. D and CLK reach gates only and are not
+struck, and neither are the supplies and the extraction's substrate net, untied_substrate, which
+touches no device. The CSV lists each of these with its reason. The figures below come from
+`scripts/study.sh study/HLRFF_X1/c1 4`, whose sources are the committed cell's, and signoff's
 seu_singles bench runs the same singles at every corner in `make check`.
 
 No counted net upsets at any corner, so single_nodes_failed is 0 at typ, slow and fast and the
@@ -162,13 +232,14 @@ and the four internal clock nets, with their least critical charge over the mode
 
 | corner | M in slave hold | CKN | CKP | CKN2 | CKP2 |
 |---|---|---|---|---|---|
-| typ | above Qmax | 87.5 fC | 82.8 fC | 97.7 fC | 87.5 fC |
-| slow | 179.7 fC | 71.1 fC | 61.7 fC | 69.5 fC | 64.1 fC |
-| fast | above Qmax | 117.2 fC | 114.8 fC | 132.8 fC | 121.9 fC |
+| typ | above Qmax | 100.0 fC | 68.8 fC | 104.7 fC | 90.6 fC |
+| slow | 200.0 fC | 72.7 fC | 49.2 fC | 74.2 fC | 67.2 fC |
+| fast | above Qmax | 132.0 fC | 100.0 fC | 139.1 fC | 125.8 fC |
 
-M upsets only at slow, pulled down with a stored 0, at 179.7 fC with D equal and 187.5 fC with
-D opposite. A clock net upsets only with D opposite to Q, where a clock glitch opens a latch's
-TGs to the new D.
+M upsets only at slow and only at Qmax itself, so m_hold_qcrit reads 200 fC there and the
+stretch row holds, where revision B gave 179.7 fC. A clock net upsets only with D opposite to Q,
+where a clock glitch opens a latch's TGs to the new D. CKP, which now feeds only the second
+clock pair, is the weakest, since it drives the master through CKN2 and CKP2 alone.
 
 ## 5. Node pairs
 
@@ -177,29 +248,24 @@ Each pair takes Qmax on both nets at once with D opposite to Q, for both stored 
 hold of the latch that holds both nets, in every combination of the two nets' senses. That is
 84 strikes a stored value and hold. The figures come from the same command as section 4.
 
-No pair upsets at typ or at fast. At slow two pairs upset, each in master hold with M driven
-the wrong way. The table below gives their least critical charge, the senses of that strike and
-the n+ and p+ spacing of the two nets from build/spacing/HLRFF_X1.csv.
-
-| pair | Q stored, senses | critical charge (fC) | spacing n+ / p+ (um) |
-|---|---|---|---|
-| N5, M | 1, N5 down and M up / 0, N5 up and M down | 138.3 / 163.3 | 5.830 |
-| N6, M | 1, N6 down and M up / 0, N6 up and M down | 163.3 / 136.7 | 4.700 |
-
-paper_pairs_failed is therefore 0, 2 and 0 at typ, slow and fast, against 0 in the
-specification. Both pairs are the master mirror of Case B's N11 with Q. The struck N5 (or N6)
-turns CE3 off, since its two inputs now differ, and the struck M is left on the wrong side with
-nothing to drive it. M then passes its error into the open slave. CE1 restores N5 and CE3 then
-restores M, but at 1.08 V and 125 C the error reaches Q at 2.95 ns, the end of the master hold
-in the harness. The glitch lasts 1.21 to 1.23 ns from the strike. At typ and fast both restore in
-time.
+No pair upsets at typ, slow or fast, so paper_pairs_failed is 0 at every corner and the row
+dnu_paper_pairs holds. Revision B failed two master-mirror pairs at slow, N5 with M and N6 with M
+in master hold. The struck N5 (or N6) turns CE3 off, the struck M is left on the wrong side and
+passes its error into the open slave, and CE1 and then CE3 restore M 1.21 to 1.23 ns after the
+strike. In revision B the error then took the three-stage output to reach Q and Q was still wrong
+at 2.95 ns, the end of the master hold in the harness. In revision C the fast slave TG and the
+one output stage carry M's recovery to Q sooner, and Q is right again before the master hold
+ends. The pairs that name QS and M, beside the 0.13 um fast TG, hold at every corner.
 
 The fault n7_n8_tied ties N8 to N7 in the schematic, the sticks and the .seu file, so that the
-pairs that named both strike one net. signoff's run of the fault in `make check` gives the tied
-cell's failing pairs at typ, slow and fast.
+pairs that named both strike one net. A pair that names one net twice is struck in one sense at a
+time, since two opposite pulses on one net cancel, and a pair that the tie makes equal to another
+runs once. `scripts/study.sh` on the tied sources, run the same way as the candidates, gave 2
+failing pairs at slow, and signoff's run of the fault in `make check` gives the tied cell's
+failing pairs at every corner.
 
-`make seu-all` strikes every pair of the .seu file's 22 nodes in both holds. It was not run on
-revision B.
+`make seu-all` strikes every pair of the .seu file's 21 nodes in both holds. It was not run on
+revision C.
 
 ## 6. High-impedance hold
 
@@ -212,8 +278,8 @@ forcing waits until D and M have settled. The table below gives the bench's cons
 
 | constant | value | where it comes from |
 |---|---|---|
-| hold_ns | 2000 ns | at least three times the keeperless drift of QS at ff, 1.32 V, 125 C (649.3 ns) |
-| q_hit_fc | 7.37 fC | half the keeper loop's least critical charge on QS (14.75 fC at slow, 125 C) |
+| hold_ns | 2000 ns | at least three times the keeperless drift of QS at ff, 1.32 V, 125 C (593.9 ns) |
+| q_hit_fc | 8.96 fC | half the keeper loop's least critical charge on QS (17.92 fC at slow, 125 C) |
 | back_ns | 2 ns | 2.5 times the slowest return after the disturbance (0.796 ns on variant b2) |
 
 q_held is 1 when QS stays within 10% of its rail from the forcing to the disturbance, and from
@@ -223,9 +289,9 @@ at -40, 25 and 125 C, in `make check`.
 
 Without its TG the keeper cannot hold QS. `make check` runs scripts/keeper_drift.py, which cuts
 the keeper's TG out of a copy of the extracted netlist and runs the bench's netlist at ff,
-1.32 V, 125 C. A keeperless QS storing 0 crosses mid-supply after 649.3 ns, and three times that,
-1947.8 ns, is within hold_ns. A keeperless QS storing 1 never crosses mid-supply (0.685 V after
-2000 ns) but leaves the 10% band after 119.6 ns, well inside a third of hold_ns (make
+1.32 V, 125 C. A keeperless QS storing 0 crosses mid-supply after 593.9 ns, and three times that,
+1781.7 ns, is within hold_ns. A keeperless QS storing 1 never crosses mid-supply (0.900 V after
+2000 ns) but leaves the 10% band after 198.1 ns, well inside a third of hold_ns (make
 build/keeper_drift/report.txt on the committed cell). The fault keeper_tg_removed removes the TG
 from the schematic and the sticks, and the bench must then give q_held = 0.
 
@@ -233,14 +299,16 @@ The slave's N7..N10 float behind off TGs in the operating point. Without a start
 no operating point for the keeperless cell at slow and -40 C, and signoff could not count the
 fault as caught. The bench therefore starts every named net of both flip-flops with a nodeset at
 the value that CLK low and the open master give, and ngspice releases it after the first
-iterations. `signoff sim signoff/ebret.toml hiz_hold` on a copy with the keeper_tg_removed patch
-gave q_held = 0 at all nine points, and on the committed cell 1 at all nine, each operating point
-found without gmin or source stepping.
+iterations. On revision B, `signoff sim signoff/ebret.toml hiz_hold` on a copy with the
+keeper_tg_removed patch gave q_held = 0 at all nine points, and on the cell 1 at all nine, each
+operating point found without gmin or source stepping. signoff's fault run in `make check` judges
+revision C the same way.
 
 The keeper loop's critical charge on QS with N11 and N12 forced, found on the bench's own deck
-with the hold cut to 20 ns by one run at Qmax and 12 halvings, is 14.70 to 14.75 fC at slow,
-125 C with QS storing 1 and 18.99 to 19.04 fC storing 0 (make build/keeper_charge/report.txt on
-the committed cell). `make check` measures both again and fails when q_hit_fc is not within 10%
+with the hold cut to 20 ns by one run at Qmax and 12 halvings, is 17.87 to 17.92 fC at slow,
+125 C with QS storing 1 and 24.46 to 24.51 fC storing 0 (make build/keeper_charge/report.txt on
+the committed cell). Revision C's output inverter loads QS with more gate, which raised both from
+revision B's 14.75 and 19.04 fC. `make check` measures both again and fails when q_hit_fc is not within 10%
 of half the least. The sweep over typ, slow and fast at -40, 25 and 125 C
 (`scripts/keeper_charge.py --sweep`) last ran on the study's variant b2, where slow, 125 C with a
 stored 1 was the least of the nine points, and back_ns and the bench's timeline come from that
@@ -252,51 +320,68 @@ cell at all nine points against those constants.
 The weaknesses below are measured, and none of them gates the release but through the rows
 named.
 
-- **N5 or N6 with M at slow.** The two pairs of section 5 fail at 1.08 V and 125 C only, at
-  136.7 fC at the least, against dnu_paper_pairs. The master has no feedback onto M (paper,
-  section III), so M waits for CE1 or CE2 and then CE3.
 - **M in slave hold.** In slave hold M follows DC through the master's fast TG, and a strike
   drives it a diode drop past a rail, where the off slave TGs conduct from their source side.
-  DC holds M above Qmax at typ and fast, and M upsets at 179.7 fC at slow (stretch row
-  m_hold_qcrit, against 200 fC).
+  DC holds M above Qmax at typ and fast, and at slow M upsets at Qmax only (stretch row
+  m_hold_qcrit, 200 fC, met). The master has no feedback onto M (paper, section III).
 - **M's latch window.** A strike on M in master hold passes through the transparent slave to
   N7..N10 and QS, and when the slave closes before CE3 restores M, it keeps the wrong value. The
   sweep strikes M at Qmax in each sense every 50 ps from 1.5 ns before CLK falls until the last
-  internal clock net, CKP2, crosses mid-supply in the run without a strike, which is after the
-  slave has closed. The table below gives the window's width (stretch row m_latch_window,
-  against 0 ps) and its span.
+  internal clock net crosses mid-supply in the run without a strike, which is after the slave
+  has closed. The table below gives the window's width (stretch row m_latch_window, against
+  0 ps) and its span, from the study run of section 4.
 
 | corner | last clock net crosses | Q stored 1, M pulled up | Q stored 0, M pulled down | m_window_ps |
 |---|---|---|---|---|
-| typ | 3.295 ns | strikes from 2.70 to 3.05 ns | 2.40 to 3.15 ns | 800 |
-| slow | 3.450 ns | 2.55 to 3.15 ns | 2.10 to 3.40 ns | 1350 |
-| fast | 3.206 ns | 2.85 to 2.95 ns | 2.60 to 3.05 ns | 500 |
+| typ | 3.322 ns | strikes from 2.60 to 3.05 ns | 2.40 to 3.15 ns | 800 |
+| slow | 3.495 ns | 2.35 to 3.15 ns | 2.15 to 3.45 ns | 1250 |
+| fast | 3.223 ns | 2.80 to 3.00 ns | 2.65 to 3.00 ns | 400 |
 
 - **TGs opened from the source side.** A strike drives its net about a volt past the rail at
   typ (-1.0 V or 2.2 V). An off TG whose source then lies beyond its gate's rail conducts, so that
   a struck net reaches every net behind its off TGs. This is how M and the clock nets upset, and
   why the TGs are 0.26 um long.
-- **Clock nets.** CKN, CKP, CKN2 and CKP2 upset at 61.7 fC (slow) to 132.8 fC (fast), against
-  the stretch row clock_nodes_qcrit of 200 fC. A clock glitch opens a latch's TGs, and only D
-  opposite to Q upsets. A split clock, each redundant half's TGs on inverters of their own, is
-  the plan's answer and is not built.
+- **Clock nets.** CKN, CKP, CKN2 and CKP2 upset at 49.2 fC (CKP, slow) to 139.1 fC (CKN2,
+  fast), against the stretch row clock_nodes_qcrit of 200 fC. A clock glitch opens a latch's
+  TGs, and only D opposite to Q upsets. A split clock, each redundant half's TGs on inverters of
+  their own, is the plan's answer and is not built.
+- **The CLK pin and its driver.** In revision C the slave's NMOS TGs, CE6's clocked PMOS and the
+  keeper TG's PMOS take the CLK pin itself, so a strike on the net that drives CLK reaches the
+  slave with no inverter between. The pin carries no diffusion of the cell, so the harness does
+  not strike it in its benches. `ebret seu HLRFF_X1 --corner CORNER --pairs none --nodes CLK
+  --pins` strikes it on its INV_X1 driver's n+ and p+ drains, and the table below gives its
+  least critical charge with D opposite to Q (with D equal nothing upsets), beside revision B's
+  pin struck the same way on its own extraction. In slave hold a pin pulled up opens the slave
+  to the open master, and in master hold a pin pulled down opens the master to the new D, which
+  the slave takes when CLK returns. The pin is a clock net, and the stretch row
+  clock_nodes_qcrit is the row that covers it. Revision B's pin was the weaker, since its 4.97 fF
+  moved further for the same charge than revision C's 24.6 fF. Both are master-hold strikes
+  pulling the pin down at their least.
+
+| corner | revision C, master hold (pin down) | revision C, slave hold (pin up) | revision B, least |
+|---|---|---|---|
+| typ | 60.9 fC | 73.4 fC | 47.7 fC |
+| slow | 46.1 fC | 54.7 fC | 35.2 fC |
+| fast | 82.8 fC | 96.9 fC | 68.8 fC |
+
 - **Dynamic hold.** N1..N4 in master hold and N7..N10 in slave hold keep their value only on
   their capacitance. scripts/dynamic_hold.py (in `make check`) parks CLK and finds when Q goes
   wrong, for both stored values with D opposite, D and CLK through INV_X1. The table below gives
   the results (build/dynamic_hold/HLRFF_X1.txt on the committed cell), and the least of them is
-  the datasheet limit on any clock phase: 0.35 us at ff, 1.32 V, 125 C, against revision A's
-  0.43 us. At 50% duty that is a clock period under about 0.70 us, and the clock must never be
-  parked.
+  the datasheet limit on any clock phase: 0.36 us at ff, 1.32 V, 125 C, against revision B's
+  0.35 us and revision A's 0.43 us. At 50% duty that is a clock period under about 0.70 us, and
+  the clock must never be parked.
 
 | corner | CLK high, Q stored 1 / 0 (us) | CLK low, Q stored 1 / 0 (us) |
 |---|---|---|
-| ff, 1.32 V, 125 C | 2.792 / 0.4448 | 2.777 / 0.3522 |
-| ss, 1.08 V, 125 C | 30.73 / 10.75 | 33.56 / 8.981 |
+| ff, 1.32 V, 125 C | 2.817 / 0.4305 | 2.569 / 0.3567 |
+| ss, 1.08 V, 125 C | 31.2 / 10.42 | 30.65 / 8.947 |
 
 - **The keeper loop.** With CE6 off the keeper alone holds QS, and its critical charge is
-  14.75 fC at slow, 125 C (section 6).
-- **Area and CLK to Q.** HLRFF_X1 is 4.69 times sg13g2_dfrbpq_1's area and its CLK to Q
-  2.4 times the kit's, against goals of 2.0 and 1.2 (signoff/pending).
+  17.92 fC at slow, 125 C (section 6).
+- **Area and energy.** HLRFF_X1 is 4.63 times sg13g2_dfrbpq_1's area and takes 5.10 and 4.94
+  times its energy per cycle at 0% and 50% data activity, against goals of 2.0 and 1.0
+  (signoff/pending).
 
 ## 8. Against the kit's flip-flop
 
@@ -307,20 +392,20 @@ so neither is struck. The table below sets the two cells side by side.
 
 | figure at typ | HLRFF_X1 | sg13g2_dfrbpq_1 |
 |---|---|---|
-| nets struck | 47 | 16 |
+| nets struck | 46 | 16 |
 | storage nets that upset at Qmax (clock nets and M aside) | 0 | 12 |
 | least critical charge of a storage net | above 200 fC | 12.5 fC (net6, net9) |
 | least critical charge of M in slave hold | above 200 fC | |
-| least critical charge of a clock net | 82.8 fC (CKP) | 42.2 fC (clkneg) |
-| area | 229.824 um2 | 48.989 um2 |
+| least critical charge of a clock net | 68.8 fC (CKP) | 42.2 fC (clkneg) |
+| area | 226.800 um2 | 48.989 um2 |
 
 The kit flip-flop loses its value to 12.5 to 18.8 fC on seven storage nets. HLRFF_X1 holds
-Qmax on every storage net and on M at typ, at 4.69 times the area.
+Qmax on every storage net and on M at typ, at 4.63 times the area.
 
 ## 9. Run budget
 
-The table below gives the strike runs of revision B at each corner from the study run of
-section 4 (`scripts/study.sh study/HLRFF_X1/b10 4`, four workers while other runs shared the
+The table below gives the strike runs of revision C at each corner from the study run of
+section 4 (`scripts/study.sh study/HLRFF_X1/c1 4`, four workers while other runs shared the
 machine). A run is one transient of the flip-flop at the harness's 10 ps step. The run counts
 are the same in every run, and the core-minutes vary with the machine's load. signoff's
 seu_singles bench runs the singles and the window and seu_pairs the pairs, and `make check`
@@ -328,10 +413,10 @@ prints both benches' counts.
 
 | corner | singles | bisection | pairs | M window | runs | core-minutes |
 |---|---|---|---|---|---|---|
-| typ | 600 | 88 | 340 | 148 | 1,176 | 31.2 |
-| slow | 600 | 136 | 340 | 160 | 1,236 | 29.9 |
-| fast | 600 | 88 | 340 | 144 | 1,172 | 32.3 |
+| typ | 584 | 72 | 340 | 152 | 1,148 | 14.4 |
+| slow | 584 | 80 | 340 | 164 | 1,168 | 20.5 |
+| fast | 584 | 72 | 340 | 144 | 1,140 | 15.8 |
 
-That is 3,584 runs and 93.3 core-minutes, against revision A's 3,644 runs and 69.4
-core-minutes, each run on a netlist of 84 devices against 54. The fault n7_n8_tied reruns the
-pairs on the tied cell at every corner.
+That is 3,456 runs and 50.7 core-minutes, against revision B's 3,584 runs and 93.3 core-minutes
+in its study run on a more heavily shared machine, each run on a netlist of 84 devices. The
+fault n7_n8_tied reruns the pairs on the tied cell at every corner.
