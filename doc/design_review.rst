@@ -71,7 +71,9 @@ F14.
      - scripts/dynamic_hold.py runs at ff, 1.32 V, 125 C and ss, 1.08 V, 125 C, and
        scripts/keeper_drift.py takes its drift at ff, 1.32 V, 125 C, both in make check.
        tests/test_dynamic_hold.py and tests/test_keeper_drift.py compare a drift with a hand
-       calculation of C times the swing over the leakage.
+       calculation of C times the swing over the leakage. On revision C the keeperless drift is
+       0.58 times its hand estimate, outside the test's bound, and the test stays in as a strict
+       expected failure listed in ``signoff/pending`` (plan:miss:keeper_drift_hand).
    * - F5
      - An SEU injection that misses reads as "> Qmax". A current source on a net name that does
        not exist makes a new floating node, ngspice says nothing, and the harness reports what a
@@ -169,8 +171,8 @@ F14.
        with a stated disturbance that the keeper must restore.
      - hiz_hold holds for hold_ns = 2000 ns, and scripts/keeper_drift.py in make check fails
        when three times the keeperless drift exceeds it (*HLRFF_X1: hardening*, section 6).
-       Revision B's keeperless QS drifts in 649.3 ns, and the run that found it failed against
-       the former 1900 ns before the constant moved.
+       Revision B's keeperless QS drifted in 649.3 ns, and the run that found it failed against
+       the former 1900 ns before the constant moved. Revision C's drifts in 593.9 ns.
        Signoff's fault keeper_tg_removed is caught by spec row hiz_hold in make check. On
        revision B the faulted cell's operating point failed at slow, -40 C, and signoff counted
        no catch. The bench now starts every named net of both flip-flops with a nodeset, and
@@ -292,8 +294,8 @@ the keeper drift check answer R3 to R5, as the table below gives.
        stated fraction of it, and judge Q within 10% of its rail and back within a stated time,
        both before release.
      - The disturbance q_hit_fc is half the keeper loop's least critical charge on the bench's own
-       deck (slow, 125 C, QS stored 1, 7.37 fC of 14.75 fC on revision B, *HLRFF_X1: hardening*,
-       section 6). scripts/keeper_charge.py
+       deck (slow, 125 C, QS stored 1, 8.96 fC of 17.92 fC on revision C, 7.37 fC of 14.75 fC
+       on revision B, *HLRFF_X1: hardening*, section 6). scripts/keeper_charge.py
        in make check measures that charge again with D and CLK from INV_X1 and fails when
        q_hit_fc is not half of it within 10%. tests/test_keeper_charge.py: q_hit_fc at and just
        past both ends of the band, the least of two unequal charges in both orders, and a bench

@@ -164,8 +164,9 @@ fn the_flip_flop_of_58_devices_routes_every_net() {
     let (ok, s) = route_report(&["cells/HLRFF_X1.sym"]);
     assert!(ok, "{s}");
     assert!(s.contains("unrouted: none"), "{s}");
-    // both clock nets reach gates in both rows: GatPoly straps, Metal1 and Metal2
-    for net in ["CKN ", "CKP "] {
+    // the TGs' clock nets reach gates in both rows: GatPoly straps, Metal1 and Metal2; revision
+    // C's slave takes the CLK pin in place of CKP, which now feeds only the second pair
+    for net in ["CLK ", "CKN ", "CKN2 ", "CKP2 "] {
         let row = s
             .lines()
             .find(|l| l.starts_with(net))
