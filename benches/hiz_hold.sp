@@ -89,6 +89,32 @@ Xzero clk0 d0 q0 vdd vss HLRFF_X1
 +        v(xzero.n7)=0       v(xzero.n8)=0       v(xzero.n9)=0       v(xzero.n10)=0
 +        v(xzero.n11)={vdd}  v(xzero.n12)={vdd}  v(xzero.qs)=0       v(xzero.qb)={vdd}   v(xzero.qk)=0
 
+* Start switches. Revision C's keeperless cell of the fault keeper_tg_removed found no operating
+* point at slow and -40 C even from the nodesets, so 1 ohm switches also hold N1..N4 and N7..N10
+* of both flip-flops at their start values and open at start_ns, half a nanosecond before CLK
+* first rises and rewrites every one of them through the open latches.
+.param start_ns    = 0.5
+.model start_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+Vstart   start   0 PWL(0 1 {start_ns * 1n} 1 {(start_ns + 0.01) * 1n} 0)
+Vhigh    high    0 {vdd}
+Vlow     low     0 0
+Sone1    xone.n1   high start 0 start_switch
+Sone2    xone.n2   high start 0 start_switch
+Sone3    xone.n3   high start 0 start_switch
+Sone4    xone.n4   high start 0 start_switch
+Sone7    xone.n7   high start 0 start_switch
+Sone8    xone.n8   high start 0 start_switch
+Sone9    xone.n9   high start 0 start_switch
+Sone10   xone.n10  high start 0 start_switch
+Szero1   xzero.n1  low  start 0 start_switch
+Szero2   xzero.n2  low  start 0 start_switch
+Szero3   xzero.n3  low  start 0 start_switch
+Szero4   xzero.n4  low  start 0 start_switch
+Szero7   xzero.n7  low  start 0 start_switch
+Szero8   xzero.n8  low  start 0 start_switch
+Szero9   xzero.n9  low  start 0 start_switch
+Szero10  xzero.n10 low  start 0 start_switch
+
 * Forcing. Each source starts at its net's held value and is switched onto it at force_ns. N11
 * keeps its value and N12 moves to the other rail, because in the extraction N11 couples more
 * onto QS than N12 does. Both stay forced to the end of the run, so that every check comes before

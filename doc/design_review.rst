@@ -175,10 +175,11 @@ F14.
        the former 1900 ns before the constant moved. Revision C's drifts in 593.9 ns.
        Signoff's fault keeper_tg_removed is caught by spec row hiz_hold in make check. On
        revision B the faulted cell's operating point failed at slow, -40 C, and signoff counted
-       no catch. The bench now starts every named net of both flip-flops with a nodeset, and
-       ``signoff sim signoff/ebret.toml hiz_hold`` gave q_held = 0 at all nine points on a
-       patched copy and 1 on the committed cell, each operating point without ngspice's
-       fallbacks.
+       no catch. The bench now starts every named net of both flip-flops with a nodeset, and,
+       since revision C's keeperless cell failed there again, holds N1..N4 and N7..N10 with
+       switches until 0.5 ns. ``signoff sim signoff/ebret.toml hiz_hold`` gave q_held = 0 at all
+       nine points on a patched copy of revision C and 1 on the committed cell, every point with
+       a value.
    * - F14
      - Ring labels and merged rings break the kit's LVS of a row. Two abutted cells merge their
        rings into one tap device and fail the kit's LVS, and without labels no tap device is
@@ -576,9 +577,10 @@ D4 and R15 to R18.
        (``test_floating_cells_take_the_transients_window_and_no_operating_point`` in
        tests/test_char.py). The typ Liberty now gives 1488.3 pW in that state (*ebret energy*,
        section 4). The committed Liberty of each corner was written again. signoff's arcs check
-       compares three states from its own DC operating point, which gives 2072 pW in typ
-       !CLK&D&Q and 49 and 57 uW in two fast states, so those items stand in ``signoff/pending``
-       as ``tool:`` rows, and scripts/leakage_check.py stands in for them (row R18).
+       compares leakage from its own DC operating point, which on revision C gives 43.7 nW in
+       typ !CLK&!D&!Q and 23, 49 and 57 uW in three fast states, so those items stand in
+       ``signoff/pending`` as ``tool:`` rows, and scripts/leakage_check.py stands in for them
+       (row R18).
    * - C4
      - With the slave's NMOS gates on the CLK pin, a strike on the clock driver's output opens
        the slave directly, and the harness strikes only nets with the cell's own diffusions.

@@ -299,10 +299,11 @@ The slave's N7..N10 float behind off TGs in the operating point. Without a start
 no operating point for the keeperless cell at slow and -40 C, and signoff could not count the
 fault as caught. The bench therefore starts every named net of both flip-flops with a nodeset at
 the value that CLK low and the open master give, and ngspice releases it after the first
-iterations. On revision B, `signoff sim signoff/ebret.toml hiz_hold` on a copy with the
-keeper_tg_removed patch gave q_held = 0 at all nine points, and on the cell 1 at all nine, each
-operating point found without gmin or source stepping. signoff's fault run in `make check` judges
-revision C the same way.
+iterations. Revision C's keeperless cell still found none at slow and -40 C, so 1 ohm switches
+also hold N1..N4 and N7..N10 of both flip-flops at those values until 0.5 ns, half a nanosecond
+before CLK first rises and rewrites them through the open latches. `signoff sim
+signoff/ebret.toml hiz_hold` then gave q_held = 1 at all nine points on revision C, and 0 at all
+nine on a copy with the keeper_tg_removed patch, every point with a value.
 
 The keeper loop's critical charge on QS with N11 and N12 forced, found on the bench's own deck
 with the hold cut to 20 ns by one run at Qmax and 12 halvings, is 17.87 to 17.92 fC at slow,
