@@ -52,7 +52,7 @@ export PYTHON_EXE=$python
 target/release/ebret seu HLRFF_X1 --corner slow --pairs paper --no-singles --jobs "$jobs" \
   --out build/seu_pairs > seu_slow_pairs.txt 2> seu_slow_pairs.err || { tail -5 seu_slow_pairs.err; exit 1; }
 
-# Q's longest wrong time after a master-hold pair strike at 1.5 ns, against the 1.45 ns to the
+# Q's longest wrong time after a master-hold pair strike at 1.5 ns, beside the 1.45 ns to the
 # end of the master hold
 recovery=$("$python" - build/seu_pairs/HLRFF_X1_slow.csv <<'EOF'
 import csv, sys
@@ -60,7 +60,7 @@ rows = [r for r in csv.DictReader(open(sys.argv[1])) if r["kind"] == "pair" and 
 if not rows:
     sys.exit("no master-hold pair rows")
 worst = max(rows, key=lambda r: float(r["glitch_ps"]))
-print(f"q_recovery_ps = {float(worst['glitch_ps']):.0f} ({worst['nets']} {worst['senses']}, stored {worst['stored']})")
+print(f"q_wrong_ps = {float(worst['glitch_ps']):.0f} ({worst['nets']} {worst['senses']}, stored {worst['stored']})")
 EOF
 )
 echo "$recovery" >> seu_slow_pairs.txt
