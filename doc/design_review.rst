@@ -235,7 +235,7 @@ table below gives.
 
 
 3. Review of the flip-flop, hardening and Liberty plans
-======================================================
+=======================================================
 
 One reviewer read the plans for HLRFF_X1, the hardening proof and the Liberty with the plan and
 the locked rows. The spacing check answers R1 and R2, and the strike harness, the hiz_hold bench and
@@ -675,3 +675,25 @@ D4 and R15 to R18.
        missing, duplicated or garbled state, a wrong unit, a clipped window and a missing
        measure (tests/test_leakage_check.py). All 24 lie within 0.8% (*ebret energy*,
        section 4).
+
+
+8. Findings filed against revision C
+====================================
+
+The table below gives the findings filed against revision C after it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 6 24 38
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G2
+     - Documents stated the dynamic hold, strike results, C-element arcs, leakage and shift8's
+       filter more widely than they hold, and called the leakage rows tool faults.
+     - minor
+     - Each statement names its condition.
+     - Documents only. static_hold and dnu_pairs_parked are pending.

@@ -217,20 +217,23 @@ are 20% to 80% times of a straight ramp. Delays are 50% to 50%.
 - Arcs come from each cell's function in tech/char.toml. Every input edge over every legal side
   state that changes the output is measured, with the partner of a clock pair switching the
   other way, and each table entry takes the slowest side state. An output leaving high
-  impedance starts at the other rail. An output going to high impedance is pulled to the other
-  rail through 10 kOhm from the input's mid-point, and the disable delay is the time to move 10%
-  of the swing.
+  impedance starts at the other rail. The C-elements' enable arcs are taken with the side input
+  settled and Y at its rail, so an enabling edge soon after the side input moved is slower than
+  the tables. An output going to high impedance is pulled to the other rail through 10 kOhm from
+  the input's mid-point, and the disable delay is the time to move 10% of the swing.
 - Delay, output slew and internal energy are 7 x 7 over input slew and load. Energy is what VDD
   gives over the edge, less leakage, and less the load's C V^2 when the output rises.
 - Pin capacitance is the input source's charge over the swing, the greatest over the side states
-  (the ranges give the least). A three-state output's capacitance is taken with a source driving
-  it while the cell's driver is off.
+  (the ranges give the least). An input edge that enables a C-element's Y against its held value
+  also draws Y's Miller charge, which the listed capacitances leave out. A three-state output's
+  capacitance is taken with a source driving it while the cell's driver is off.
 - Leakage of a state is the mean power of every source from 400 to 500 ns of a gear transient
   that writes the state through the inputs and then holds them. A flop's TG-fed latch nets and a
   three-state output float, and an operating point can settle them where no clocked use puts
   them, so such cells take the transient's figure. INV_X1 takes the DC operating point started
-  from the transient's last node voltages. Stack nodes that the clock edges pushed past the rails
-  are still settling in the window, so a flop's figure falls the longer a state stands.
+  from the transient's last node voltages. A flop's figure is that of the first microsecond of a
+  state. With the clock parked, its current then rises many times over as N7..N10 drift and the
+  C-elements they feed conduct.
   `scripts/leakage_check.py` holds all eight states of HLRFF_X1 at typ, slow and fast within 30%
   of a gear transient of its own (*ebret energy*, section 4).
 - HLRFF_X1: CLK to Q 7 x 7 for both edges of Q, setup and hold of D against the rising CLK for

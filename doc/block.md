@@ -32,7 +32,8 @@ capacitance, about 53 fF of wire and clock pins. A transient on one copy therefo
 register as it was (section 5). The two copies must change together in normal operation.
 
 The clock must keep running. HLRFF_X1 holds N1..N4 and N7..N10 only dynamically, and a parked
-clock loses the stored value after the dynamic hold limit of section 4.
+clock loses the stored value after the dynamic hold limit of section 4, which is a figure of
+nominal devices.
 
 ## 3. Flow
 
@@ -99,10 +100,11 @@ CLK to Q cut the register periods by 28% to 29% from
 revision B's 1.020, 1.617 and 0.671 ns, and the input paths, which the enable's CE2_X1 and
 53 fF of SHIFT_N set, now decide the block's period.
 
-The longest clock period comes from HLRFF_X1's dynamic hold at ff, 1.32 V, 125 C, the leakiest
-corner (build/dynamic_hold/HLRFF_X1.txt, *HLRFF_X1: hardening*, section 7). CLK may stay high
-for at most 0.4305 us and low for at most 0.3567 us, so at half duty the period is at most
-0.713 us.
+The script also prints a longest clock period from HLRFF_X1's dynamic hold at ff, 1.32 V,
+125 C, the leakiest corner (build/dynamic_hold/HLRFF_X1.txt, *HLRFF_X1: hardening*, section 7).
+It is a nominal figure. With nominal devices CLK may stay high for 0.4305 us and low for
+0.3567 us, a period of 0.713 us at half duty. A cell with device mismatch loses its value
+sooner, and no longest period that covers mismatch is given.
 
 ## 5. Enable filter
 
@@ -145,7 +147,10 @@ The table below lists what checks the block and where it runs. Each runs in `mak
 - No clock tree and no buffer. The timing of section 4 assumes an ideal clock and ideal input
   drive, and the flow cannot repair a slow net. BUF_X2 and INV_X4 come with the core cells.
 - The clock period is bounded above by the dynamic hold, so the clock can never be gated or
-  stopped with data to keep.
+  stopped with data to keep. The bound of section 4 holds for nominal devices only.
+- SHIFT_N and SHIFT are single nets that reach all sixteen CECG2_X1 clock pins, and they are not
+  hardened. A strike on either just before a rising CLK edge can change several stages at once.
+  Only a transient on one enable copy, EN_A or EN_B, is filtered.
 - Icarus cannot hold a three-state net, so the Verilog bench never lets the copies differ, and
   the filter is checked only in ngspice.
 - The enable filter's deck puts each net's wiring to ground as one capacitor and leaves out its

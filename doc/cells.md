@@ -106,6 +106,12 @@ to the other. Y's capacitance with the driver off, the greatest over the off sta
 5.1 fF for CE2_X1 and 8.2 fF for CECG2_X1. With CK low the clock devices cut Y from the data
 stacks, and CECG2_X1's Y shows 3.3 fF.
 
+The enable arcs are taken with the side input settled and Y at its rail. In use the side input
+moves first, and its edge couples Y past its rail and charges the stack node, which Y leaks back
+only slowly, so an enabling edge soon after the side input moved is slower than the tables. An
+input edge that enables Y against its held value also draws Y's Miller charge, which the listed
+pin capacitances leave out.
+
 signoff `arcs` simulates the enable arcs, the pin capacitances and the leakage, and says that no
 legal input sequence shows the C-elements' energy through Y alone. It does not simulate disable
 arcs. tests/test_char.py compares the disable delay with a hand calculation of the pull's R C,
@@ -209,5 +215,5 @@ the hold tables is the figure a block's hold repair meets. Over the whole CLK sl
 
 The mean leakage, 2.17 nW, is 4.24 times the kit's. Each state is the mean power from 400 to
 500 ns after the state was written through D and CLK, with no operating point (*ebret energy*,
-section 4). The flip-flop is dynamic in hold (*HLRFF_X1: hardening*, section 7),
-so no leakage figure of a state holds for longer than that limit.
+section 4). The flip-flop is dynamic in hold (*HLRFF_X1: hardening*, section 7), so a state's
+figure is that of its first microsecond, and a parked cell's current then rises many times over.

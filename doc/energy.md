@@ -106,13 +106,19 @@ the figure, and no DC operating point is used. An operating point can settle a f
 where no clocked use puts it, and revision B's Liberty took 611,644 pW in CLK&!D&!Q and 43,597 pW
 in !CLK&!D&!Q that way.
 
-The figure holds only while the clock stays parked within the dynamic hold limit, and in use a
-state lasts half a clock period. The limit is 8.95 us at ss, 1.08 V, 125 C, the Liberty's slow
-corner, and 0.36 us at ff, 1.32 V, 125 C, which is no Liberty corner. A state held past the
-limit is lost, and so is its figure. The check of this section finds Q held at 500 ns in all 24
-states, so the window lies within the hold at every Liberty corner. Stack nodes that the clock
-edges pushed past the rails are still settling in the window, so the figure falls the longer a
-state stands.
+The Liberty's figure is that of the first microsecond of a state. While a state stands with
+the clock parked, N7..N10 drift part-way between the rails and the C-elements they feed
+conduct, so a parked cell's current then rises many times over. In use a state lasts half a
+clock period. A state held past the dynamic hold limit is lost. For nominal devices the limit
+is 8.95 us at ss, 1.08 V, 125 C, the Liberty's slow corner, and 0.36 us at ff, 1.32 V, 125 C,
+which is no Liberty corner. A cell with device mismatch loses its state sooner, and no limit
+that covers mismatch is given. The check of this section finds Q held at 500 ns in all 24
+states, so the window lies within the nominal hold at every Liberty corner.
+
+After power-up and before it is clocked, the cell draws far more than its leakage. The TG-fed
+nets come up part-way between the rails and the C-elements they feed conduct until CLK has
+risen and fallen, so a power-gated domain draws this current from each wake-up until its clock
+runs.
 
 scripts/leakage_check.py holds every state at typ, slow and fast within 30% of a gear transient
 of its own, a deck apart from the characteriser's with half its largest step and ngspice's own

@@ -226,8 +226,8 @@ touches no device. The CSV lists each of these with its reason. The figures belo
 `scripts/study.sh study/HLRFF_X1/c1 4`, whose sources are the committed cell's, and signoff's
 seu_singles bench runs the same singles at every corner in `make check`.
 
-No counted net upsets at any corner, so single_nodes_failed is 0 at typ, slow and fast and the
-row snu_nodes holds. The table below gives the nets that the stretch rows judge, M in slave hold
+No counted net upsets at any corner at the harness's strike times, so single_nodes_failed is 0
+at typ, slow and fast and the row snu_nodes holds. The table below gives the nets that the stretch rows judge, M in slave hold
 and the four internal clock nets, with their least critical charge over the modes and senses.
 
 | corner | M in slave hold | CKN | CKP | CKN2 | CKP2 |
@@ -248,8 +248,8 @@ Each pair takes Qmax on both nets at once with D opposite to Q, for both stored 
 hold of the latch that holds both nets, in every combination of the two nets' senses. That is
 84 strikes a stored value and hold. The figures come from the same command as section 4.
 
-No pair upsets at typ, slow or fast, so paper_pairs_failed is 0 at every corner and the row
-dnu_paper_pairs holds. Revision B failed two master-mirror pairs at slow, N5 with M and N6 with M
+No pair upsets at typ, slow or fast at the harness's strike times, so paper_pairs_failed is 0 at
+every corner and the row dnu_paper_pairs holds. Revision B failed two master-mirror pairs at slow, N5 with M and N6 with M
 in master hold. The struck N5 (or N6) turns CE3 off, the struck M is left on the wrong side and
 passes its error into the open slave, and CE1 and then CE3 restore M 1.21 to 1.23 ns after the
 strike. In revision B the error then took the three-stage output to reach Q and Q was still wrong
@@ -330,7 +330,11 @@ named.
   sweep strikes M at Qmax in each sense every 50 ps from 1.5 ns before CLK falls until the last
   internal clock net crosses mid-supply in the run without a strike, which is after the slave
   has closed. The table below gives the window's width (stretch row m_latch_window, against
-  0 ps) and its span, from the study run of section 4.
+  0 ps) and its span, from the study run of section 4. Strikes on QS, on CE3's stack nets beside
+  M and on the pair N5 and N6 open the same window. Struck late in the master hold, within about
+  a nanosecond of CLK falling, they put M wrong while the slave is open, the slave closes before
+  CE3 restores M, and Q fails. The harness strikes them earlier in the hold (section 2), where
+  they hold.
 
 | corner | last clock net crosses | Q stored 1, M pulled up | Q stored 0, M pulled down | m_window_ps |
 |---|---|---|---|---|
@@ -368,10 +372,11 @@ named.
 - **Dynamic hold.** N1..N4 in master hold and N7..N10 in slave hold keep their value only on
   their capacitance. scripts/dynamic_hold.py (in `make check`) parks CLK and finds when Q goes
   wrong, for both stored values with D opposite, D and CLK through INV_X1. The table below gives
-  the results (build/dynamic_hold/HLRFF_X1.txt on the committed cell), and the least of them is
-  the datasheet limit on any clock phase: 0.36 us at ff, 1.32 V, 125 C, against revision B's
-  0.35 us and revision A's 0.43 us. At 50% duty that is a clock period under about 0.70 us, and
-  the clock must never be parked.
+  the results (build/dynamic_hold/HLRFF_X1.txt on the committed cell). The runs use nominal
+  devices, and the least of them, 0.36 us at ff, 1.32 V, 125 C, is the nominal limit on any
+  clock phase, against revision B's 0.35 us and revision A's 0.43 us. A cell with device mismatch
+  loses its value sooner, and no limit that covers mismatch is given. The clock must never be
+  parked.
 
 | corner | CLK high, Q stored 1 / 0 (us) | CLK low, Q stored 1 / 0 (us) |
 |---|---|---|
