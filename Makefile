@@ -83,15 +83,18 @@ views: $(LEF) $(LIBS) $(VERILOG)
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
-# each corner with every worker; make check runs the three side by side
+# each corner with every worker, or with a third of them where make check runs the three side by
+# side: ngspice processes beyond the cores cost core time and save no wall time
+CHAR_JOBS ?= $(JOBS)
+
 $(LIB_typ): $(CHAR_INPUTS)
-	$(STAGE) char-typ $(EBRET) char --corner typ --jobs $(JOBS)
+	$(STAGE) char-typ $(EBRET) char --corner typ --jobs $(CHAR_JOBS)
 
 $(LIB_slow): $(CHAR_INPUTS)
-	$(STAGE) char-slow $(EBRET) char --corner slow --jobs $(JOBS)
+	$(STAGE) char-slow $(EBRET) char --corner slow --jobs $(CHAR_JOBS)
 
 $(LIB_fast): $(CHAR_INPUTS)
-	$(STAGE) char-fast $(EBRET) char --corner fast --jobs $(JOBS)
+	$(STAGE) char-fast $(EBRET) char --corner fast --jobs $(CHAR_JOBS)
 
 # the typ characterisation writes the Verilog too
 $(VERILOG): $(LIB_typ)
@@ -152,6 +155,12 @@ build/keeper_charge/report.txt: build/extracted/HLRFF_X1.spice build/extracted/I
 build/leakage_check/HLRFF_X1.txt: $(LIBS) build/extracted/HLRFF_X1.spice tech/char.toml scripts/leakage_check.py scripts/char.py
 	$(STAGE) leakage-check $(PYTHON_EXE) scripts/leakage_check.py HLRFF_X1 --jobs $(JOBS)
 
+# HLRFF_X1's setup and hold of the Liberty's slowest CLK column against converged searches of its own
+build/constraint_check/HLRFF_X1.txt: $(LIBS) build/extracted/HLRFF_X1.spice tech/char.toml scripts/constraint_check.py scripts/char.py
+	@mkdir -p build/constraint_check
+	$(STAGE) constraint-check sh -c '$(PYTHON_EXE) scripts/constraint_check.py HLRFF_X1 --jobs $(JOBS) > $@.part; status=$$?; cat $@.part; exit $$status'
+	@mv $@.part $@
+
 # energy per cycle beside the kit flip-flop at typ, as signoff's energy bench runs it, and its
 # idle figure against a hand sum of C V^2 over the clock nets
 build/energy/report.txt: build/extracted/HLRFF_X1.spice build/extracted/INV_X1.spice build/extracted/sg13g2_dfrbpq_1.spice \
@@ -181,9 +190,13 @@ PLATFORM      := build/platform/ebret
 BLOCK         := build/block/shift8
 BLOCK_SOURCES := block/shift8/config.mk block/shift8/constraint.sdc block/shift8/steps_off.tcl block/shift8/shift8.v
 
-# the kit's flow platform with the library's views
-$(PLATFORM)/config.mk: scripts/platform.sh $(wildcard block/platform/*) $(LEF) $(LIBS) $(GDS)
-	bash scripts/platform.sh $(PLATFORM)
+# The kit's flow platform with the built LEF and GDS and the committed Liberty. The committed
+# Liberty lets the flow run beside characterisation, and signoff's rebuilt holds it equal to the
+# built one; block_timing.py reads the built Liberty.
+COMMITTED_LIBS := $(LIBS:build/lib/%=lib/%)
+
+$(PLATFORM)/config.mk: scripts/platform.sh $(wildcard block/platform/*) $(LEF) $(COMMITTED_LIBS) $(GDS)
+	bash scripts/platform.sh $(PLATFORM) build lib
 
 $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v $(BLOCK)/6_final.spef &: $(PLATFORM)/config.mk $(BLOCK_SOURCES) scripts/block_flow.sh
 	$(STAGE) block-flow bash scripts/block_flow.sh shift8 $(JOBS)
@@ -236,15 +249,15 @@ test: fault-patches $(EBRET) $(GDS)
 	$(STAGE) cargo-test cargo test --release --locked
 	$(STAGE) script-tests $(PYTHON_EXE) -m pytest -q -p no:cacheprovider -m "not routed" tests
 
-# After the tests and the extractions, one make runs the three Liberty corners and their leakage
-# check, the hold reports, the energy bench and the block side by side, since none of them keeps
+# After the tests and the extractions, one make runs the three Liberty corners with their leakage
+# and constraint checks, the hold reports, the energy bench and the block side by side, since none of them keeps
 # every core busy alone. The script tests run before it, because their tools' time-outs are in
 # seconds.
-MEASURED := liberty build/leakage_check/HLRFF_X1.txt build/dynamic_hold/HLRFF_X1.txt build/keeper_drift/report.txt \
-            build/keeper_charge/report.txt build/energy/hand.txt block
+MEASURED := liberty build/leakage_check/HLRFF_X1.txt build/constraint_check/HLRFF_X1.txt build/dynamic_hold/HLRFF_X1.txt \
+            build/keeper_drift/report.txt build/keeper_charge/report.txt build/energy/hand.txt block
 
 measured:
-	$(MAKE) --no-print-directory -j4 --output-sync=target $(MEASURED)
+	$(MAKE) --no-print-directory -j4 --output-sync=target CHAR_JOBS=$(shell echo $$(( ($(JOBS) + 2) / 3 ))) $(MEASURED)
 
 # signoff runs the strike benches, which drive D and CLK through the extracted INV_X1; their run
 # counts and core-minutes are in the benches' logs

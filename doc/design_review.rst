@@ -148,8 +148,8 @@ F14.
        signoff's ``arcs`` checks one grid point.
      - minor
      - Constraint tables 3 x 3, with 7 x 7 for delay and slew only.
-     - Tables of 3 x 3 over D and CLK slew (tech/char.toml), by bisection in 11 steps after both
-       ends are checked: 624 runs of HLRFF_X1 a corner. tests/test_char.py: the search ends
+     - Tables of 3 x 3 over D and CLK slew (tech/char.toml), by bisection in 15 steps after both
+       ends are checked: 816 runs of HLRFF_X1 a corner. tests/test_char.py: the search ends
        within one step of the boundary at either sign, and a boundary just past either end
        stops. One setup and one hold entry are confirmed 5 ps either side by decks of their own
        (tests/cases/char). Signoff ``arcs`` runs one grid point of each at every corner.
@@ -613,7 +613,7 @@ D4 and R15 to R18.
        extraction, the largest hold entry being the figure.
      - scripts/slow_clock.py runs setup and hold of both D edges against all seven CLK slews to
        1.263 ns at typ, slow and fast. Every search captured at its easy end and missed at its
-       hard end, so D does not race through. The largest hold is 175.8 ps at slow and 1.263 ns,
+       hard end, so D does not race through. The largest hold is 173.9 ps at slow and 1.263 ns,
        against the kit flip-flop's 134.7 ps at typ there, and misses the goal of 100 ps
        (plan:goal:HLRFF_X1_hold in ``signoff/pending``). At fast a CLK pulse that only
        reaches mid-supply on a 0.6408 ns edge already loads a 0 into Q, so that width search
@@ -691,6 +691,12 @@ The table below gives the findings filed against revision C after it landed.
      - severity
      - fix
      - covered by
+   * - G1
+     - Setup and hold searched at a 20 ps step put entries of the 640.8 ps CLK column past 5%
+       or 2 ps, one optimistic.
+     - major
+     - A 5 ps step under trtol 0.15, shown by halving.
+     - scripts/constraint_check.py in make check.
    * - G2
      - Documents stated the dynamic hold, strike results, C-element arcs, leakage and shift8's
        filter more widely than they hold, and called the leakage rows tool faults.

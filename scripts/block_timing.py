@@ -61,7 +61,7 @@ class TimingError(Exception):
 # the entries at that point bound it from above. The least period OpenSTA finds must lie
 # between the two sums. Their ratio was under 2 with revision B, so a factor of two or a swapped
 # edge showed. Revision C's single output inverter makes CLK to Q depend more on the load, the
-# ratio is 2.27 at typ, and a period halved by a fault could still pass (signoff/pending).
+# ratio is 2.26 at typ, and a period halved by a fault could still pass (signoff/pending).
 LOWER = compare_kit.delay_point(0.0186, 0.001)
 UPPER = compare_kit.delay_point(0.174, 0.0234)
 STAGES = (("HLRFF_X1", "Q", "CLK", "rising_edge"),

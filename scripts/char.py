@@ -36,16 +36,22 @@ CONSTRAINT_AT = 3.0      # flop: CLK 50% of the constrained edge
 CHECK_AFTER   = 2.5      # flop: Q is judged this long after the constrained edge
 SEARCH_LOW    = -1.0     # every constraint lies within these bounds
 SEARCH_HIGH   = 1.0
-SEARCH_STEPS  = 11       # 2 ns / 2048: 1 ps
+SEARCH_STEPS  = 15       # 2 ns / 32768: 0.061 ps
 LEAK_HOLD     = 500.0    # leakage: a state written through the inputs and held this long, about one
 LEAK_WINDOW   = 100.0    #   period of a slow controller clock; the mean over the last window
 LEAK_STEP     = 1.0      #   with this largest step, since nothing moves but the settling nodes
 PULL_OHMS     = 10e3     # three-state disable: pull to the other rail
 DISABLE_PCT   = 10       # disable delay: the output has moved this share of the swing
-MAX_STEP      = 0.02     # largest time step; the solver refines the edges under TRTOL
-TRTOL         = 0.15     # truncation error bound of the tables' runs; the searches take ngspice's 7.
-                         # With ngspice's own, CE2_X1's slew at 1 fF came out 11% slower than at 1 ps
+MAX_STEP      = 0.02     # largest time step of the tables; the solver refines the edges under TRTOL
+SEARCH_STEP   = 0.005    # largest time step of the setup, hold and pulse width searches
+TRTOL         = 0.15     # truncation error bound of every run
 NGSPICE_LIMIT = 1800     # seconds a batch may take; a hang fails the command
+
+# With ngspice's own TRTOL of 7, CE2_X1's slew at 1 fF came out 11% slower than at 1 ps. The
+# searches take a step of their own because a slow CLK edge opens HLRFF_X1's slave while its
+# master is still open, and there the capture boundary moves with the step: 20 ps put entries of
+# the 0.6408 ns CLK column 2 to 4 ps off. Halving SEARCH_STEP moves no setup, hold or width by
+# more than 0.2 ps, a tenth of the 2 ps bound that scripts/constraint_check.py holds them to.
 
 LIBRARY = "ebret"
 
@@ -332,9 +338,10 @@ class Fixture:
         self.cell, self.corner, self.netlist, self.header = cell, corner, netlist, header
         self.env, self.folder = env, folder
         self.output = (cell.flop or {}).get("output") or cell.outputs[0]
+        self.trtol = TRTOL
         self.runs = 0
 
-    def deck(self, title, runs, drive=None, nodes=False, rough=False):
+    def deck(self, title, runs, drive=None, nodes=False):
         vdd = self.corner.vdd
         nets = {p: p.lower() for p in self.cell.ports}
         nets.update({p: "vdd" if p.upper() == "VDD" else "vss" for p in self.cell.ports
@@ -355,7 +362,7 @@ class Fixture:
                   "vpulllevel pulllevel 0 pwl(0 0 1 0)",
                   "vpullon pullon 0 pwl(0 0 1 0)",
                   f"bpull {out} 0 i=v(pullon)*(v({out})-v(pulllevel))/{PULL_OHMS:g}",
-                  ".option noinit klu method=gear reltol=1e-4" + ("" if rough else f" trtol={TRTOL:g}")]
+                  f".option noinit klu method=gear reltol=1e-4 trtol={self.trtol:g}"]
         # output capacitance: a stiff source drives the output through 1 ohm
         if drive:
             lines += [f"vdrive drive 0 pwl({pwl(drive, 0.0)})", f"rdrive drive {out} 1"]
@@ -386,14 +393,14 @@ class Fixture:
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, runs, drive=None, nodes=False, rough=False):
+    def simulate(self, name, runs, drive=None, nodes=False):
         """One ngspice batch for the runs; their waveforms, keyed as the probes."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in itertools.chain(folder.glob("run*.txt"), folder.glob("run*.nodes")):
             old.unlink()
         deck = folder / "deck.sp"
-        deck.write_text(self.deck(f"{self.cell.name} {name} at {self.corner.name}", runs, drive, nodes, rough))
+        deck.write_text(self.deck(f"{self.cell.name} {name} at {self.corner.name}", runs, drive, nodes))
         self.batch(name, folder, deck)
         self.runs += len(runs)
         waves = []
@@ -872,10 +879,14 @@ class Search:
     high: float
     result: float = None
     floor: bool = False   # a capture at the low end is the figure: a pulse width, which cannot be below 0
+    key: tuple = ()       # kind, D edge, D slew and CLK slew of a setup or hold search
+    unbracketed: str = "" # why the ends do not bracket the capture, where the caller allows it
 
 
-def run_searches(fixture, name, searches, jobs):
-    """Each worker takes a share of the searches and steps them together, one batch a step."""
+def run_searches(fixture, name, searches, jobs, steps=SEARCH_STEPS, strict=True):
+    """Each worker takes a share of the searches and steps them together, one batch a step. A
+    search whose ends do not bracket the capture stops the command, or with strict False keeps
+    no result and says why in its unbracketed field."""
     vdd = fixture.corner.vdd
     groups = [searches[k::max(1, jobs)] for k in range(max(1, jobs))]
 
@@ -883,41 +894,46 @@ def run_searches(fixture, name, searches, jobs):
         where = f"{fixture.cell.name} {search.label} at {batch:.4f} ns"
         return settled(wave, search.node, search.expect, vdd, search.check_ns * 1e-9, where)
 
+    def unbracketed(search, reason):
+        if strict:
+            raise CharError(f"{fixture.cell.name} {search.label}: {reason}")
+        search.unbracketed = reason
+
     def work(index):
         group = groups[index]
         if not group:
             return
+
         # the bounds: the high end captures right and the low end does not
         waves = fixture.simulate(f"{name}_{index}_bounds", [s.make(s.high) for s in group]
-                                 + [s.make(s.low) for s in group], rough=True)
+                                 + [s.make(s.low) for s in group])
         for k, search in enumerate(group):
             if not passes(search.high, waves[k], search):
-                raise CharError(f"{fixture.cell.name} {search.label}: no capture at {search.high} ns, the search's "
-                                f"easy end")
-            if passes(search.low, waves[len(group) + k], search):
+                unbracketed(search, f"no capture at {search.high:.6g} ns, the search's easy end")
+            elif passes(search.low, waves[len(group) + k], search):
                 if not search.floor:
-                    raise CharError(f"{fixture.cell.name} {search.label}: captures at {search.low} ns, the search's "
-                                    f"hard end")
+                    unbracketed(search, f"captures at {search.low:.6g} ns, the search's hard end")
                 search.high = search.low
-        active = [s for s in group if s.high > s.low]
-        for step in range(SEARCH_STEPS if active else 0):
+
+        # bisection
+        active = [s for s in group if s.high > s.low and not s.unbracketed]
+        for step in range(steps if active else 0):
             middles = [(s.low + s.high) / 2 for s in active]
-            waves = fixture.simulate(f"{name}_{index}_step{step}", [s.make(m) for s, m in zip(active, middles)],
-                                     rough=True)
+            waves = fixture.simulate(f"{name}_{index}_step{step}", [s.make(m) for s, m in zip(active, middles)])
             for search, middle, wave in zip(active, middles, waves):
                 if passes(middle, wave, search):
                     search.high = middle
                 else:
                     search.low = middle
         for search in group:
-            search.result = search.high
+            search.result = None if search.unbracketed else search.high
 
     with ThreadPoolExecutor(len(groups)) as pool:
         list(pool.map(work, range(len(groups))))
     return searches
 
 
-def constraint_searches(fixture, tables, d_slews, clk_slews):
+def constraint_searches(fixture, tables, d_slews, clk_slews, step_ns=SEARCH_STEP):
     """Setup and hold of both D edges at every pair of D and CLK slews. D's edge lies `value`
     before (setup) or after (hold) CLK's 50% point, and Q starts opposite to what the flop must
     take."""
@@ -935,7 +951,7 @@ def constraint_searches(fixture, tables, d_slews, clk_slews):
                 clock: clock_wave(vdd, [(CONSTRAINT_AT - full_c / 2, full_c, True)]),
                 data: data_wave(vdd, before if setup else 1 - before, before,
                                 ramp(at - full_d / 2, full_d, d_rising, vdd))},
-                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
+                tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_ns)
         return make, vdd * (1 - before if setup else before)
 
     searches = []
@@ -943,9 +959,40 @@ def constraint_searches(fixture, tables, d_slews, clk_slews):
         for d_rising in (True, False):
             for d_slew, clk_slew in itertools.product(d_slews, clk_slews):
                 make, expect = constraint_run(kind, d_rising, d_slew, clk_slew)
-                label = f"{kind} D {'rise' if d_rising else 'fall'} slews D {d_slew:g} CLK {clk_slew:g} ns"
+                edge = "rise" if d_rising else "fall"
+                label = f"{kind} D {edge} slews D {d_slew:g} CLK {clk_slew:g} ns"
                 searches.append(Search(label, make, q.lower(), expect, CONSTRAINT_AT + CHECK_AFTER,
-                                       SEARCH_LOW, SEARCH_HIGH))
+                                       SEARCH_LOW, SEARCH_HIGH, key=(kind, edge, d_slew, clk_slew)))
+    return searches
+
+
+def width_searches(fixture, tables, step_ns=SEARCH_STEP):
+    """The least CLK high and low pulse at every CLK slew of the constraint index, for each stored
+    value, D opposite to it. A pulse whose edges overlap is a triangle."""
+    cell, vdd = fixture.cell, fixture.corner.vdd
+    clock, data, q = cell.flop["clock"], cell.flop["data"], cell.flop["output"]
+
+    def width_run(high, clk_slew, stored):
+        full = clk_slew / tables.ramp_share
+
+        def make(value):
+            if high:
+                clk = clock_wave(vdd, []) + pulse(vdd, CONSTRAINT_AT, CONSTRAINT_AT + value, full, True)
+            else:
+                clk = ([(0.0, 0.0)] + ramp(LOAD_RISE, FAST_RAMP, True, vdd)
+                       + pulse(vdd, CONSTRAINT_AT, CONSTRAINT_AT + value, full, False))
+            return Run(f"CLK {'high' if high else 'low'} pulse", {clock: clk, data: data_wave(vdd, stored, 1 - stored)},
+                       tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, step_ns)
+        return make, vdd * (1 - stored)
+
+    searches = []
+    for high in (True, False):
+        for clk_slew in tables.constraint_slews:
+            for stored in (0, 1):
+                make, expect = width_run(high, clk_slew, stored)
+                label = f"width CLK {'high' if high else 'low'} slew {clk_slew:g} ns Q from {stored}"
+                searches.append(Search(label, make, q.lower(), expect, CONSTRAINT_AT + CHECK_AFTER, 0.0, SEARCH_HIGH,
+                                       floor=True))
     return searches
 
 
@@ -1012,28 +1059,8 @@ def measure_flop(fixture, tables, jobs):
             fall.append(sum(p[1] for p in pair) / 2)
         return {"rise": rise, "fall": fall}
 
-    # pulse widths
-    def width_run(high, clk_slew, stored):
-        full = clk_slew / tables.ramp_share
-
-        def make(value):
-            if high:
-                clk = clock_wave(vdd, []) + pulse(vdd, CONSTRAINT_AT, CONSTRAINT_AT + value, full, True)
-            else:
-                clk = ([(0.0, 0.0)] + ramp(LOAD_RISE, FAST_RAMP, True, vdd)
-                       + pulse(vdd, CONSTRAINT_AT, CONSTRAINT_AT + value, full, False))
-            return Run(f"CLK {'high' if high else 'low'} pulse", {clock: clk, data: data_wave(vdd, stored, 1 - stored)},
-                       tables.loads[0], CONSTRAINT_AT + CHECK_AFTER + 0.1, MAX_STEP)
-        return make, vdd * (1 - stored)
-
     searches = constraint_searches(fixture, tables, tables.constraint_slews, tables.constraint_slews)
-    check = CONSTRAINT_AT + CHECK_AFTER
-    for high in (True, False):
-        for clk_slew in tables.constraint_slews:
-            for stored in (0, 1):
-                make, expect = width_run(high, clk_slew, stored)
-                label = f"width CLK {'high' if high else 'low'} slew {clk_slew:g} ns Q from {stored}"
-                searches.append(Search(label, make, qnode, expect, check, 0.0, SEARCH_HIGH, floor=True))
+    searches += width_searches(fixture, tables)
     run_searches(fixture, "constraints", searches, jobs)
     n = len(tables.constraint_slews)
     found = iter(searches)

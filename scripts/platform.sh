@@ -7,6 +7,7 @@ cd "$(dirname "$0")/.."
 
 out=${1:-build/platform/ebret}
 views=${2:-build}
+liberty=${3:-$views/lib}
 flow=${FLOW_HOME:-}
 kit=$flow/platforms/ihp-sg13g2
 cells=(INV_X1 CE2_X1 CECG2_X1 HLRFF_X1 FILL_X1 FILL_X2 FILL_X4)
@@ -25,7 +26,7 @@ for cell in "${cells[@]}"; do
   [ -f "$views/gds/$cell.gds" ] || fail "$views/gds/$cell.gds missing (make all)"
 done
 for lib in "${libs[@]}"; do
-  [ -f "$views/lib/$lib.lib" ] || fail "$views/lib/$lib.lib missing (make liberty)"
+  [ -f "$liberty/$lib.lib" ] || fail "$liberty/$lib.lib missing (make liberty)"
 done
 [ -f "$views/lef/ebret_site.lef" ] || fail "$views/lef/ebret_site.lef missing (make all)"
 
@@ -60,7 +61,7 @@ for cell in "${cells[@]}"; do
 done
 
 # Liberty and GDS
-for lib in "${libs[@]}"; do cp "$views/lib/$lib.lib" "$out/lib/"; done
+for lib in "${libs[@]}"; do cp "$liberty/$lib.lib" "$out/lib/"; done
 for cell in "${cells[@]}"; do cp "$views/gds/$cell.gds" "$out/gds/"; done
 
 echo "platform: $out from $kit and $views"

@@ -53,8 +53,7 @@ def measure(args):
         searches = constraint_searches(fixture, tables, tables.constraint_slews[:1], tables.slews)
         run_searches(fixture, "slow_clock", searches, args.jobs)
         for search in searches:
-            kind, _, edge = search.label.split()[:3]
-            slew = float(search.label.split("CLK ")[1].split()[0])
+            kind, edge, _, slew = search.key
             rows.append((kind, name, edge, slew, search.result))
     return rows
 

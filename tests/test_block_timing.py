@@ -86,16 +86,16 @@ def test_a_register_period_just_outside_the_hand_bounds_fails():
 # Hand bounds
 # ------------------------------------------------------------------------------------------------
 # Typ Liberty of revision C, slower edge, at 18.6 ps and 1 fF: HLRFF_X1 CLK to Q 0.18844, INV_X1
-# 0.0194651, CECG2_X1 A to Y 0.0576962, setup 0.0888672 at least, 0.3544685 ns in all.
+# 0.0194651, CECG2_X1 A to Y 0.0576962, setup 0.0900879 at least, 0.3556892 ns in all.
 def test_the_lower_hand_bound_is_the_sum_of_the_table_entries():
     low, high = bt.hand_bounds(REPO / "lib" / "ebret_typ_1p20V_25C.lib")
-    assert low == pytest.approx(0.18844 + 0.0194651 + 0.0576962 + 0.0888672, abs=1e-6)
+    assert low == pytest.approx(0.18844 + 0.0194651 + 0.0576962 + 0.0900879, abs=1e-6)
     assert low < high
 
 
 # A listed miss (signoff/pending, plan:miss:block_timing_bound): revision C's output stage makes
-# CLK to Q far more load-dependent, and the upper sum is 2.27 times the lower at typ.
-@pytest.mark.xfail(strict=True, reason="listed miss: the hand bounds of revision C are 2.27 times apart at typ")
+# CLK to Q far more load-dependent, and the upper sum is 2.26 times the lower at typ.
+@pytest.mark.xfail(strict=True, reason="listed miss: the hand bounds of revision C are 2.26 times apart at typ")
 def test_the_hand_bounds_lie_within_a_factor_of_two():
     low, high = bt.hand_bounds(REPO / "lib" / "ebret_typ_1p20V_25C.lib")
     assert high < 2 * low

@@ -234,7 +234,7 @@ class StubFixture:
         self.corner = CORNER
         self.runs = 0
 
-    def simulate(self, name, runs, rough=False):
+    def simulate(self, name, runs):
         self.runs += len(runs)
         return [{"time": [0.0, 10e-9], "v(q)": [run.load_pf] * 2} for run in runs]
 
@@ -258,6 +258,26 @@ def test_boundary_just_past_the_search_range_stops(boundary):
     search = char.Search("hold", stub.make, "q", 1.2, 4.0, char.SEARCH_LOW, char.SEARCH_HIGH)
     with pytest.raises(char.CharError, match="end"):
         char.run_searches(stub, "stub", [search], 1)
+
+
+@pytest.mark.parametrize("boundary, says", [(char.SEARCH_HIGH + 0.001, "easy end"), (char.SEARCH_LOW - 0.001, "hard end")])
+def test_an_unbracketed_search_keeps_no_result_and_its_reason_when_allowed(boundary, says):
+    stub = StubFixture(boundary)
+    inside = char.Search("setup", StubFixture(0.1234).make, "q", 1.2, 4.0, char.SEARCH_LOW, char.SEARCH_HIGH)
+    outside = char.Search("hold", stub.make, "q", 1.2, 4.0, char.SEARCH_LOW, char.SEARCH_HIGH)
+    char.run_searches(stub, "stub", [outside, inside], 1, strict=False)
+    assert outside.result is None and says in outside.unbracketed
+    assert 0.1234 <= inside.result < 0.1234 + (char.SEARCH_HIGH - char.SEARCH_LOW) / 2 ** char.SEARCH_STEPS
+
+
+def test_searches_run_at_the_search_step_under_trtol(tmp_path):
+    tables, described = char.read_config(REPO / "tech" / "char.toml")
+    cell = char.load_cell("HLRFF_X1", described)
+    fixture = char.Fixture(cell, CORNER, tmp_path / "HLRFF_X1.spice", tmp_path / "header.spice", {}, tmp_path)
+    searches = char.constraint_searches(fixture, tables, [0.0186], [0.6408]) + char.width_searches(fixture, tables)
+    assert len(searches) == 4 + 4 * len(tables.constraint_slews)
+    assert all(search.make(0.01).step_ns == char.SEARCH_STEP for search in searches)
+    assert f"trtol={char.TRTOL:g}" in fixture.deck("case", [searches[0].make(0.01)])
 
 
 def test_a_width_that_captures_at_zero_is_zero_and_a_constraint_there_stops():

@@ -46,6 +46,19 @@ def test_the_site_and_every_macro_reach_the_platform(tmp_path):
     assert "CLASS CORE SPACER ;" in cells and "ANTENNAGATEAREA" in cells
 
 
+def test_the_liberty_comes_from_its_own_folder_when_given(tmp_path):
+    root = views(tmp_path)
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    for lib in LIBS:
+        (committed / f"{lib}.lib").write_text(f"committed {lib}\n")
+    done = subprocess.run(["bash", str(REPO / "scripts" / "platform.sh"), str(tmp_path / "platform"), str(root),
+                           str(committed)], env={**os.environ, "FLOW_HOME": str(FLOW)}, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    for lib in LIBS:
+        assert (tmp_path / "platform" / "lib" / f"{lib}.lib").read_text() == f"committed {lib}\n"
+
+
 def test_a_missing_liberty_file_stops_the_assembly(tmp_path):
     root = views(tmp_path)
     (root / "lib" / "ebret_slow_1p08V_125C.lib").unlink()

@@ -11,9 +11,9 @@ module HLRFF_X1 (CLK, D, Q);
 
   specify
     (posedge CLK => (Q +: D)) = (0.202, 0.278);
-    $setuphold(posedge CLK, D, 0.128, -0.095);
-    $width(posedge CLK, 0.232);
-    $width(negedge CLK, 0.195);
+    $setuphold(posedge CLK, D, 0.125, -0.096);
+    $width(posedge CLK, 0.233);
+    $width(negedge CLK, 0.194);
   endspecify
 endmodule
 `endcelldefine

@@ -18,7 +18,7 @@ the project's Python with pytest and matplotlib (see Tools the project needs bel
     make energy   # energy per cycle beside the kit flip-flop and its hand check (build/energy)
     make block    # the release-1 shift register through OpenROAD-flow-scripts, its Icarus bench and timing
     make check    # fault patches, cargo tests, script tests, the builds, the ring and spacing checks, Liberty and its
-                  # leakage check, the energy bench, the block, then signoff
+                  # leakage and constraint checks, the energy bench, the block, then signoff
 
 `make check` is the test command. `.ci/run` installs make, git and patch where they are missing, checks
 the other tools and calls it.
@@ -65,6 +65,7 @@ the other tools and calls it.
 | `scripts/energy_hand.py` | the bench's idle figure against a hand sum of C V^2 over the CLK pin and the internal clock nets (`make energy`) |
 | `scripts/hand.py` | hand estimates of a net's capacitance from an extraction and the kit's device figures |
 | `scripts/leakage_check.py` | HLRFF_X1's Liberty leakage in all eight states at three corners against gear transients of its own (make check) |
+| `scripts/constraint_check.py` | HLRFF_X1's Liberty setup and hold of the 0.6408 ns CLK column at three corners against converged searches of its own (make check) |
 | `scripts/compare_kit.py` | INV_X1 and HLRFF_X1 against the kit's cells, read from both typ Liberty files at the kit's table points (`make compare`) |
 | `scripts/tap_devices.py` | own check of the tap rings with the kit's KLayout LVS deck |
 | `scripts/redundant_spacing.py` | own check of the redundant-spacing rule on the built GDS |
@@ -76,7 +77,7 @@ the other tools and calls it.
 | `scripts/slow_clock.py` | HLRFF_X1's setup and hold against every CLK slew of the delay tables, to 1.263 ns, at typ, slow and fast |
 | `block/platform/` | the flow platform's own files for the ebret template: config.mk, tracks, power grid, no tap cells |
 | `block/shift8/` | the release-1 block: structural netlist, Icarus bench, flow configuration, constraints and the hook that switches steps off |
-| `scripts/platform.sh` | assembles build/platform/ebret from the flow's ihp-sg13g2 platform and the built views |
+| `scripts/platform.sh` | assembles build/platform/ebret from the flow's ihp-sg13g2 platform, the built LEF and GDS and the committed Liberty |
 | `scripts/block_flow.sh` | runs the flow on a block into build/block/NAME |
 | `scripts/block_report.py` | the block's cells, area, route and antenna figures, and every source instance kept |
 | `scripts/block_sim.sh` | the Icarus bench on the source or the routed netlist |
@@ -238,9 +239,15 @@ are 20% to 80% times of a straight ramp. Delays are 50% to 50%.
   of a gear transient of its own (*ebret energy*, section 4).
 - HLRFF_X1: CLK to Q 7 x 7 for both edges of Q, setup and hold of D against the rising CLK for
   both D edges as 3 x 3 tables over D and CLK slew, and the least CLK high and low pulse widths,
-  each found by bisection on capture in 11 steps (1 ps or finer), after both ends are shown to
-  capture and to miss. A CLK pulse that captures even at zero width, a triangle that just
-  reaches mid-supply on a slow edge, gives a width of 0. Internal energy of CLK alone (D equal to Q) and of D with CLK low and high.
+  each found by bisection on capture in 15 steps (0.061 ps), after both ends are shown to
+  capture and to miss. Q is judged 2.5 ns after the CLK edge with 1 fF on it. The searches take
+  a largest step of 5 ps, where the tables take 20 ps, since a slow CLK edge opens the slave while
+  the master is still open and the capture boundary then moves with the step. A CLK pulse that
+  captures even at zero width, a triangle that just reaches mid-supply on a slow edge, gives a
+  width of 0. Internal energy of CLK alone (D equal to Q) and of D with CLK low and high.
+  `scripts/constraint_check.py` searches setup and hold of both D edges again at every D slew of
+  the 0.6408 ns CLK column, at typ, slow and fast, with a 5 ps step and to 0.1 ps, and holds
+  each entry of the built Liberty within 5% of that figure or 2 ps, the greater.
 
 A failed ngspice run, an error line, a missing or garbled waveform, an output that does not
 settle before the run ends and a search whose ends do not bracket the capture stop the command,
@@ -268,7 +275,8 @@ flip-flop into build/extracted before signoff runs. *ebret energy* is the datash
 
 `make block` takes block/shift8, the eight-stage shift register of *ebret shift8: block*, through
 OpenROAD-flow-scripts on a platform that scripts/platform.sh assembles in build/platform/ebret
-from the flow's ihp-sg13g2 platform and the built views. scripts/block_flow.sh runs the flow in
+from the flow's ihp-sg13g2 platform, the built LEF and GDS and the committed Liberty of lib/.
+scripts/block_flow.sh runs the flow in
 build/block/shift8/work and copies 6_final.{odb,gds,v,spef,def,sdc} to build/block/shift8, which
 signoff's routed check reads. Then scripts/block_report.py holds the routed netlist to the source
 and reads the route and antenna counts, scripts/block_sim.sh runs the Icarus bench on the source

@@ -38,8 +38,10 @@ nominal devices.
 ## 3. Flow
 
 `make block` assembles a flow platform in build/platform/ebret from OpenROAD-flow-scripts'
-ihp-sg13g2 platform (technology LEF, KLayout technology, RC rules) and the library's built LEF,
-Liberty and GDS. scripts/platform.sh adds the site ebret_site to the technology LEF. The
+ihp-sg13g2 platform (technology LEF, KLayout technology, RC rules), the library's built LEF and
+GDS and its committed Liberty, which signoff's rebuilt check holds equal to the built one, so
+that the flow runs beside characterisation. scripts/platform.sh adds the site ebret_site to the
+technology LEF. The
 platform's own files are in block/platform. Horizontal tracks lie every 0.42 um from the row
 edge and vertical tracks every 0.48 um from 0.24 um, on the site centres. The power grid has
 Metal1 followpins at the rails' 0.67 um width and a ring and straps on Metal4 and Metal5, with
@@ -93,8 +95,8 @@ ideal drive. The table below gives them (build/block_timing/report.txt, from the
 
 The script checks each register period against a hand sum of the Liberty's table entries for the
 three stages and D's setup, at the least slew and load of the index from below and at 174 ps and
-23.4 fF from above (typ 0.354 to 0.805 ns, slow 0.560 to 1.190 ns, fast 0.229 to 0.556 ns), and
-fails outside it. With revision C the two sums lie 2.27 times apart at typ, so a period halved
+23.4 fF from above (typ 0.356 to 0.805 ns, slow 0.560 to 1.188 ns, fast 0.229 to 0.556 ns), and
+fails outside it. With revision C the two sums lie 2.26 times apart at typ, so a period halved
 by a fault would still pass (signoff/pending, plan:miss:block_timing_bound). Revision C's faster
 CLK to Q cut the register periods by 28% to 29% from
 revision B's 1.020, 1.617 and 0.671 ns, and the input paths, which the enable's CE2_X1 and

@@ -99,6 +99,20 @@ them the kit's, since an X1 cell in a block drives a few gates and a short wire.
 output's max_capacitance and 1.263 ns each input's max_transition. Setup, hold and pulse width
 are 3 x 3 (or 3) over 18.6 ps, 174 ps and 640.8 ps.
 
+Setup, hold and pulse width come from bisections on capture to 0.061 ps, whose runs take a
+largest step of 5 ps where the delay tables take 20 ps. A 640.8 ps CLK edge opens HLRFF_X1's
+slave on the pin's NMOS gates while the master is still open, and there the capture boundary
+moves with the step. A copy of scripts/char.py with a 2.5 ps search step, run on the committed
+cell at typ, slow and fast, moved no setup, hold or width entry by more than 0.18 ps, within a
+tenth of the 2 ps bound below.
+
+`scripts/constraint_check.py` in `make check` searches setup and hold of both D edges again at
+every D slew of the 640.8 ps CLK column, at typ, slow and fast, with a 5 ps step and to
+0.1 ps, and holds each entry of the built Liberty within 5% of that figure or 2 ps, the
+greater. On the committed Liberty all 36 entries lie within it, the furthest 0.2 ps from its
+search against 2.0 ps allowed, setup of a rising D at typ with a 174 ps D slew
+(build/constraint_check/HLRFF_X1.txt).
+
 The C-elements' arcs are three-state arcs. Y leaves high impedance when the two inputs come to
 agree (three_state_enable from A and from B, and for CECG2_X1 from CK and CKN as a pair) and
 returns to it when they part (three_state_disable). A single input never drives Y from one rail
@@ -189,16 +203,17 @@ edge with Y's own C V^2, and A's coupling into VDD makes its falling edge negati
 | energy, rise + fall (fJ) | 96.6 ps, 23.4 fF | 205 | 51.2 | 4.01 |
 | CLK energy, rise + fall (fJ) | 18.6 ps | 112 | 31.7 | 3.53 |
 | CLK energy, rise + fall (fJ) | 96.6 ps | 110 | 31.0 | 3.56 |
-| rise setup (ps) | 18.6 ps, 18.6 ps | 128 | 112 | 1.14 |
-| fall setup (ps) | 18.6 ps, 18.6 ps | 88.9 | 112 | 0.79 |
-| rise hold (ps) | 18.6 ps, 18.6 ps | -126 | -58.7 | 2.15 |
-| fall hold (ps) | 18.6 ps, 18.6 ps | -89.8 | -34.2 | 2.62 |
+| rise setup (ps) | 18.6 ps, 18.6 ps | 127 | 112 | 1.13 |
+| fall setup (ps) | 18.6 ps, 18.6 ps | 90.1 | 112 | 0.80 |
+| rise hold (ps) | 18.6 ps, 18.6 ps | -126 | -58.7 | 2.14 |
+| fall hold (ps) | 18.6 ps, 18.6 ps | -92.0 | -34.2 | 2.69 |
 
 INV_X1 draws the kit's unit devices and stays within 13% of sg13g2_inv_1 in delay, slew, input
 capacitance, leakage and energy. Its delays come out 5% to 12% faster at these points.
 
 HLRFF_X1 pays for hardness in every figure but its delay. The rows above are revision C's, from
-`make compare` on the Liberty of `make liberty` on the commit that adds revision C. CLK to Q is
+`make compare` on the Liberty of `make liberty`, whose setup and hold come from the converged
+searches of section 4. CLK to Q is
 0.80 to 1.22 times the kit's, since the slave's NMOS TGs open on the CLK pin itself, the
 1.26/1.26 um fast TG carries M straight to QS, and one inverter on QS drives Q. Q's slew is up to
 3.18 times the kit's at 1 fF, since QS comes through a TG, and within 1.15 times at 23.4 fF. D
@@ -209,9 +224,9 @@ loaded 4.97 fF and its CLK to Q was 2.3 to 3.4 times the kit's.
 
 Setup is about the kit's and hold is negative, as the kit's is. D passes three inverters before
 the master's TGs, and the master closes two inverter pairs after the slave opens. The hold times
-at typ are -89.8 ps (falling D) and -126 ps (rising D) at 18.6 ps slews, and the largest entry of
+at typ are -92.0 ps (falling D) and -126 ps (rising D) at 18.6 ps slews, and the largest entry of
 the hold tables is the figure a block's hold repair meets. Over the whole CLK slew range to
-1.263 ns it is 175.8 ps at slow (*HLRFF_X1: hardening*, section 3).
+1.263 ns it is 173.9 ps at slow (*HLRFF_X1: hardening*, section 3).
 
 The mean leakage, 2.17 nW, is 4.24 times the kit's. Each state is the mean power from 400 to
 500 ns after the state was written through D and CLK, with no operating point (*ebret energy*,

@@ -199,22 +199,23 @@ The hold column is the largest entry of the typ Liberty's hold tables, whose CLK
 0.6408 ns. Revision C's slave opens on the pin's NMOS gates while its master closes two inverter
 pairs later, so a slow CLK edge keeps both latches open for longer. scripts/slow_clock.py runs
 setup and hold of both D edges against every CLK slew of the delay tables, up to 1.263 ns, with
-D's fastest edge, at typ, slow and fast on the extraction. The table below gives the largest
-hold at each corner and CLK slew (`build/venv/bin/python3 scripts/slow_clock.py --jobs 6` on the
-committed cell), beside sg13g2_dfrbpq_1's from the kit's typ Liberty at a D slew of 18.6 ps.
+D's fastest edge, at typ, slow and fast on the extraction, with the characteriser's searches
+(README, Liberty). The table below gives the largest hold at each corner and CLK slew
+(`build/venv/bin/python3 scripts/slow_clock.py --jobs 8` on the committed cell), beside
+sg13g2_dfrbpq_1's from the kit's typ Liberty at a D slew of 18.6 ps.
 
 | CLK slew | 0.0186 ns | 0.0966 ns | 0.3294 ns | 0.6408 ns | 1.263 ns |
 |---|---|---|---|---|---|
-| typ | -89.8 ps | -58.6 ps | 13.7 ps | 68.4 ps | 149.4 ps |
-| slow | -143.6 ps | -110.4 ps | -15.6 ps | 65.4 ps | 175.8 ps |
-| fast | -56.6 ps | -27.3 ps | 20.5 ps | 61.5 ps | 112.3 ps |
+| typ | -92.0 ps | -59.0 ps | 11.7 ps | 68.2 ps | 149.4 ps |
+| slow | -145.5 ps | -112.3 ps | -19.2 ps | 62.7 ps | 173.9 ps |
+| fast | -58.5 ps | -28.6 ps | 20.1 ps | 61.8 ps | 112.1 ps |
 | kit, typ | -34.2 ps | | | | 134.7 ps |
 
 Every run captured at the search's easy end and missed at its hard end, so D does not race
 through at any of these slews. The hold grows with the CLK slew as the kit flip-flop's does, and
-the largest, 175.8 ps at slow and 1.263 ns with D falling, misses the goal of 100 ps, as the
+the largest, 173.9 ps at slow and 1.263 ns with D falling, misses the goal of 100 ps, as the
 kit's own 134.7 ps at typ would (signoff/pending, plan:goal:HLRFF_X1_hold). Up to the Liberty's
-0.6408 ns the largest at typ is 68.4 ps, within the goal.
+0.6408 ns the largest at typ is 68.2 ps, within the goal.
 
 ## 4. Single nodes
 
